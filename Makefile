@@ -1,0 +1,45 @@
+# Snetile: build every block from source, test, sign off.
+#   make         set up .venv, then build every signed-off block into build/
+#   make blocks  (re)compile every signed-off block (always: a patched source must never leave an old GDS)
+#   make test    blocks, pytest, then `signoff run signoff/sram5ta.toml` whole, then print signoff/pending
+
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+BUILD  := build
+
+# name:kind:rows:cols of every block that signoff/sram5ta.toml signs off
+BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2
+
+.PHONY: all blocks test pytest signoff pending clean
+
+all: blocks
+
+$(PY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(PY)
+
+blocks: $(PY)
+	@set -e; for b in $(BLOCKS); do \
+	  set -- $$(echo $$b | tr ':' ' '); \
+	  $(PY) -m snetile compile --kind $$2 --rows $$3 --cols $$4 --out $(BUILD) --name $$1; \
+	done
+
+pytest: $(PY)
+	$(PY) -m pytest -q
+
+signoff: blocks
+	signoff run signoff/sram5ta.toml
+
+pending:
+	@echo "== signoff/pending: open items =="
+	@cat signoff/pending
+
+test: blocks
+	$(PY) -m pytest -q
+	signoff run signoff/sram5ta.toml
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf $(BUILD)

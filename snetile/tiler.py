@@ -1,0 +1,270 @@
+"""The tiler: places leaves on the array grid and names the nets they join.
+
+Grid: rows r = -1 .. R and columns c = -1 .. C, where row -1 and row R are
+the frame's dummy rows and column -1 and column C its dummy columns (the
+frame, architecture 2.5).  Row r is mirrored about the x axis when r is odd
+and column c about the y axis when c is odd, so every pair of neighbours
+meets face to mirrored face and shares the contacts and wells on it.
+
+Bottom to top a column is: its assist slice, a strap, rows -1 .. R with more
+straps between them where the latch-up tap distance needs them, and a strap.
+Leaves join by abutment only: the tiler draws nothing of a leaf's nets except
+the met3 VDD lines over the two frame columns, which join the straps' VDD
+rails (the nwell alone would join them through the well).
+
+The placement is the one description of the block: the compiler writes the
+GDS from it and the netlister the SPICE, each from the same list.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import tech
+from .layout import assist, bit5ta, strap
+
+
+class TilingError(ValueError):
+    """Rows, columns or a kind that no block can be built of."""
+
+
+@dataclass(frozen=True)
+class Place:
+    name: str           # instance name in GDS and SPICE
+    leaf: str           # name of a Leaf in Tiling.leaves
+    x: int              # lower-left corner of the placed tile, nm
+    y: int
+    mx: bool            # mirrored about the x axis (odd row)
+    my: bool            # mirrored about the y axis (odd column)
+    nets: tuple         # ((leaf port, block net), ...)
+    row: int
+    col: int
+
+    def trans(self, leaf):
+        """The klayout.db transformation that puts `leaf` (0,0 .. width,height) here."""
+        dx = self.x + (leaf.width if self.my else 0)
+        dy = self.y + (leaf.height if self.mx else 0)
+        if self.mx and self.my:
+            rot = kdb.Trans.R180
+        elif self.mx:
+            rot = kdb.Trans.M0
+        elif self.my:
+            rot = kdb.Trans.M90
+        else:
+            rot = kdb.Trans.R0
+        return kdb.Trans(dx, dy) * rot
+
+    def net(self, port):
+        return dict(self.nets)[port]
+
+
+@dataclass(frozen=True)
+class BlockPin:
+    name: str           # net name, e.g. WLB[3], VDD or Q_0_1
+    kind: str           # "port" (a pin of the block) or "probe" (a named inner net)
+    layer: str
+    box: tuple          # block coordinates, nm
+
+
+@dataclass
+class Tiling:
+    name: str
+    kind: str
+    rows: int
+    cols: int
+    width: int
+    height: int
+    leaves: dict                    # leaf name -> Leaf
+    places: list
+    pins: list                      # BlockPin, ports first in port order
+    lines: list = field(default_factory=list)     # (layer, box) drawn in the top cell
+    strap_rows: list = field(default_factory=list)  # (y0, y1) of each strap row
+    ports: list = field(default_factory=list)      # subcircuit port order
+
+    def place_of(self, row, col, leaf=None):
+        for p in self.places:
+            if p.row == row and p.col == col and (leaf is None or p.leaf == leaf):
+                return p
+        raise KeyError(f"nothing placed at row {row}, column {col}")
+
+
+KINDS = ("5ta",)
+
+
+def bus(name, i):
+    return f"{name}[{i}]"
+
+
+def port_order(rows, cols):
+    """Block ports, bus by bus with ascending index, then the supplies."""
+    out = [bus("WLB", i) for i in range(rows)] + [bus("RWL", i) for i in range(rows)]
+    for name in ("BL", "RBL", "W0", "W1"):
+        out += [bus(name, j) for j in range(cols)]
+    return out + ["VDD", "VSS"]
+
+
+def rows_between_straps(s):
+    """The most grid rows that fit between two straps under LU.2/LU.3.
+
+    The farthest diffusion of a run of n rows lies n/2 row pitches from the
+    strap face, and the tap lies `tap_to_face` inside the strap.
+    """
+    g = bit5ta.geometry(s)
+    _, hs = strap.geometry(s)
+    tap_to_face = hs - (strap.TAP_Y0 + strap.TAP_H)
+    n = 2 * (tech.LU_TAP_DISTANCE - tap_to_face) // g.H
+    if n < 1:
+        raise TilingError("a single bitcell row is farther from a tap than LU.2/LU.3 allow")
+    return int(n)
+
+
+def segments(grid_rows, per):
+    """Split grid_rows rows into runs of at most `per` between straps, full runs first."""
+    out = []
+    left = grid_rows
+    while left > 0:
+        out.append(min(per, left))
+        left -= out[-1]
+    return out
+
+
+def tile(kind, rows, cols, sizes, probes=None):
+    """Place a framed block of `rows` x `cols` live cells of leaf kind `kind`."""
+    if kind not in KINDS:
+        raise TilingError(f"unknown leaf kind {kind!r} (known: {', '.join(KINDS)})")
+    for what, v in (("rows", rows), ("columns", cols)):
+        if not isinstance(v, int) or isinstance(v, bool) or v < 1:
+            raise TilingError(f"{what} must be a whole number of at least 1, not {v!r}")
+    if probes is None:
+        probes = rows * cols <= 16
+    name = f"sram{kind}_{rows}x{cols}"
+
+    leaves = {}
+    for mode in bit5ta.MODES:
+        lf = bit5ta.leaf(sizes, mode)
+        leaves[lf.name] = lf
+    for tie in (False, True):
+        lf = strap.leaf(sizes, tie_columns=tie)
+        leaves[lf.name] = lf
+    lf = assist.leaf(sizes)
+    leaves[lf.name] = lf
+    W = leaves["bit5ta"].width
+    H = leaves["bit5ta"].height
+    hs = leaves["strap5ta"].height
+    ha = leaves["assist5ta"].height
+
+    places = []
+    frame_cols = (-1, cols)
+    all_cols = range(-1, cols + 1)
+
+    def x_of(c):
+        return (c + 1) * W
+
+    def col_nets(c):
+        if c in frame_cols:
+            return {"BL": "VSS", "RBL": "VSS", "GND1": "VSS", "GND2": "VSS"}
+        return {"BL": bus("BL", c), "RBL": bus("RBL", c), "GND1": f"GND1_{c}", "GND2": f"GND2_{c}"}
+
+    def add(leafname, x, y, mx, my, nets, row, col, tag):
+        lf = leaves[leafname]
+        missing = [p for p in lf.ports if p not in nets]
+        if missing:
+            raise AssertionError(f"{leafname} at {row},{col}: no net for {missing}")
+        nets = tuple((p, nets[p]) for p in lf.ports)
+        places.append(Place(f"{tag}_{row}_{col}".replace("-", "m"), leafname, x, y, mx, my, nets, row, col))
+
+    # Assist slices under the live columns.
+    y = 0
+    for c in range(cols):
+        nets = dict(col_nets(c), W0=bus("W0", c), W1=bus("W1", c), VSS="VSS")
+        add("assist5ta", x_of(c), y, False, c % 2 == 1, nets, "a", c, "xa")
+    y += ha
+
+    strap_rows = []
+
+    def add_strap(y, mirrored, k):
+        for c in all_cols:
+            tie = c in frame_cols
+            nets = dict(col_nets(c), VDD="VDD", VSS="VSS")
+            add("strap5ta_tie" if tie else "strap5ta", x_of(c), y, mirrored, c % 2 == 1, nets, f"s{k}", c, "xs")
+        strap_rows.append((y, y + hs))
+
+    per = rows_between_straps(sizes)
+    runs = segments(rows + 2, per)
+    add_strap(y, False, 0)
+    y += hs
+    r = -1
+    for k, n in enumerate(runs):
+        for _ in range(n):
+            for c in all_cols:
+                frame_row = r in (-1, rows)
+                frame_col = c in frame_cols
+                nets = dict(col_nets(c), VDD="VDD", VSS="VSS")
+                if frame_row:
+                    leafname = "corner5ta" if frame_col else "edge5ta_row"
+                else:
+                    nets.update(WLB=bus("WLB", r), RWL=bus("RWL", r))
+                    if frame_col:
+                        leafname = "edge5ta_col"
+                    else:
+                        leafname = "bit5ta"
+                        nets.update(Q=f"Q_{r}_{c}", QB=f"QB_{r}_{c}")
+                add(leafname, x_of(c), y, r % 2 == 1, c % 2 == 1, nets, r, c, "xb")
+            y += H
+            r += 1
+        last = k == len(runs) - 1
+        add_strap(y, last, k + 1)
+        y += hs
+    height = y
+    width = x_of(cols + 1)
+
+    tiling = Tiling(name, kind, rows, cols, width, height, leaves, places, [], strap_rows=strap_rows,
+                    ports=port_order(rows, cols))
+    tiling.pins = _pins(tiling, probes)
+    tiling.lines = _vdd_lines(tiling)
+    return tiling
+
+
+def placed_box(tiling, place, pin_name):
+    lf = tiling.leaves[place.leaf]
+    b = kdb.Box(*lf.pin(pin_name).box).transformed(place.trans(lf))
+    return (b.left, b.bottom, b.right, b.top)
+
+
+def _pins(t, probes):
+    """Block ports (in port order) and probe labels, each on a leaf pin's metal."""
+    pins = []
+    for i in range(t.rows):
+        p = t.place_of(i, -1)
+        for name in ("WLB", "RWL"):
+            pins.append(BlockPin(bus(name, i), "port", "met1", placed_box(t, p, name)))
+    for j in range(t.cols):
+        a = t.place_of("a", j)
+        for name in ("BL", "RBL", "W0", "W1"):
+            pins.append(BlockPin(bus(name, j), "port", "met2", placed_box(t, a, name)))
+    s = t.place_of("s0", -1)
+    for name in ("VDD", "VSS"):
+        pins.append(BlockPin(name, "port", "met1", placed_box(t, s, name)))
+    order = {n: k for k, n in enumerate(t.ports)}
+    pins.sort(key=lambda p: order[p.name])
+    if probes:
+        for j in range(t.cols):
+            p = t.place_of(0, j, "bit5ta")
+            for name in ("GND1", "GND2"):
+                pins.append(BlockPin(f"{name}_{j}", "probe", "met2", placed_box(t, p, name)))
+        for i in range(t.rows):
+            for j in range(t.cols):
+                p = t.place_of(i, j, "bit5ta")
+                for name in ("Q", "QB"):
+                    pins.append(BlockPin(f"{name}_{i}_{j}", "probe", "li", placed_box(t, p, name)))
+    return pins
+
+
+def _vdd_lines(t):
+    """met3 lines over each frame column from the lowest strap's VDD stack to the highest's."""
+    lines = []
+    for c in (-1, t.cols):
+        boxes = [placed_box(t, p, "VDD3") for p in t.places if p.col == c and p.leaf == "strap5ta_tie"]
+        lines.append(("met3", (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                               max(b[2] for b in boxes), max(b[3] for b in boxes))))
+    return lines

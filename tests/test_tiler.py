@@ -1,0 +1,101 @@
+"""Tiling geometry: pitch, mirrors, shared shapes, strap runs."""
+
+import klayout.db as kdb
+import pytest
+
+from snetile import compiler, sizing, tech, tiler
+from snetile.layout import bit5ta
+
+S = sizing.DEFAULT["5ta"]
+
+
+@pytest.fixture(scope="module")
+def t22():
+    return tiler.tile("5ta", 2, 2, S)
+
+
+def test_pitch_and_mirrors(t22):
+    g = bit5ta.geometry(S)
+    p00 = t22.place_of(0, 0)
+    for r in range(2):
+        for c in range(2):
+            p = t22.place_of(r, c)
+            assert p.leaf == "bit5ta"
+            assert (p.x - p00.x, p.y - p00.y) == (c * g.W, r * g.H)
+            assert (p.mx, p.my) == (r % 2 == 1, c % 2 == 1)
+    # the frame follows the same parity
+    assert t22.place_of(-1, -1).leaf == "corner5ta"
+    assert t22.place_of(-1, -1).mx and t22.place_of(-1, -1).my
+    assert t22.place_of(2, 0).leaf == "edge5ta_row" and not t22.place_of(2, 0).mx
+    assert t22.place_of(0, 2).leaf == "edge5ta_col" and not t22.place_of(0, 2).my
+
+
+def _placed(t, layout, cells, place, layer):
+    lf = t.leaves[place.leaf]
+    li = layout.layer(*tech.LAYERS[layer])
+    out = set()
+    for sh in cells[place.leaf].shapes(li).each():
+        for poly in kdb.Region(sh.polygon).each():
+            b = poly.bbox().transformed(place.trans(lf))
+            out.add((b.left, b.bottom, b.right, b.top))
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawn(t22):
+    layout = compiler.build_layout(t22, S)
+    cells = {c.name: c for c in layout.each_cell()}
+    return layout, cells
+
+
+def test_shared_contacts_coincide(t22, drawn):
+    layout, cells = drawn
+    a, below, above, left = (t22.place_of(0, 0), t22.place_of(-1, 0), t22.place_of(1, 0), t22.place_of(0, -1))
+    own = _placed(t22, layout, cells, a, "licon")
+    # BL contacts (P1, P2) on the face with the mirrored row below
+    assert len(own & _placed(t22, layout, cells, below, "licon")) == 2
+    # RBL, GND1, GND2 contacts on the face with the mirrored row above
+    assert len(own & _placed(t22, layout, cells, above, "licon")) == 3
+    # the WLB poly contact on the face with the mirrored column to the left
+    assert len(own & _placed(t22, layout, cells, left, "licon")) == 1
+    # vias of the shared column-line stacks coincide too
+    assert len(_placed(t22, layout, cells, a, "via") & _placed(t22, layout, cells, above, "via")) == 3
+
+
+def test_nwell_runs_unbroken(t22, drawn):
+    layout, cells = drawn
+    wells = kdb.Region()
+    for r in range(-1, 3):
+        for b in _placed(t22, layout, cells, t22.place_of(r, 0), "nwell"):
+            wells.insert(kdb.Box(*b))
+    assert wells.merged().count() == 1
+
+
+def test_strap_runs():
+    per = tiler.rows_between_straps(S)
+    g = bit5ta.geometry(S)
+    # the farthest diffusion of a run stays within LU.2/LU.3 of a tap, one more row does not
+    assert per * g.H / 2 < tech.LU_TAP_DISTANCE < (per + 2) * g.H / 2 + 2000
+    assert tiler.segments(per, per) == [per]
+    assert tiler.segments(per + 1, per) == [per, 1]
+    assert tiler.segments(3, per) == [3]
+    t = tiler.tile("5ta", 1, 1, S)
+    assert len(t.strap_rows) == 2
+    t = tiler.tile("5ta", per - 1, 1, S)       # per - 1 live rows + 2 frame rows: one extra strap
+    assert len(t.strap_rows) == 3
+
+
+def test_ports_and_probes(t22):
+    names = [p.name for p in t22.pins if p.kind == "port"]
+    assert names == t22.ports
+    assert t22.ports[:4] == ["WLB[0]", "WLB[1]", "RWL[0]", "RWL[1]"]
+    assert t22.ports[-2:] == ["VDD", "VSS"]
+    probes = {p.name for p in t22.pins if p.kind == "probe"}
+    assert {"Q_0_0", "QB_1_1", "GND1_0", "GND2_1"} <= probes
+    assert not [p for p in tiler.tile("5ta", 16, 16, S).pins if p.kind == "probe"]
+
+
+@pytest.mark.parametrize("rows,cols", [(0, 1), (1, 0), (-1, 2)])
+def test_bad_sizes(rows, cols):
+    with pytest.raises(tiler.TilingError):
+        tiler.tile("5ta", rows, cols, S)

@@ -1,0 +1,72 @@
+# Snetile
+
+A Python library of SKY130 1.8 V SRAM layout primitives and an array compiler
+around the asymmetric five-transistor (5TA) cell of "Asymmetric High-Density
+Low Leakage SRAM Cells" (section 3.2), with a conventional 6T cell as its peer.
+Leaf cells are drawn in klayout.db code under the kit's ordinary logic rules;
+our own tiler and netlister compile them into framed blocks; benches measure
+the extracted cell over corners and mismatch; planted faults show that the
+checks bite.  The specification is `signoff/sram5ta.limits.toml`, an
+unchanged copy of the locked file; `docs/review.md` says how each finding of
+the design review is answered.
+
+## Set-up on a fresh machine
+
+    make        # creates .venv (klayout, numpy, scipy, pytest), then builds every block into build/
+    make test   # builds every block, runs pytest, then `signoff run signoff/sram5ta.toml` whole,
+                # then prints signoff/pending
+
+Needed on the machine: Python 3.11 with venv, GNU make, and the sign-off
+command `signoff` with the tools it runs (Magic, netgen, KLayout, ngspice) and
+the sky130A kit under `$PDK_ROOT`.  `signoff` is the project's sign-off: a
+block is signed off only when the last line of `signoff run` is
+`SIGNOFF PASS`.  `SIGNOFF OPEN` means every failing item is on the open list
+`signoff/pending`, which CI prints; it is not a sign-off.  No release while
+that list holds a row.
+
+Python packages (requirements.txt): klayout, numpy, scipy and pytest, all
+served by PyPI at the pinned versions; nothing else is imported.
+
+## Compiler
+
+    python -m snetile compile --kind 5ta --rows R --cols C [--out build] [--name NAME] [--size pd.w=0.42,...]
+
+writes `NAME.gds`, `NAME.spice` (hierarchical, from the leaves' device lists
+and the tiler's placement) and `NAME.pins.json` (the pin map) under the output
+folder.  Bad input (0 rows or columns, a negative or off-grid size, an unknown
+kind or kit, a size below the rules) gives one error line and exit status 2
+and writes nothing.  The same input gives the same bytes.
+
+Block ports, in this order: `WLB[0..R-1]`, `RWL[0..R-1]`, `BL[0..C-1]`,
+`RBL[0..C-1]`, `W0[0..C-1]`, `W1[0..C-1]`, `VDD`, `VSS`, each labelled on
+metal in the top cell (WLB and RWL on met1 at the left frame column; BL, RBL,
+W0 and W1 on met2 at the bottom, in the assist slices; VDD and VSS on the
+lowest strap's met1 rails).  Blocks of up to 16 cells also label, as named
+inner nets, `Q_r_c` and `QB_r_c` on li and `GND1_c`, `GND2_c` on met2, so
+benches can probe them in the extracted netlist.
+
+## Blocks (`make blocks`)
+
+| block | what |
+|---|---|
+| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice |
+| sram5ta_2x2 | four live cells, rows and columns mirrored |
+
+Every block, bottom to top: one assist slice per live column, a strap row,
+the frame's bottom dummy row, the live rows, the top dummy row, a strap row;
+dummy columns left and right.  A run of at most `tiler.rows_between_straps`
+rows lies between two straps (the kit's latch-up rules LU.2/LU.3, 15 um).
+
+## Layout
+
+```
+snetile/tech.py      layers and the logic rules used, each with its rule name
+snetile/sizing.py    device sizes (one place)
+snetile/layout/      route.py (shapes, contacts), bit5ta.py (cell and dummies), strap.py, assist.py, mos.py
+snetile/tiler.py     placement, mirroring, frame, straps, block pins
+snetile/netlist.py   SPICE from the leaves' device lists and the placement
+snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
+signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
+tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
+docs/review.md       how each design-review finding is answered
+```
