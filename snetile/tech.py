@@ -85,6 +85,7 @@ LICON_NPC_S = Rule(90, "licon.4")          # licon on diff to npc
 IMP_W = Rule(380, "nsd.1")                  # nsdm/psdm width (psd.1 the same)
 IMP_S = Rule(380, "nsd.2")
 IMP_ENC_DIFF = Rule(125, "nsd.5a")          # psd.5a the same
+IMP_ENC_TAP = Rule(125, "psd.5b")           # implant enclosure of a tap (nsd.5b the same)
 
 # li1
 LI_W = Rule(170, "li.1")
@@ -136,9 +137,3 @@ def um(v):
     """Micrometres of a length in nm."""
     return v * DBU_UM
 
-
-# Rules used by mos.py and assist.py
-IMP_ENC_TAP = Rule(125, "psd.5b")           # psdm enclosure of a P tap (nsd.5b the same for nsdm)
-
-# RULES again, so that it lists the rules above as well
-RULES = {v.rule + ":" + k: int(v) for k, v in list(globals().items()) if isinstance(v, Rule)}

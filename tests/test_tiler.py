@@ -56,10 +56,30 @@ def test_shared_contacts_coincide(t22, drawn):
     assert len(own & _placed(t22, layout, cells, below, "licon")) == 2
     # RBL, GND1, GND2 contacts on the face with the mirrored row above
     assert len(own & _placed(t22, layout, cells, above, "licon")) == 3
-    # the WLB poly contact on the face with the mirrored column to the left
-    assert len(own & _placed(t22, layout, cells, left, "licon")) == 1
+    # a dummy column draws no WLB contact of its own: the live cell's serves both
+    assert len(own & _placed(t22, layout, cells, left, "licon")) == 0
     # vias of the shared column-line stacks coincide too
     assert len(_placed(t22, layout, cells, a, "via") & _placed(t22, layout, cells, above, "via")) == 3
+
+
+def test_wlb_contact_shared_by_mirrored_columns():
+    t = tiler.tile("5ta", 1, 3, S)
+    layout = compiler.build_layout(t, S)
+    cells = {c.name: c for c in layout.each_cell()}
+    a, b = t.place_of(0, 1), t.place_of(0, 2)
+    assert b.x - a.x == t.leaves["bit5ta"].width and a.my and not b.my
+    shared = _placed(t, layout, cells, a, "licon") & _placed(t, layout, cells, b, "licon")
+    assert len(shared) == 1
+    (x0, y0, x1, y1), = shared
+    assert (x0 + x1) // 2 == b.x          # centred on the shared x = 0 face
+
+
+def test_block_outline_is_the_grid():
+    for rows, cols in ((1, 1), (2, 2), (1, 3)):
+        t = tiler.tile("5ta", rows, cols, S)
+        layout = compiler.build_layout(t, S)      # keep the layout alive while its cell is read
+        box = layout.top_cell().bbox()
+        assert (box.left, box.bottom, box.right, box.top) == (0, 0, t.width, t.height)
 
 
 def test_nwell_runs_unbroken(t22, drawn):

@@ -194,14 +194,19 @@ def draw(cv, g, mode):
         cv.rect("poly", cut, g.gw[0], g.W - cut, g.gw[1])
         wx = cut + T.POLY_ENC_LICON_2 + hc
     wy = g.wlb_licon + hc
-    cv.poly_contact(wx, wy, long_x=True, li_vertical=False)
     n = T.NPC_ENC_LICON
-    # npc.2: reach y = 0 so that this npc and the mirrored row's merge; a cut
-    # pad's npc also spans the live pad's npc on the edge, so the union has no notch.
-    cv.rect("npc", min(wx, 0) - hc - n, 0, wx + hc + n, wy + hc + n)
+    if mode != "dummy_col":
+        # A dummy column draws no WLB contact: its poly line is joined to its
+        # live neighbour's, and a contact of its own would stand out of the
+        # block where the column is mirrored with its x = 0 face outside.
+        cv.poly_contact(wx, wy, long_x=True, li_vertical=False)
+        # npc.2: reach y = 0 so that this npc and the mirrored row's merge; a
+        # cut pad's npc reaches x = 0, where the mirrored neighbour's meets it.
+        cv.rect("npc", wx - hc - n if mode == "live" else 0, 0, wx + hc + n, wy + hc + n)
     if row_lines:
-        cv.rect("li", wx - hc - e, g.wlb_licon, wx + hc + e, g.m1_wlb[1] - T.M1_ENC_MCON)
-        cv.mcon(wx, _mid(g.m1_wlb), m1_long_x=True)
+        if mode == "live":
+            cv.rect("li", wx - hc - e, g.wlb_licon, wx + hc + e, g.m1_wlb[1] - T.M1_ENC_MCON)
+            cv.mcon(wx, _mid(g.m1_wlb), m1_long_x=True)
         cv.rect("met1", 0, g.m1_wlb[0], g.W, g.m1_wlb[1])
     else:
         # Tie WLB to BL: along y just above the BL bar, then down into the bar.

@@ -15,7 +15,7 @@ A figure names the run that made it.
 | R4 faults crash instead of failing; a pattern run may compare nothing | Q, QB, GND1 and GND2 of every live cell of sram5ta_1x1 and sram5ta_2x2 are labelled in the top cell (tests/test_tiler.py::test_ports_and_probes; the extracted netlist keeps the names, see below); gnd_short was first run alone with `signoff run signoff/sram5ta.toml --only faults`; the pattern parts come with the pattern bench (step 4) | partly answered; pattern part open |
 | R5 the leakage bench counts the frame | the leak bench with the frame's own current removed (step 5) | open |
 | R6 CI does not build what signoff checks; faults rebuild nothing | `make blocks` recompiles every block on every call (a phony target, so a patched source can never leave an old GDS), `make test` depends on it, and the fault gnd_short has build = "make blocks" and is caught by lvs in `signoff run` | answered |
-| R7 a removed strap may go uncaught | straps as sparse as LU.2/LU.3 allow: snetile/tiler.py rows_between_straps, tests/test_tiler.py::test_strap_runs; the fault strap_removed comes with the 16-row blocks (step 3) | partly answered; fault open |
+| R7 a removed strap may go uncaught | straps as sparse as LU.2/LU.3 allow: snetile/tiler.py rows_between_straps (18 grid rows at the start sizes), tests/test_tiler.py::test_strap_runs; the probe docs/probes/latch-up/probe.py with `signoff run build/probe-latch-up/lu.toml --only drc` (2026-12-25) passed a run of 18 rows and failed runs of 19 and 22 rows on Magic's LU.2 and LU.3, so the run sits at the limit and no strap can go; the fault strap_removed comes with the 16-row blocks (step 3) | partly answered; fault open |
 | R8 the Liberty check has no budget | the views work (step 10) | open |
 | R9 issues too large and out of order | work follows the re-cut order; this first part is step 1 (leaf, frame, assist, tiler and netlister for sram5ta_1x1 and sram5ta_2x2, fault gnd_short) | answered by the order of work |
 | R10 characterisation has no count and erases its results | `make characterise` in chunks with their own output folders (step 8) | open |
