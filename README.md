@@ -45,12 +45,24 @@ lowest strap's met1 rails).  Blocks of up to 16 cells also label, as named
 inner nets, `Q_r_c` and `QB_r_c` on li and `GND1_c`, `GND2_c` on met2, so
 benches can probe them in the extracted netlist.
 
+## Leaves (start sizes of `snetile/sizing.py`)
+
+| leaf | what | x pitch x y pitch (um) |
+|---|---|---|
+| bit5ta | the 5TA cell (PG 0.45/0.18, PD 0.80/0.15, PR 0.70/0.15) | 5.250 x 1.565 |
+| edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 5.250 x 1.565 |
+| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 5.250 x 1.800 |
+| assist5ta | M1 to M4 of architecture 2.2, 5 fingers of 4.0/0.15 each | 5.250 x 9.840 |
+
 ## Blocks (`make blocks`)
 
-| block | what |
-|---|---|
-| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice |
-| sram5ta_2x2 | four live cells, rows and columns mirrored |
+| block | what | width x height (um) | area (um2, signoff's lvs figure) |
+|---|---|---|---|
+| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 15.750 x 18.135 | 285.63 |
+| sram5ta_2x2 | four live cells, rows and columns mirrored | 21.000 x 19.700 | 413.7 |
+
+The areas are the figures CELL.area_um2 of `signoff run signoff/sram5ta.toml`
+(run of 2026-12-25 on the commit that adds this table).
 
 Every block, bottom to top: one assist slice per live column, a strap row,
 the frame's bottom dummy row, the live rows, the top dummy row, a strap row;
@@ -68,5 +80,6 @@ snetile/netlist.py   SPICE from the leaves' device lists and the placement
 snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
-docs/review.md       how each design-review finding is answered
+docs/review.md       how each design-review finding and second-review case is answered
+docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md)
 ```

@@ -20,3 +20,16 @@ A figure names the run that made it.
 | R9 issues too large and out of order | work follows the re-cut order; this first part is step 1 (leaf, frame, assist, tiler and netlister for sram5ta_1x1 and sram5ta_2x2, fault gnd_short) | answered by the order of work |
 | R10 characterisation has no count and erases its results | `make characterise` in chunks with their own output folders (step 8) | open |
 | R11 sixteen cycles cannot hold a full-array pattern | the pattern bench (step 4) | open |
+
+## Second review
+
+The cases of the second review of the plan, each checked by the shortest
+simulation that shows it: docs/probes/second-review/report.md, made by
+`sh docs/probes/second-review/run.sh case1`, `... case2` and `... case2long`
+(2026-12-25). Both probes use a schematic netlist of the cell and slice at the
+start sizes, not the extracted blocks.
+
+| case | what held | answer | status |
+|---|---|---|---|
+| 1 hold measured on one cell, but 16 rows of equal data lower the margin | held in sign, smaller than estimated: at tt, 1.8 V, 25 C the 16-row column holding Q=0 gave 96.0 mV against 124.9 mV for one cell on its own slice (125 C: 136.5 against 205.5 mV); grounds held at VSS in standby gave 138.8 mV; no picture reaches 150 mV at the start sizes; sf, 1.62 V, -40 C gave no trusted figure (the methods disagree) | the hold bench runs on the one-cell block and on the 16-row column with the other rows holding the victim's value, both values, lesser reported; the standby bias is a variable of the sizing study; written into row sram5ta:spec:hold_snm of signoff/pending | not built yet; listed |
+| 2 repeated writes to one row drain the other rows, and the bench stops at 15 writes | held in part: no victim flipped (1000 writes at tt, 25 C; 200 at ss, 125 C and sf, -40 C), but the loss is front-loaded and never restored between writes: the victim's '1' node, the gate of its read transistor, fell from 1.797 V to 0.418 V after 1000 writes at tt, 25 C, and the other rows' '1' nodes to 0.41-0.49 V | the disturb bench writes one row until the level settles, by a stated count, reports both values and reads the victim after the burst; the write scheme, assist and standby bias that set the loss belong to the polarity and sizing study; written into row brief:stretch:column_disturb of signoff/pending | not built yet; listed |
