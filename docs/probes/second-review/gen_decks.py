@@ -2,7 +2,8 @@
 """Writes the second-review probe decks (case1_*.cir, case2_*.cir) beside this file.
 
 The decks are committed as generated; this script only keeps their differences
-(corner, supply, temperature, data) in one place. Run it from this folder.
+(corner, supply, temperature, data) in one place. It writes beside itself from any
+folder; run.sh calls it before each run.
 """
 import os
 
