@@ -31,6 +31,10 @@ class Device:
     w: int                  # nm
     l: int                  # nm
     nf: int = 1             # fingers drawn; w is the total
+    drain_area: int = None          # nm2, the drain diffusion this device owns
+    drain_perimeter: int = None     # nm, gate edge included (the kit's models take permod = 1)
+    source_area: int = None
+    source_perimeter: int = None
 
     def nets(self):
         return (self.d, self.g, self.s, self.b)

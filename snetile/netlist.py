@@ -4,7 +4,8 @@ lists and the tiler's placement (never from the layout).
 One subcircuit per leaf that holds devices, then the block's subcircuit with
 one instance per placed leaf.  Leaves without devices (the straps) join nets
 by metal only and are not instantiated.  Devices are the kit's subcircuits
-sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with w and l in um.
+sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with w and l in um and
+their junctions, ad and as in um2, pd and ps in um.
 """
 
 from . import __version__
@@ -17,10 +18,39 @@ def _um(nm):
     return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
 
 
+def _um2(nm2):
+    """An area in nm2 as um2 text, exact."""
+    return f"{nm2 // 10**6}.{nm2 % 10**6:06d}".rstrip("0").rstrip(".")
+
+
+def _split(total, parts):
+    """`total` in `parts` whole numbers that differ by at most one and add up to it."""
+    base, extra = divmod(total, parts)
+    return [base + (1 if k < extra else 0) for k in range(parts)]
+
+
 def device_line(dev):
+    """The device's SPICE: one line, or one line per finger when it has several."""
     if dev.kind not in MODEL:
         raise ValueError(f"device {dev.name}: unknown kind {dev.kind}")
-    return f"X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {MODEL[dev.kind]} w={_um(dev.w)} l={_um(dev.l)}"
+    junction = (dev.drain_area, dev.source_area, dev.drain_perimeter, dev.source_perimeter)
+    if any(not isinstance(v, int) or isinstance(v, bool) or v < 0 for v in junction):
+        raise ValueError(f"device {dev.name}: no drain and source areas and perimeters")
+    if not isinstance(dev.nf, int) or dev.nf < 1 or dev.w % dev.nf:
+        raise ValueError(f"device {dev.name}: {dev.w} nm is not {dev.nf} equal fingers")
+
+    # Fingers are written as separate devices of w/nf, each with an equal share
+    # of the junctions, because the kit's subcircuit scales its corner vth
+    # shift with the w it is given: one line with nf would shift a finger as if
+    # it were as wide as the whole device (at sf, -40 C about 5 mV, and 14 %
+    # less off-current for 5 x 4 um).  Bins are chosen on w/nf either way.
+    ad, as_, pd, ps = (_split(v, dev.nf) for v in junction)
+    lines = []
+    for k in range(dev.nf):
+        name = dev.name if dev.nf == 1 else f"{dev.name}_{k}"
+        lines.append(f"X{name} {dev.d} {dev.g} {dev.s} {dev.b} {MODEL[dev.kind]} w={_um(dev.w // dev.nf)} "
+                     f"l={_um(dev.l)} ad={_um2(ad[k])} as={_um2(as_[k])} pd={_um(pd[k])} ps={_um(ps[k])}")
+    return "\n".join(lines)
 
 
 def _wrap(head, words, width=100):

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from snetile import netlist, sizing, tiler
-from snetile.layout import bit5ta
+from snetile.layout import assist, bit5ta
 
 S = sizing.DEFAULT["5ta"]
 
@@ -51,13 +51,17 @@ def test_devices_equal_leaf_records(rows, cols):
     t = tiler.tile("5ta", rows, cols, S)
     subs = parse(netlist.block_spice(t))
     got = sorted(flatten(subs, t.name))
-    want = sorted((f"X{inst}/X{d.name}", netlist.MODEL[d.kind], d.d, d.g, d.s, d.b,
-                   netlist._um(d.w), netlist._um(d.l)) for inst, d in netlist.flat_devices(t))
+    # a device of nf fingers is written as nf devices of w/nf
+    want = sorted((f"X{inst}/X{d.name}" + (f"_{k}" if d.nf > 1 else ""), netlist.MODEL[d.kind],
+                   d.d, d.g, d.s, d.b, netlist._um(d.w // d.nf), netlist._um(d.l))
+                  for inst, d in netlist.flat_devices(t) for k in range(d.nf))
     assert got == want
     live = [x for x in got if "/Xxb_" in x[0] or x[0].startswith("Xxb_")]
     n_frame = (rows + 2) * (cols + 2) - rows * cols
     assert len(live) == 5 * (rows * cols + n_frame)
-    assert len(got) == len(live) + 4 * cols          # one assist slice (M1 to M4) per column
+    nf = assist.geometry(S).nf
+    assert nf > 1
+    assert len(got) == len(live) + 4 * nf * cols     # one assist slice (M1 to M4) per column
     kinds = {x[1] for x in got}
     assert kinds == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 

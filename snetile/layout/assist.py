@@ -303,9 +303,19 @@ def _via(cv, cx, cy, m1_long_x):
 
 def devices(s):
     g = geometry(s)
-    l = s.sw.l
-    return [Device(dev, "nfet", d=DRAIN[dev], g=GATE[dev], s="VSS", b="VSS", w=g.total, l=l, nf=g.nf)
-            for dev in ("M1", "M2", "M3", "M4")]
+    shares = mos.junctions(g.row)
+    out = []
+    for dev in ("M1", "M2", "M3", "M4"):
+        owned = {"drain": [0, 0], "source": [0, 0]}
+        for k in range(g.first[dev], g.first[dev] + g.nf):
+            for column, share in ((k, shares[k][0]), (k + 1, shares[k][1])):
+                side = owned["drain" if g.row.sd[column] == DRAIN[dev] else "source"]
+                side[0] += share[0]
+                side[1] += share[1]
+        out.append(Device(dev, "nfet", d=DRAIN[dev], g=GATE[dev], s="VSS", b="VSS", w=g.total, l=s.sw.l, nf=g.nf,
+                          drain_area=owned["drain"][0], drain_perimeter=owned["drain"][1],
+                          source_area=owned["source"][0], source_perimeter=owned["source"][1]))
+    return out
 
 
 def leaf(s):

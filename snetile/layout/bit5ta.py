@@ -288,13 +288,45 @@ def devices(s, mode="live"):
     if mode in ("dummy_row", "corner"):
         net["RWL"], net["WLB"] = "RBL", "BL"
     q, qb, rwl, wlb = net["Q"], net["QB"], net["RWL"], net["WLB"]
+    inner, edge = junctions(geometry(s))
     return [
-        Device("PG1", "pfet", d=q, g=wlb, s="BL", b="VDD", w=s.pg.w, l=s.pg.l),
-        Device("PG2", "pfet", d=qb, g=wlb, s="BL", b="VDD", w=s.pg.w, l=s.pg.l),
-        Device("PD1", "nfet", d=q, g=qb, s="GND1", b="VSS", w=s.pd.w, l=s.pd.l),
-        Device("PD2", "nfet", d=qb, g=q, s="GND2", b="VSS", w=s.pd.w, l=s.pd.l),
-        Device("PR1", "nfet", d="RBL", g=qb, s=rwl, b="VSS", w=s.pr.w, l=s.pr.l),
+        Device("PG1", "pfet", d=q, g=wlb, s="BL", b="VDD", w=s.pg.w, l=s.pg.l, **_owned(inner["P1"], edge["P1"])),
+        Device("PG2", "pfet", d=qb, g=wlb, s="BL", b="VDD", w=s.pg.w, l=s.pg.l, **_owned(inner["P2"], edge["P2"])),
+        Device("PD1", "nfet", d=q, g=qb, s="GND1", b="VSS", w=s.pd.w, l=s.pd.l, **_owned(inner["N2"], edge["N2"])),
+        Device("PD2", "nfet", d=qb, g=q, s="GND2", b="VSS", w=s.pd.w, l=s.pd.l, **_owned(inner["N3"], edge["N3"])),
+        Device("PR1", "nfet", d="RBL", g=qb, s=rwl, b="VSS", w=s.pr.w, l=s.pr.l, **_owned(edge["N1"], inner["N1"])),
     ]
+
+
+def junctions(g):
+    """Area (nm2) and perimeter (nm) of each stripe's two diffusions, as two dicts: inner and edge.
+
+    Every stripe holds one gate.  Its edge side is the contact on a row edge,
+    which the mirrored neighbour row shares.  Each device owns the diffusion
+    up to the tile edge, and that edge is left out of its perimeter, so the two
+    halves add up to the drawn region.  The gate edge is counted (permod = 1),
+    as Magic counts it.
+    """
+    def side(w, length, at_edge):
+        return w * length, w + 2 * length + (0 if at_edge else w)
+
+    inner, edge = {}, {}
+    # P stripes: BL from y = 0 up to the WLB gate, Q or QB above it.
+    for name, (x0, x1) in (("P1", g.p1), ("P2", g.p2)):
+        inner[name] = side(x1 - x0, g.p_top - g.gw[1], False)
+        edge[name] = side(x1 - x0, g.gw[0], True)
+    # N stripes: Q, QB or RWL below the gate, RBL, GND1 or GND2 from it up to y = H.
+    for name, (x0, x1), dev, yc in (("N1", g.n1, "pr", g.y_qb), ("N2", g.n2, "pd", g.y_qb),
+                                    ("N3", g.n3, "pd", g.y_q)):
+        gate0 = yc - _half(g_l(g, dev))
+        inner[name] = side(x1 - x0, gate0 - g.n_bot[name], False)
+        edge[name] = side(x1 - x0, g.H - gate0 - g_l(g, dev), True)
+    return inner, edge
+
+
+def _owned(drain, source):
+    return {"drain_area": drain[0], "drain_perimeter": drain[1],
+            "source_area": source[0], "source_perimeter": source[1]}
 
 
 LEAF_NAMES = {"live": "bit5ta", "dummy_col": "edge5ta_col", "dummy_row": "edge5ta_row", "corner": "corner5ta"}

@@ -125,6 +125,39 @@ class Row:
         return (u, v) if self.axis == "x" else (v, u)
 
 
+def junctions(row):
+    """Each gate's diffusion (area nm2, perimeter nm) on its low and high side, in gate order.
+
+    A contact column between two gates is split in halves along the row, one
+    for each finger, and a column at a row end belongs wholly to its one gate.
+    A share's perimeter counts its gate edge (permod = 1) and its two sides
+    along the row, but not the cut between two halves, so the shares of a
+    column add up to the drawn column, as Magic splits it.
+    """
+    n = len(row.gates)
+    du = row.diff_u()
+    w = row.w
+    out = []
+    for k in range(n):
+        a, b = row.gate_u(k)
+        if k == 0:
+            low = (w * (a - du[0]), 2 * (w + a - du[0]))
+        else:
+            low = _half_share(w, a - row.gate_u(k - 1)[1], upper=True)
+        if k == n - 1:
+            high = (w * (du[1] - b), 2 * (w + du[1] - b))
+        else:
+            high = _half_share(w, row.gate_u(k + 1)[0] - b, upper=False)
+        out.append((low, high))
+    return out
+
+
+def _half_share(w, length, upper):
+    """One finger's half of an inner contact column; the upper half takes the odd nanometre."""
+    h = length - length // 2 if upper else length // 2
+    return w * h, w + 2 * h
+
+
 def plan(gates, sd, l, w, u0, v0, axis="y"):
     return Row(l=int(l), w=int(w), gates=tuple(gates), sd=tuple(sd), u0=int(u0), v0=int(v0), axis=axis)
 

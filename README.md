@@ -33,7 +33,18 @@ served by PyPI at the pinned versions; nothing else is imported.
 
 writes `NAME.gds`, `NAME.spice` (hierarchical, from the leaves' device lists
 and the tiler's placement) and `NAME.pins.json` (the pin map) under the output
-folder.  Bad input (0 rows or columns, a negative or off-grid size, an unknown
+folder.  Every device line carries its drain and source junctions (ad, as, pd,
+ps), computed from the leaf's own geometry.  A diffusion shared with the
+mirrored neighbour row is split at the tile edge, and one shared by two fingers
+halfway between their gates.  Each share's perimeter counts its gate edge
+(the kit's models use permod = 1) but not the cut, which is how Magic counts
+them, so the live cell's figures equal the extracted ones.  The 125 nm that a
+row's edge contacts reach into a strap belongs to no device.  A device of nf
+fingers is written as nf devices of w/nf, because the kit's subcircuit scales
+its corner threshold shift with the w it is given, and one line with nf would
+shift every finger as if it were as wide as the whole device.
+
+Bad input (0 rows or columns, a negative or off-grid size, an unknown
 kind or kit, a size below the rules) gives one error line and exit status 2
 and writes nothing.  The same input gives the same bytes.
 
