@@ -76,3 +76,15 @@ def flat_devices(tiling):
             out.append((p.name, d.__class__(d.name, d.kind, nets[d.d], nets[d.g], nets[d.s], nets[d.b],
                                             d.w, d.l, d.nf)))
     return out
+
+
+def standby_sources(ports, vdd):
+    """DC sources that hold every block port at its standby level of the signal table."""
+    from . import signals
+
+    standby = signals.table()["standby"]
+    lines = []
+    for port in ports:
+        signal, _ = signals.port_signal(port)
+        lines.append(f"{signals.source_name(port)} {port} 0 {signals.volts(standby.level(signal), vdd):.6g}")
+    return "\n".join(lines) + "\n"
