@@ -354,7 +354,8 @@ def document(results, checks, commit, version):
         "## Evidence",
         "",
         f"Each case compiles {BLOCK} (the live cell, its frame dummies and the column's assist slice) and drives "
-        f"its ports from `snetile/stimulus.py` with the reading under test. The stored state is set by `.ic` on "
+        f"its ports from `snetile/stimulus.py` with the reading under test. The block is the netlister's "
+        f"SPICE, not an extraction, and its devices carry no junction areas yet. The stored state is set by `.ic` on "
         f"Q_0_0 and QB_0_0, which fixes only the initial solution, and the cell then stands by "
         f"{_ns(HOLD_BEFORE)} ns. The state is checked at the end of that standby, just before W0/W1 move. After "
         f"the write cycle the cell stands by {_ns(SETTLE_AFTER)} ns, and Q and QB are read {_ns(after)} ns after "
