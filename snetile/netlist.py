@@ -8,6 +8,8 @@ sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with w and l in um and
 their junctions, ad and as in um2, pd and ps in um.
 """
 
+from dataclasses import replace
+
 from . import __version__
 
 MODEL = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -103,8 +105,7 @@ def flat_devices(tiling):
         lf = tiling.leaves[p.leaf]
         nets = dict(p.nets)
         for d in lf.devices:
-            out.append((p.name, d.__class__(d.name, d.kind, nets[d.d], nets[d.g], nets[d.s], nets[d.b],
-                                            d.w, d.l, d.nf)))
+            out.append((p.name, replace(d, d=nets[d.d], g=nets[d.g], s=nets[d.s], b=nets[d.b])))
     return out
 
 

@@ -15,11 +15,11 @@ DEVICE = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 # The kit's ngspice settings (BSIM nf handling, no model check), one thread.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-# Lines of an ngspice log that void a run.
+# Lines of an ngspice log that void a run.  Failed gmin or source stepping is only a
+# warning: ngspice falls back to a transient operating point and says 'Error' if that fails too.
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"could not find a valid modelname|no such vector|is not available|singular matrix|"
-                   r"is not a valid|unknown (subckt|model|parameter)|gmin stepping failed|"
-                   r"source stepping failed|iteration limit reached",
+                   r"is not a valid|unknown (subckt|model|parameter)",
                    re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

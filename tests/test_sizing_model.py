@@ -1,0 +1,170 @@
+"""The hand analysis on made-up devices whose answers are known in closed form."""
+
+import math
+
+import numpy as np
+import pytest
+
+from snetile import sizing
+from snetile.sizing import Bias, Dev, Point, Sizes5TA
+
+U = 8.617333262e-5 * 298.15          # thermal voltage at 25 C
+
+
+class Expo:
+    """A device that only leaks: i0 exp(vgs / (n U)) (1 - exp(-vds / U)); no GIDL, no junction."""
+
+    def __init__(self, i0, n=1.3, vth=0.45):
+        self.i0, self.n, self.vth = i0, n, vth
+
+    def ich(self, vgs, vds, vsb=0.0):
+        vgs, vds = np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float)
+        return self.i0 * np.exp(vgs / (self.n * U)) * (1 - np.exp(-vds / U))
+
+    def ich_signed(self, vgs, vds, vsb=0.0):
+        vds = np.asarray(vds, dtype=float)
+        return np.sign(vds) * self.ich(np.where(vds >= 0, vgs, np.asarray(vgs) - vds), np.abs(vds))
+
+    def igidl(self, vdg):
+        return np.zeros_like(np.asarray(vdg, dtype=float))
+
+    def ijunc(self, vr, area, perim):
+        return np.zeros_like(np.asarray(vr, dtype=float))
+
+
+class FakeFits:
+    """fits.device() for made-up devices: the pfet leaks ip, the nfet i0n at vgs = 0."""
+
+    def __init__(self, ip=1e-12, i0n=1e-15, n=1.3):
+        self.ip, self.i0n, self.n = ip, i0n, n
+
+    def device(self, kind, w, l, corner, temp):
+        if kind == "pfet":
+            return Expo(self.ip, 1e9)           # n huge: a constant current source at any vgs
+        return Expo(self.i0n * w / 1000.0, self.n)
+
+
+S = Sizes5TA(pg=Dev(420, 180), pd=Dev(1000, 180))
+P = Point("tt", 1.8, 25)
+
+
+def closed_form_output(ip, i_n, vdd):
+    # ip (1 - e^{-(vdd-x)/U}) = i_n (1 - e^{-x/U}); with a = e^{-x/U}, b = e^{-vdd/U}:
+    # i_n a^2 + (ip - i_n) a - ip b = 0
+    b = math.exp(-vdd / U)
+    # the positive root, in the form that does not cancel
+    D = ip - i_n
+    root = math.sqrt(D * D + 4 * i_n * ip * b)
+    a = 2 * ip * b / (D + root) if D >= 0 else (root - D) / (2 * i_n)
+    return -U * math.log(a)
+
+
+@pytest.mark.parametrize("y", [0.0, 0.1, 0.2, 0.25, 0.3, 0.5])
+def test_half_cell_against_closed_form(y):
+    fits = FakeFits()
+    d = sizing.Devices(fits, S, P)
+    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    i_n = 1e-15 * 1.0 * math.exp(y / (1.3 * U))
+    assert float(half.output([y])[0]) == pytest.approx(closed_form_output(1e-12, i_n, 1.8), abs=1e-6)
+
+
+def test_trip_point_follows_the_leakage_ratio():
+    # the half-cell output crosses VDD/2 where i_n equals ip: y = n U ln(ip / i0)
+    fits = FakeFits(ip=1e-12, i0n=1e-15)
+    d = sizing.Devices(fits, S, P)
+    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    ys = np.linspace(0, 0.5, 5001)
+    out = half.output(ys)
+    trip = ys[np.argmin(np.abs(out - 0.9))]
+    assert trip == pytest.approx(1.3 * U * math.log(1e3), abs=2e-3)
+
+
+def test_hold_margin_rises_with_the_ratio():
+    low = sizing.hold(FakeFits(ip=1e-13), S, P)["snm"]
+    high = sizing.hold(FakeFits(ip=1e-11), S, P)["snm"]
+    # a hundred times more pull-up moves the trip by n U ln(100)
+    assert high - low == pytest.approx(1.3 * U * math.log(100), rel=0.1)
+    assert sizing.hold(FakeFits(ip=1e-12), S, P)["lobe_q0"] == pytest.approx(
+        sizing.hold(FakeFits(ip=1e-12), S, P)["lobe_q1"], abs=1e-4)
+
+
+def test_lesser_lobe_of_unequal_halves_both_orders():
+    weak = sizing.HalfCell(sizing.Devices(FakeFits(ip=1e-13), S, P), sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    strong = sizing.HalfCell(sizing.Devices(FakeFits(ip=1e-11), S, P), sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    a = sizing.butterfly_lobes(weak, strong, 1.8)
+    b = sizing.butterfly_lobes(strong, weak, 1.8)
+    assert a[0] != pytest.approx(a[1], abs=0.01)
+    assert min(a) == pytest.approx(min(b), abs=2e-3)
+    assert a[0] == pytest.approx(b[1], abs=2e-3) and a[1] == pytest.approx(b[0], abs=2e-3)
+
+
+def test_leakage_is_the_access_device_current():
+    fits = FakeFits(ip=2e-12, i0n=1e-18)
+    leak = sizing.leak_5ta(fits, S, P)
+    # PG2 carries ip into the '0' node; PG1 only what the off PD takes
+    for v in leak.values():
+        assert v == pytest.approx(2e-12, rel=0.01)
+
+
+def test_no_held_state_is_an_error():
+    # the pull-down leaks more than the pull-up: the '1' cannot be held
+    fits = FakeFits(ip=1e-16, i0n=1e-13)
+    d = sizing.Devices(fits, S, P)
+    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    with pytest.raises(sizing.ModelError):
+        sizing.held_state(half, half, True)
+
+
+@pytest.mark.parametrize("values,expected", [
+    ({"a": 3.0, "b": 1.0}, ("b", 1.0)), ({"b": 1.0, "a": 3.0}, ("b", 1.0)),
+])
+def test_worst_point_either_order(values, expected):
+    assert sizing.worst(values) == expected
+
+
+@pytest.mark.parametrize("values,expected", [({"q0": 2e-12, "q1": 5e-12}, 5e-12), ({"q1": 5e-12, "q0": 2e-12}, 5e-12)])
+def test_larger_state_either_order(values, expected):
+    assert sizing.larger_state(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(sizing.ModelError):
+        sizing.worst({})
+    with pytest.raises(sizing.ModelError):
+        sizing.larger_state({})
+
+
+def test_limits_come_from_the_locked_file():
+    rows = sizing.limits()
+    assert rows["hold_snm"] == ("hold.snm_mv", 150, None)
+    assert rows["leakage_ratio"][1] == 3.0
+    assert rows["write_time"][2] == 2.0
+
+
+@pytest.mark.parametrize("row,value,ok", [
+    ("hold_snm", 150.0, True), ("hold_snm", 149.99, False),
+    ("write_margin", 300.0, True), ("write_margin", 299.99, False),
+    ("read_current", 40.0, True), ("read_current", 39.99, False),
+    ("write_time", 2.0, True), ("write_time", 2.001, False),
+    ("leakage_ratio", 3.0, True), ("leakage_ratio", 2.999, False),
+    ("hold_snm", float("nan"), False), ("hold_snm", None, False),
+])
+def test_just_past_each_limit(row, value, ok):
+    _, lo, hi = sizing.limits()[row]
+    assert sizing.meets(value, lo, hi) is ok
+
+
+def test_missing_or_garbled_specification_fails(tmp_path):
+    with pytest.raises(sizing.ModelError):
+        sizing.limits(str(tmp_path / "none.toml"))
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\nname = ")
+    with pytest.raises(sizing.ModelError):
+        sizing.limits(str(bad))
+
+
+def test_bad_bias_fails():
+    with pytest.raises(sizing.ModelError):
+        Bias(grounds="floating")
+    with pytest.raises(sizing.ModelError):
+        Bias(wlb_offset=-0.1)
