@@ -217,15 +217,12 @@ def draw(cv, s):
     # The top source strip: met1 left and right of the W1 via, joined by its li.
     u = src[-1]
     end = HC + T.M1_ENC_MCON_2
-    left = [v for v in row.mcon_v() if v + end <= g.w1_cut[0]]
-    right = [v for v in row.mcon_v() if v - end >= g.w1_cut[1]]
-    if not left:
-        raise ValueError("no room for the top source strip's mcon left of the W1 via")
+    left, right, right_x0 = top_strip_mcons(g)
     for v in left + right:
         cv.rect("mcon", v - HC, u - HC, v + HC, u + HC)
     cv.rect("met1", g.spine[0], u - hs, left[-1] + end, u + hs)
     if right:
-        cv.rect("met1", right[0] - end, u - hs, right[-1] + end, u + hs)
+        cv.rect("met1", right_x0, u - hs, right[-1] + end, u + hs)
 
     # Drains: a via on each strip up to its ground's line (via.5a along the strip).
     for i, n in enumerate(row.sd):
@@ -276,6 +273,29 @@ def draw(cv, s):
     for name, (y0, y1) in g.lines.items():
         bit5ta.column_line(cv, g.x[name], y0, y1)
     return g
+
+
+def top_strip_mcons(g):
+    """The top source strip's mcons left and right of the W1 via, and where the right met1 starts.
+
+    A right piece of one or two mcons can fall short of m1.6, so it grows
+    left towards the via's m1.2 keep-out; where even that is too small, the
+    right mcons are left out and the strip's li alone joins them.
+    """
+    T = tech
+    end = HC + T.M1_ENC_MCON_2
+    strip_h = 2 * (HC + T.M1_ENC_MCON)
+    left = [v for v in g.row.mcon_v() if v + end <= g.w1_cut[0]]
+    right = [v for v in g.row.mcon_v() if v - end >= g.w1_cut[1]]
+    if not left:
+        raise ValueError("no room for the top source strip's mcon left of the W1 via")
+    if not right:
+        return left, [], None
+    x1 = right[-1] + end
+    x0 = min(right[0] - end, x1 - tech.snap(-(-T.M1_AREA // strip_h)))
+    if x0 < g.w1_cut[1]:
+        return left, [], None
+    return left, right, x0
 
 
 def _device_of(g, i):

@@ -102,7 +102,11 @@ def geometry(s):
     # contact: its li pad (li.5 to left and right) stays li.3/2 off y = 0 and
     # its poly pad poly.2/2.
     wlb_licon = tech.snap(max(_half(T.LI_S), _half(T.POLY_S) + T.POLY_ENC_LICON))
-    n_bot_min = wlb_licon + T.LICON + T.POLY_LICON_DIFF_S    # licon.14 to the n stripes above
+    # N1 and N2 stay licon.14 above the WLB licon.  A dummy row also runs its
+    # WLB-to-BL tie in li at the licon's height under N1 and N2, so their low
+    # contacts' li pads keep li.3 from it.
+    n_bot_min = wlb_licon + T.LICON + max(T.POLY_LICON_DIFF_S,
+                                          T.LI_S + T.LI_ENC_LICON_2 - T.DIFF_ENC_LICON)
 
     # QB pad above P2: licon.9 + psdm.5a (235 nm) from the top of P2.
     y_qb = p_top + T.POLY_LICON_PDIFF_S + hc
