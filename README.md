@@ -92,5 +92,6 @@ snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
 docs/review.md       how each design-review finding and second-review case is answered
-docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md)
+docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
+                     sizes/ (the leaves at the sizing study's candidate sizes; report.md)
 ```
