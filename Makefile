@@ -2,6 +2,7 @@
 #   make         set up .venv, then build every signed-off block into build/
 #   make blocks  (re)compile every signed-off block (always: a patched source must never leave an old GDS)
 #   make test    blocks, pytest, then `signoff run signoff/sram5ta.toml` whole, then print signoff/pending
+#   make fits    rerun the ngspice device fits into snetile/data/device_fits.json (about 20 min, not in CI)
 
 PYTHON ?= python3
 VENV   := .venv
@@ -11,7 +12,7 @@ BUILD  := build
 # name:kind:rows:cols of every block that signoff/sram5ta.toml signs off
 BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2
 
-.PHONY: all blocks test pytest signoff pending clean
+.PHONY: all blocks test pytest signoff pending fits clean
 
 all: blocks
 
@@ -31,6 +32,9 @@ pytest: $(PY)
 
 signoff: blocks
 	signoff run signoff/sram5ta.toml
+
+fits: $(PY)
+	$(PY) scripts/fit_devices.py --jobs 3
 
 pending:
 	@echo "== signoff/pending: open items =="
