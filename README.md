@@ -69,6 +69,24 @@ the frame's bottom dummy row, the live rows, the top dummy row, a strap row;
 dummy columns left and right.  A run of at most `tiler.rows_between_straps`
 rows lies between two straps (the kit's latch-up rules LU.2/LU.3, 15 um).
 
+## Device fits
+
+The sizing study works from hand models of nfet_01v8 and pfet_01v8 in
+`snetile/devices.py`.  Their parameters are in `snetile/data/device_fits.json`,
+which `make fits` regenerates (`scripts/fit_devices.py`, about 20 minutes on 3
+cores, not run in CI).  The generator runs ngspice on every W and L of the
+size search at tt, ss, ff, sf and fs and at -40, 25 and 125 C, fits each
+geometry on its own because the kit's models are binned, and checks that the
+off currents do not move when gmin is divided by 100.  Other temperatures are
+interpolated as ln I linear in 1/T.  The equations are at the top of the
+module and in the file's `model` section; the achieved errors are in its
+`quality` and `temp_check` sections.
+
+    from snetile import devices
+    fits = devices.Fits.load()
+    pg = fits.device("pfet", 450, 180, "sf", -40)
+    pg.ich(0.0, 1.8), pg.igidl(1.8), pg.i0, pg.n
+
 ## Layout
 
 ```
@@ -78,6 +96,8 @@ snetile/layout/      route.py (shapes, contacts), bit5ta.py (cell and dummies), 
 snetile/tiler.py     placement, mirroring, frame, straps, block pins
 snetile/netlist.py   SPICE from the leaves' device lists and the placement
 snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
+snetile/devices.py   fitted hand models of nfet_01v8 and pfet_01v8, read from snetile/data/device_fits.json
+scripts/             fit_devices.py (`make fits`), the generator of that file
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
 docs/review.md       how each design-review finding and second-review case is answered
