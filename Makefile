@@ -2,7 +2,9 @@
 #   make         set up .venv, then build every signed-off block into build/
 #   make blocks  (re)compile every signed-off block (always: a patched source must never leave an old GDS)
 #   make test    blocks, pytest, then `signoff run signoff/sram5ta.toml` whole, then print signoff/pending
-#   make fits    rerun the ngspice device fits into snetile/data/device_fits.json (about 20 min, not in CI)
+#   make fits    rerun the ngspice device fits and capacitance densities into snetile/data/ (about 20 min, not in CI)
+#   make sizing  rerun the joint sizing study into docs/sizing.md and docs/attempts/ (about 30 min, not in CI)
+#   make polarity  rerun the write-polarity study into docs/polarity.md (about a minute, not in CI)
 
 PYTHON ?= python3
 VENV   := .venv
@@ -12,7 +14,7 @@ BUILD  := build
 # name:kind:rows:cols of every block that signoff/sram5ta.toml signs off
 BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2
 
-.PHONY: all blocks test pytest signoff pending fits clean
+.PHONY: all blocks test pytest signoff pending fits sizing polarity clean
 
 all: blocks
 
@@ -35,6 +37,13 @@ signoff: blocks
 
 fits: $(PY)
 	$(PY) scripts/fit_devices.py --jobs 3
+	$(PY) scripts/fit_caps.py
+
+sizing: $(PY)
+	$(PY) scripts/sizing_study.py
+
+polarity: $(PY)
+	$(PY) scripts/polarity_study.py
 
 pending:
 	@echo "== signoff/pending: open items =="

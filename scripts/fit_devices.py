@@ -26,7 +26,7 @@ OUTPUT = os.path.join(ROOT, "snetile", "data", "device_fits.json")
 GENERATOR = "python scripts/fit_devices.py --jobs 3 (make fits)"
 
 WIDTHS = {
-    "nfet": (0.42, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0, 4.0, 20.0),
+    "nfet": (0.42, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 4.5, 5.0, 6.0, 20.0),
     "pfet": (0.42, 0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0),
 }
 LENGTHS = {

@@ -23,12 +23,13 @@ GND1, GND2 = "xdut.gnd1_0", "xdut.gnd2_0"
 HOLD_BEFORE = 2e-9
 SETTLE_AFTER = 3e-9
 STEP = 20e-12
-# Backward Euler: at abstol 1e-18 the trapezoidal rule stops with 'timestep too small' at sf, -40 C,
-# on the branch currents that charge the 20 um switch gates.
+# Backward Euler, abstol 1e-15: at 1e-18 the runs at sf, -40 C stop with 'timestep too small' on the
+# branch currents that charge the 20 um switch gates (the trapezoidal rule at the thesis's sizes,
+# backward Euler too at the chosen sizes)
 METHOD = "method=gear maxord=1"
 TRAPEZOIDAL = "method=trap"
 GMIN = 1e-20
-ABSTOL = 1e-18
+ABSTOL = 1e-15
 WORKERS = 3
 COMMAND = "python scripts/polarity_study.py"
 
@@ -355,17 +356,20 @@ def document(results, checks, commit, version):
         "",
         f"Each case compiles {BLOCK} (the live cell, its frame dummies and the column's assist slice) and drives "
         f"its ports from `snetile/stimulus.py` with the reading under test. The block is the netlister's "
-        f"SPICE, not an extraction, and its devices carry no junction areas yet. The stored state is set by `.ic` on "
+        f"SPICE at the sizes of snetile/sizing.py, not an extraction; its devices carry the leaf's own junction "
+        f"areas. The stored state is set by `.ic` on "
         f"Q_0_0 and QB_0_0, which fixes only the initial solution, and the cell then stands by "
         f"{_ns(HOLD_BEFORE)} ns. The state is checked at the end of that standby, just before W0/W1 move. After "
         f"the write cycle the cell stands by {_ns(SETTLE_AFTER)} ns, and Q and QB are read {_ns(after)} ns after "
         f"WLB has risen. A value has landed when Q and QB differ by more than VDD/2. The write time runs from "
         f"the falling WLB edge to Q = QB, and the ground peaks are the highest GND1 and GND2 in the write cycle.",
         "",
-        f"The runs use gmin = {GMIN:g} S and abstol = {ABSTOL:g} A, because the '1' node is held only by "
-        f"leakage, with backward Euler integration and a {STEP * 1e12:g} ps step limit. With the trapezoidal "
-        f"rule the sf, 1.62 V, -40 C runs stop with 'timestep too small' at this abstol, on the branch currents "
-        f"that charge the switch gates.",
+        f"The runs use gmin = {GMIN:g} S, because the '1' node is held only by leakage, abstol = {ABSTOL:g} A, "
+        f"backward Euler integration and a {STEP * 1e12:g} ps step limit. At abstol = 1e-18 A the sf, 1.62 V, "
+        f"-40 C runs stopped with 'timestep too small' on the branch currents that charge the switch gates: "
+        f"with the trapezoidal rule at the thesis's sizes, and with backward Euler as well at the chosen sizes. "
+        f"An error of {ABSTOL:g} A held for the {_ns(HOLD_BEFORE)} ns of standby moves a storage node of about "
+        f"2 fF by about 1 mV.",
         "",
         "| reading | operation | initial Q | condition | state held | final Q (V) | final QB (V) "
         "| value landed | as intended | write time (ns) | GND1, GND2 peak (V) |",

@@ -1,6 +1,7 @@
 """Second simulations of the hand analysis: ngspice on the netlister's schematic cells."""
 
 import os
+from dataclasses import replace
 
 import numpy as np
 
@@ -30,9 +31,12 @@ def _cell_6t(peer):
             Device("PU1", "pfet", d="Q", g="QB", s="VDD", b="VDD", w=peer.pu.w, l=peer.pu.l),
             Device("PU2", "pfet", d="QB", g="Q", s="VDD", b="VDD", w=peer.pu.w, l=peer.pu.l)]
     lines = [".subckt bit6t_schematic " + " ".join(ports)]
+    ext = int(round(sizing.EXT_UM * 1000))
     for dv in devs:
-        w_um = dv.w / 1000.0
-        lines.append(netlist.device_line(dv) + " " + spice.junctions(w_um, sizing.EXT_UM))
+        # no 6T leaf yet: each terminal extends EXT_UM past the gate, perimeter with the gate edge
+        area, perim = dv.w * ext, 2 * (dv.w + ext)
+        dv = replace(dv, drain_area=area, drain_perimeter=perim, source_area=area, source_perimeter=perim)
+        lines.append(netlist.device_line(dv))
     lines.append(".ends bit6t_schematic")
     return "\n".join(lines)
 
@@ -123,8 +127,18 @@ def leak_6t(peer, point, folder):
     return leak
 
 
-def write_trip(s, point, folder, op="write1", reading=None, step=0.005):
-    """Highest WLB voltage (V) at which the write flips the schematic cell on its schematic slice (DC sweep down)."""
+RAMP = 2e-6                 # s, WLB from VDD to 0 V in the write-trip run
+
+
+def write_trip(s, point, folder, op="write1", reading=None):
+    """WLB voltage (V) at which the write flips the schematic cell on its schematic slice, WLB ramped
+    from VDD to 0 V over RAMP with the write's W0/W1; 0 when it does not flip.
+
+    The ramp is slow against every time constant of the flip, so the crossing is the quasi-static
+    trip.  A DC sweep of WLB was tried first and wandered between false states at sf, -40 C, where
+    the storage nodes carry femtoamperes, and so was a grid of forced nodes, whose floating ground
+    then gave Newton a singular matrix; a transient keeps the grounds' capacitance.
+    """
     cell = bit5ta.leaf(s, "live")
     slice_ = assist.leaf(s)
     vdd = point.vdd
@@ -135,21 +149,81 @@ def write_trip(s, point, folder, op="write1", reading=None, step=0.005):
     cnets = {"BL": "bl", "RBL": "vdd", "GND1": "g1", "GND2": "g2", "WLB": "wlb", "RWL": "vdd",
              "Q": "q", "QB": "qb", "VDD": "vdd", "VSS": "0"}
     anets = {"BL": "bl", "RBL": "vdd", "GND1": "g1", "GND2": "g2", "W0": "w0", "W1": "w1", "VSS": "0"}
-    data = os.path.join(folder, "trip.dat")
-    deck = _head("write trip of the schematic 5TA cell and slice", point) + [
+    data = os.path.join(folder, "ramp.dat")
+    t0 = 5e-9
+    deck = _head("write trip of the schematic 5TA cell and slice, slow WLB ramp", point) + [
+        # backward Euler and a looser abstol: the trapezoidal rule stalls on the switch gates
+        # (docs/polarity.md), and the flip itself carries microamperes
+        ".option method=gear maxord=1 abstol=1e-18",
         _cell_5ta(s), netlist.leaf_subckt(slice_), f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}",
-        f"vwlb wlb 0 {vdd}", f"vw0 w0 0 {w0}", f"vw1 w1 0 {w1}",
+        f"vwlb wlb 0 pwl(0 {vdd} {t0} {vdd} {t0 + RAMP} 0)", f"vw0 w0 0 {w0}", f"vw1 w1 0 {w1}",
         f"x1 {_pins(cell, cnets)} {cell.name}", f"xa {_pins(slice_, anets)} {slice_.name}",
-        f".nodeset v(q)={q0} v(qb)={qb0} v(g1)=0 v(g2)=0",
-        ".control", f"dc vwlb {vdd} 0 {-step}", f"wrdata {data} v(q) v(qb)", ".endc", ".end", ""]
+        f".ic v(q)={q0} v(qb)={qb0} v(g1)=0 v(g2)=0",
+        ".control", f"tran 1n {t0 + RAMP + 5e-9} 0 1n uic", f"wrdata {data} v(wlb) v(q) v(qb)", ".endc", ".end", ""]
     spice.run("\n".join(deck), folder)
-    t = spice.read_table(data, 4)
-    wlb, q, qb = t[:, 0], t[:, 1], t[:, 3]
-    # a cell that the write's W0/W1 alone overturn reads as flipped at WLB = VDD
-    flipped = (q > qb) if op == "write1" else (q < qb)
-    if not flipped.any():
+    t = spice.read_table(data, 6)
+    wlb, q, qb = t[:, 1], t[:, 3], t[:, 5]
+    diff = (q - qb) if op == "write1" else (qb - q)
+    if diff[0] >= 0:
+        raise spice.SpiceError("the schematic cell did not start from the value to be overwritten")
+    flipped = np.nonzero(diff >= 0)[0]
+    if flipped.size == 0:
         return 0.0
-    return float(wlb[np.argmax(flipped)])
+    k = flipped[0]
+    return float(wlb[k - 1] + (wlb[k] - wlb[k - 1]) * (-diff[k - 1]) / (diff[k] - diff[k - 1]))
+
+
+def write_time(s, point, folder, op="write1", reading=None, timing=sizing.Timing(), bias=sizing.Bias()):
+    """{'time': s from WLB's falling 50% point to the Q/QB crossing (the window's end when it does
+    not cross), 'victim_margin': V, least signed V(QB) - V(Q) of the victim} for one write of a
+    schematic cell on its slice, beside a second cell of the column in standby that holds the
+    value being overwritten."""
+    cell = bit5ta.leaf(s, "live")
+    slice_ = assist.leaf(s)
+    vdd = point.vdd
+    lowered = sizing.write_lines(op, reading)
+    t0 = 1e-9 + timing.lead + timing.edge          # WLB starts to fall
+    w_fall, w_rise = t0 - timing.lead, t0 + timing.pulse + timing.lag
+    wl = f"pwl(0 {vdd} {w_fall} {vdd} {w_fall + timing.edge} 0 {w_rise} 0 {w_rise + timing.edge} {vdd})"
+    w0 = wl if lowered == "W0" else f"{vdd}"
+    w1 = wl if lowered == "W1" else f"{vdd}"
+    stby = vdd - bias.wlb_offset
+    q_old, qb_old = (0.0, vdd) if op == "write1" else (vdd, 0.0)
+    nets = {"BL": "bl", "RBL": "vdd", "GND1": "g1", "GND2": "g2", "RWL": "vdd", "VDD": "vdd", "VSS": "0"}
+    anets = {"BL": "bl", "RBL": "vdd", "GND1": "g1", "GND2": "g2", "W0": "w0", "W1": "w1", "VSS": "0"}
+    written = dict(nets, WLB="wlb1", Q="q1", QB="qb1")
+    victim = dict(nets, WLB="wlb2", Q="q2", QB="qb2")
+    end = t0 + timing.pulse
+    data = os.path.join(folder, "write.dat")
+    deck = _head("write time of the schematic 5TA cell on its slice", point) + [
+        # a write moves microamperes; at abstol 1e-18 the branches of the 20 um switch gates
+        # stop the run with 'timestep too small' before the pulse
+        ".option method=gear maxord=1 abstol=1e-15 reltol=1e-4",
+        _cell_5ta(s), netlist.leaf_subckt(slice_), f"vdd vdd 0 {vdd}", f"vbl bl 0 {vdd}",
+        f"vwlb1 wlb1 0 pwl(0 {vdd} {t0} {vdd} {t0 + timing.edge} 0)", f"vwlb2 wlb2 0 {stby}",
+        f"vw0 w0 0 {w0}", f"vw1 w1 0 {w1}",
+        f"x1 {_pins(cell, written)} {cell.name}", f"x2 {_pins(cell, victim)} {cell.name}",
+        f"xa {_pins(slice_, anets)} {slice_.name}",
+        f".ic v(q1)={q_old} v(qb1)={qb_old} v(q2)={q_old} v(qb2)={qb_old} v(g1)=0 v(g2)=0",
+        # .ic sets the initial solution only
+        ".control", f"tran 1p {end} 0 1p", f"wrdata {data} v(q1) v(qb1) v(q2) v(qb2)", ".endc", ".end", ""]
+    spice.run("\n".join(deck), folder)
+    t = spice.read_table(data, 8)
+    time, diff = t[:, 0], t[:, 1] - t[:, 3]
+    sign = 1.0 if op == "write1" else -1.0
+    diff = sign * diff
+    # the victim's margin, signed for the value it holds
+    victim = -sign * (t[:, 5] - t[:, 7])
+    if diff[0] >= 0:
+        raise spice.SpiceError("the schematic cell did not start from the value to be overwritten")
+    start = t0 + timing.edge / 2
+    after = np.nonzero((diff >= 0) & (time > t0))[0]
+    if after.size == 0:
+        crossed = end - start
+    else:
+        k = after[0]
+        crossed = float(time[k - 1] + (time[k] - time[k - 1]) * (-diff[k - 1]) / (diff[k] - diff[k - 1])) - start
+    return {"time": crossed, "victim_margin": float(victim.min())}
 
 
 def read_current(s, point, folder):

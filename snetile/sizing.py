@@ -58,7 +58,11 @@ class Sizes6T:
 START_5TA = Sizes5TA()
 START_6T = Sizes6T()
 
-DEFAULT = {"5ta": START_5TA}
+# Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md)
+CHOSEN_5TA = Sizes5TA(pg=Dev(500, 190), pd=Dev(1000, 180), pr=Dev(420, 150))
+PEER_6T = Sizes6T(pg=Dev(420, 150), pd=Dev(550, 150), pu=Dev(420, 150))
+
+DEFAULT = {"5ta": CHOSEN_5TA}
 
 
 def check(sizes):
@@ -203,17 +207,20 @@ class NodeJunction:
 
 
 def node_junction(s):
-    """The storage node's diffusions as the 5TA leaf draws them: PD's drain and PG's drain."""
+    """The storage node's diffusions as the 5TA leaf draws them: PD's drain and PG's drain.
+
+    Perimeters leave out the edge under the gate, as the junction model takes them."""
     devs = {d.name: d for d in bit5ta.devices(s, "live")}
     pd, pg = devs["PD1"], devs["PG1"]
-    return NodeJunction(pd.drain_area * 1e-6, pd.drain_perimeter * 1e-3,
-                        pg.drain_area * 1e-6, pg.drain_perimeter * 1e-3)
+    return NodeJunction(pd.drain_area * 1e-6, (pd.drain_perimeter - pd.w) * 1e-3,
+                        pg.drain_area * 1e-6, (pg.drain_perimeter - pg.w) * 1e-3)
 
 
 def read_junctions(s):
-    """PR1's drain (RBL) and source (RWL) diffusions, (um2, um) each."""
+    """PR1's drain (RBL) and source (RWL) diffusions, (um2, um without the gate edge) each."""
     pr = {d.name: d for d in bit5ta.devices(s, "live")}["PR1"]
-    return ((pr.drain_area * 1e-6, pr.drain_perimeter * 1e-3), (pr.source_area * 1e-6, pr.source_perimeter * 1e-3))
+    return ((pr.drain_area * 1e-6, (pr.drain_perimeter - pr.w) * 1e-3),
+            (pr.source_area * 1e-6, (pr.source_perimeter - pr.w) * 1e-3))
 
 
 def load_caps(path=CAPS_PATH):
@@ -234,8 +241,9 @@ def _gate(caps, kind, dev):
 
 
 def _junction_cap(caps, kind, area_nm2, perim_nm, w_nm):
+    """A diffusion's capacitance (F); its perimeter includes the gate edge, which the sidewall leaves out."""
     c = caps[kind]
-    return (c["junction_area_fF_um2"] * area_nm2 * 1e-6 + c["junction_perim_fF_um"] * perim_nm * 1e-3 +
+    return (c["junction_area_fF_um2"] * area_nm2 * 1e-6 + c["junction_perim_fF_um"] * (perim_nm - w_nm) * 1e-3 +
             c["overlap_fF_um"] * w_nm * 1e-3) * 1e-15
 
 
@@ -276,22 +284,41 @@ def solve_rising(g, lo, hi, iters=ITERS):
 class Devices:
     """The fitted devices of one 5TA design at one condition."""
 
-    def __init__(self, fits, s, point, peer=None):
+    def __init__(self, fits, s, point, m1_w=None):
         self.point = point
         p, t = point.process, point.temp
         self.pg = fits.device("pfet", s.pg.w, s.pg.l, p, t)
         self.pd = fits.device("nfet", s.pd.w, s.pd.l, p, t)
         self.pr = fits.device("nfet", s.pr.w, s.pr.l, p, t)
-        self.sw_finger = min(s.sw.w, 4000)
-        self.sw_nf = max(1, s.sw.w // self.sw_finger)
-        self.sw = fits.device("nfet", self.sw_finger, s.sw.l, p, t)
-        if peer is not None:
-            self.pg6 = fits.device("nfet", peer.pg.w, peer.pg.l, p, t)
-            self.pd6 = fits.device("nfet", peer.pd.w, peer.pd.l, p, t)
-            self.pu6 = fits.device("pfet", peer.pu.w, peer.pu.l, p, t)
+        self._fits, self._s, self._m1_w = fits, s, m1_w
+        self._switches = None
 
-    def switch(self, vgs, vds, vsb=0.0):
-        return self.sw_nf * self.sw.ich(vgs, vds, vsb)
+    @property
+    def switches(self):
+        # the slice's devices as the assist leaf draws them: nf fingers of one width; looked up only
+        # when a figure needs them, since the finger width follows the column pitch
+        if self._switches is None:
+            p, t, s = self.point.process, self.point.temp, self._s
+            g = assist.geometry(s)
+            finger = self._fits.device("nfet", g.fw, s.sw.l, p, t)
+            pair = (finger, g.nf)
+            self._switches = dict.fromkeys(("M1", "M2", "M3", "M4"), pair)
+            if self._m1_w is not None:
+                self._switches["M1"] = (self._fits.device("nfet", self._m1_w, s.sw.l, p, t), 1)
+        return self._switches
+
+    def switch(self, name, vgs, vds):
+        dev, nf = self.switches[name]
+        return nf * dev.ich_signed(vgs, vds)
+
+    def slice_currents(self, g1, g2, w1, w0):
+        """(M2, M1, M3, M4) currents to VSS with the grounds at g1, g2 and the switch gates at w1, w0."""
+        sw = self.switches
+        if sw["M1"] is sw["M2"]:
+            dev, nf = sw["M2"]
+            return nf * dev.ich_signed(np.array([g1, w1, g2, w0]), np.array([g1, g1, g2, g2]))
+        return np.array([self.switch("M2", g1, g1), self.switch("M1", w1, g1), self.switch("M3", g2, g2),
+                         self.switch("M4", w0, g2)])
 
 
 class HalfCell:
@@ -304,12 +331,14 @@ class HalfCell:
     def pull_up(self, x):
         pg, j = self.d.pg, self.j
         ch = pg.ich(self.v_bl - self.v_wlb, np.maximum(self.v_bl - x, 0.0))
-        return ch + pg.igidl(self.v_wlb - x) + pg.ijunc(np.maximum(self.vdd - x, 0.0), j.p_area, j.p_perim)
+        up = np.maximum(self.vdd - x, 0.0)
+        return ch + pg.igidl(self.v_wlb - x, up) + pg.ijunc(up, j.p_area, j.p_perim)
 
     def pull_down(self, x, y, gnd):
         pd, j = self.d.pd, self.j
         ch = pd.ich(y - gnd, np.maximum(x - gnd, 0.0), gnd)
-        return ch + pd.igidl(x - y) + pd.ijunc(np.maximum(x, 0.0), j.n_area, j.n_perim)
+        down = np.maximum(x, 0.0)
+        return ch + pd.igidl(x - y, down) + pd.ijunc(down, j.n_area, j.n_perim)
 
     def output(self, y, gnd=0.0):
         y = np.atleast_1d(np.asarray(y, dtype=float))
@@ -320,22 +349,32 @@ class HalfCell:
 def butterfly_lobes(half_q, half_qb, vdd, gnd1=0.0, gnd2=0.0, points=CURVE_POINTS):
     """(lobe around Q=0, lobe around Q=1) in V: QB = f(Q) from the QB half, Q = g(QB) from the Q half."""
     x = np.linspace(0.0, vdd, points)
-    return butterfly.lobes(x, half_qb.output(x, gnd2), x, half_q.output(x, gnd1))
+    qb_of_q = half_qb.output(x, gnd2)
+    q_of_qb = qb_of_q if (half_q is half_qb and gnd1 == gnd2) else half_q.output(x, gnd1)
+    return butterfly.lobes(x, qb_of_q, x, q_of_qb)
 
 
-def held_state(half_q, half_qb, q_high, gnd1=0.0, gnd2=0.0, count=400):
-    """(Q, QB) of the stable state reached from the rails, iterating the two transfer curves."""
+def held_state(half_q, half_qb, q_high, gnd1=0.0, gnd2=0.0, points=61, levels=4):
+    """(Q, QB) of the stable state that the cell reaches from the rails of one value.
+
+    F(Q) = g(f(Q)) rises with Q, and iterating it from VDD (or 0) ends at its greatest (or least)
+    fixed point, so that point is found directly, on grids that narrow around it.
+    """
     vdd = half_q.vdd
-    q, qb = (vdd, 0.0) if q_high else (0.0, vdd)
-    for _ in range(count):
-        qb_new = float(half_qb.output([q], gnd2)[0])
-        q_new = float(half_q.output([qb_new], gnd1)[0])
-        settled = abs(q_new - q) < 1e-7 and abs(qb_new - qb) < 1e-7
-        q, qb = q_new, qb_new
-        if settled:
-            break
-    else:
-        raise ModelError("the held state did not settle within the count of iterations")
+    lo, hi = 0.0, vdd
+    for _ in range(levels):
+        x = np.linspace(lo, hi, points)
+        h = half_q.output(half_qb.output(x, gnd2), gnd1) - x
+        if q_high:
+            idx = np.nonzero(h >= 0)[0]
+            k = idx[-1] if idx.size else 0
+            lo, hi = x[k], x[min(k + 1, points - 1)]
+        else:
+            idx = np.nonzero(h <= 0)[0]
+            k = idx[0] if idx.size else points - 1
+            lo, hi = x[max(k - 1, 0)], x[k]
+    q = 0.5 * (lo + hi)
+    qb = float(half_qb.output(np.array([q]), gnd2)[0])
     # nodes within a tenth of the supply of each other hold no value
     if (q - qb if q_high else qb - q) < 0.1 * vdd:
         raise ModelError("no held state: the cell falls to the other value or to the middle")
@@ -344,30 +383,43 @@ def held_state(half_q, half_qb, q_high, gnd1=0.0, gnd2=0.0, count=400):
 
 # Hold
 
-def hold(fits, s, point, bias=Bias(), rows=1):
-    """Hold butterfly in standby: {'snm', 'lobe_q0', 'lobe_q1', 'q_high', 'grounds'} (V)."""
+def hold(fits, s, point, bias=Bias(), rows=1, held=True):
+    """Hold butterfly in standby: {'snm', 'lobe_q0', 'lobe_q1', 'q_high', 'grounds'} (V).
+
+    'q_high' is the '1' node's held level (0 where no '1' is held), left out unless `held`.
+    """
     d = Devices(fits, s, point)
     j = node_junction(s)
     vdd = point.vdd
     half = HalfCell(d, j, vdd, vdd - bias.wlb_offset)
     if bias.grounds == "vss":
         q0, q1 = butterfly_lobes(half, half, vdd)
-        try:
-            high = held_state(half, half, True)[0]
-        except ModelError:
-            high = 0.0
+        high = None
+        if held:
+            try:
+                high = held_state(half, half, True)[0]
+            except ModelError:
+                high = 0.0
         return {"snm": min(q0, q1), "lobe_q0": q0, "lobe_q1": q1, "q_high": high, "grounds": (0.0, 0.0)}
     out = {"grounds": {}}
     for q_high in (False, True):
-        g1, g2 = standby_grounds(d, half, q_high, rows)
+        key = "lobe_q1" if q_high else "lobe_q0"
+        try:
+            g1, g2 = standby_grounds(d, half, q_high, rows)
+        except ModelError:
+            # no state of this value survives on the floating grounds: no margin
+            out[key], out["grounds"][q_high] = 0.0, None
+            continue
         lobes = butterfly_lobes(half, half, vdd, g1, g2)
-        out["lobe_q1" if q_high else "lobe_q0"] = lobes[1] if q_high else lobes[0]
+        out[key] = lobes[1] if q_high else lobes[0]
         out["grounds"][q_high] = (g1, g2)
     out["snm"] = min(out["lobe_q0"], out["lobe_q1"])
-    try:
-        out["q_high"] = held_state(half, half, True, *out["grounds"][True])[0]
-    except ModelError:
-        out["q_high"] = 0.0
+    out["q_high"] = 0.0
+    if held and out["grounds"][True] is not None:
+        try:
+            out["q_high"] = held_state(half, half, True, *out["grounds"][True])[0]
+        except ModelError:
+            pass
     return out
 
 
@@ -376,24 +428,38 @@ def standby_grounds(d, half, q_high, rows, count=60):
     vdd = half.vdd
     g1 = g2 = 0.0
     for _ in range(count):
-        try:
-            q, qb = held_state(half, half, q_high, g1, g2)
-        except ModelError:
-            q, qb = (vdd, 0.0) if q_high else (0.0, vdd)
-        into1 = rows * float(d.pd.ich(qb - g1, max(q - g1, 0.0), g1))
-        into2 = rows * float(d.pd.ich(q - g2, max(qb - g2, 0.0), g2))
-        n1 = float(solve_rising(lambda g: ground_sink(d, g) - into1, 0.0, vdd))
-        n2 = float(solve_rising(lambda g: ground_sink(d, g) - into2, 0.0, vdd))
-        settled = abs(n1 - g1) < 1e-6 and abs(n2 - g2) < 1e-6
+        q, qb = held_state(half, half, q_high, g1, g2)
+        # the on PD passes what flows into its node, less the node's own leakage to the substrate;
+        # reading it from the PD's channel would turn a microvolt's error into nanoamperes
+        into1 = rows * float(through_pd(half, q, qb))
+        into2 = rows * float(through_pd(half, qb, q))
+        n1 = float(solve_rising(lambda g: ground_sink(d, g, 0.0, "GND1") - into1, 0.0, vdd))
+        n2 = float(solve_rising(lambda g: ground_sink(d, g, 0.0, "GND2") - into2, 0.0, vdd))
+        # half steps: a full step overshoots where many cells share the ground
+        n1, n2 = 0.5 * (g1 + n1), 0.5 * (g2 + n2)
+        # 10 uV: the held state itself is found to about 0.1 uV
+        settled = abs(n1 - g1) < 1e-5 and abs(n2 - g2) < 1e-5
         g1, g2 = n1, n2
         if settled:
             return g1, g2
-    raise ModelError("the floating grounds did not settle within the count of iterations")
+    raise ModelError(f"the floating grounds did not settle within {count} iterations "
+                     f"(GND1 {g1:.6f} V, GND2 {g2:.6f} V)")
 
 
-def ground_sink(d, g, gate=0.0):
-    """Current a column ground at g sends to VSS: its diode (M2 or M3) and its switch (M1 or M4) with gate W."""
-    return d.switch(g, g) + d.switch(gate, g)
+def through_pd(half, x, y):
+    """Current (A) that a node at x, whose PD's gate is at y, passes to its ground through the PD's channel."""
+    pd, j = half.d.pd, half.j
+    down = max(x, 0.0)
+    return max(float(half.pull_up(x)) - float(pd.igidl(x - y, down) + pd.ijunc(down, j.n_area, j.n_perim)), 0.0)
+
+
+SLICE = {"GND1": ("M2", "M1"), "GND2": ("M3", "M4")}      # ground: (its diode, its switch)
+
+
+def ground_sink(d, g, gate, ground):
+    """Current that a column ground at g sends to VSS: its diode and its switch, whose gate is W1 or W0."""
+    diode, switch = SLICE[ground]
+    return d.switch(diode, g, g) + d.switch(switch, gate, g)
 
 
 # Standby leakage
@@ -413,9 +479,10 @@ def leak_5ta(fits, s, point=LEAK_POINT, bias=Bias()):
             g1, g2 = standby_grounds(d, half, q_high, 1)
         q, qb = held_state(half, half, q_high, g1, g2)
         bl = sum(float(d.pg.ich(vdd - wlb, max(vdd - v, 0.0))) for v in (q, qb))
-        well = sum(float(d.pg.igidl(wlb - v) + d.pg.ijunc(max(vdd - v, 0.0), j.p_area, j.p_perim)) for v in (q, qb))
+        well = sum(float(d.pg.igidl(wlb - v, vdd - v) + d.pg.ijunc(max(vdd - v, 0.0), j.p_area, j.p_perim))
+                   for v in (q, qb))
         # PR1's drain and source sit at VDD; with QB low both see gate-induced leakage
-        read = 2 * float(d.pr.igidl(vdd - qb)) + float(d.pr.ijunc(vdd, *rbl_j) + d.pr.ijunc(vdd, *rwl_j))
+        read = 2 * float(d.pr.igidl(vdd - qb, vdd)) + float(d.pr.ijunc(vdd, *rbl_j) + d.pr.ijunc(vdd, *rwl_j))
         out["q1" if q_high else "q0"] = bl + well + read
     return out
 
@@ -426,12 +493,14 @@ def leak_6t(fits, peer, point=LEAK_POINT):
     pg = fits.device("nfet", peer.pg.w, peer.pg.l, p, t)
     pd = fits.device("nfet", peer.pd.w, peer.pd.l, p, t)
     pu = fits.device("pfet", peer.pu.w, peer.pu.l, p, t)
+    # no 6T leaf yet: each terminal extends EXT_UM past its gate (perimeters without the gate edge)
     a_n, p_n = _diffusion(peer.pd.w)
     a_g, p_g = _diffusion(peer.pg.w)
     a_u, p_u = _diffusion(peer.pu.w)
+    p_n, p_g, p_u = p_n - peer.pd.w / 1000, p_g - peer.pg.w / 1000, p_u - peer.pu.w / 1000
     # Q = VDD, QB = 0: PU2, PD1 and PG2 are off across the full supply
     channel = float(pu.ich(0.0, vdd) + pd.ich(0.0, vdd) + pg.ich(0.0, vdd))
-    gidl = float(pu.igidl(vdd) + pd.igidl(vdd) + 3 * pg.igidl(vdd))   # PG1 at both ends, PG2 at BLB
+    gidl = float(pu.igidl(vdd, vdd) + pd.igidl(vdd, vdd) + 3 * pg.igidl(vdd, vdd))   # PG1 at both ends, PG2 at BLB
     junctions = float(pd.ijunc(vdd, a_n, p_n) + 3 * pg.ijunc(vdd, a_g, p_g) + pu.ijunc(vdd, a_u, p_u))
     return channel + gidl + junctions
 
@@ -461,16 +530,16 @@ def write_lines(op, reading=None):
 class WriteHalf(HalfCell):
     """A half-cell in a write: its ground either floats on the diode or is held by the on switch."""
 
-    def __init__(self, d, j, vdd, v_wlb, floating):
+    def __init__(self, d, j, vdd, v_wlb, ground, floating):
         super().__init__(d, j, vdd, v_wlb)
-        self.floating = floating
+        self.ground_name, self.floating = ground, floating
 
     def ground(self, x, y):
         gate = 0.0 if self.floating else self.vdd
 
         def net(g):
-            return ground_sink(self.d, g, gate) - self.d.pd.ich(y - g, np.maximum(x - g, 0.0), g)
-        return solve_rising(net, np.zeros_like(x), np.maximum(x, 0.0))
+            return ground_sink(self.d, g, gate, self.ground_name) - self.d.pd.ich(y - g, np.maximum(x - g, 0.0), g)
+        return solve_rising(net, np.zeros_like(x), np.maximum(x, 0.0), iters=40)
 
     def output(self, y, gnd=None):
         y = np.atleast_1d(np.asarray(y, dtype=float))
@@ -481,21 +550,21 @@ class WriteHalf(HalfCell):
         return solve_rising(net, np.zeros_like(y), np.full_like(y, self.v_bl), iters=40)
 
 
-def write_lobe(fits, s, point, op, reading, v_wlb):
+def write_lobe(fits, s, point, op, reading, v_wlb, m1_w=None):
     """The lobe (V) of the value being overwritten, with WLB at v_wlb and the write's W0/W1."""
-    d = Devices(fits, s, point)
+    d = Devices(fits, s, point, m1_w)
     j = node_junction(s)
     lowered = write_lines(op, reading)
-    half_q = WriteHalf(d, j, point.vdd, v_wlb, floating=(lowered == "W1"))
-    half_qb = WriteHalf(d, j, point.vdd, v_wlb, floating=(lowered == "W0"))
-    q0, q1 = butterfly_lobes(half_q, half_qb, point.vdd, points=121)
+    half_q = WriteHalf(d, j, point.vdd, v_wlb, "GND1", floating=(lowered == "W1"))
+    half_qb = WriteHalf(d, j, point.vdd, v_wlb, "GND2", floating=(lowered == "W0"))
+    q0, q1 = butterfly_lobes(half_q, half_qb, point.vdd, points=81)
     return q0 if op == "write1" else q1
 
 
-def write_trip(fits, s, point=WRITE_MARGIN_POINT, op="write1", reading=None, iters=24, flat=1e-3):
+def write_trip(fits, s, point=WRITE_MARGIN_POINT, op="write1", reading=None, iters=14, flat=1e-3, m1_w=None):
     """Highest WLB voltage (V) at which the write flips the cell; 0 when it does not flip at all."""
     def flips(v):
-        return write_lobe(fits, s, point, op, reading, v) <= flat
+        return write_lobe(fits, s, point, op, reading, v, m1_w) <= flat
     if not flips(0.0):
         return 0.0
     lo, hi = 0.0, point.vdd
@@ -510,8 +579,8 @@ def write_trip(fits, s, point=WRITE_MARGIN_POINT, op="write1", reading=None, ite
     return lo
 
 
-def write_margin(fits, s, point=WRITE_MARGIN_POINT, reading=None):
-    trips = {op: write_trip(fits, s, point, op, reading) for op in ("write0", "write1")}
+def write_margin(fits, s, point=WRITE_MARGIN_POINT, reading=None, m1_w=None):
+    trips = {op: write_trip(fits, s, point, op, reading, m1_w=m1_w) for op in ("write0", "write1")}
     return min(trips.values()), trips
 
 
@@ -525,7 +594,7 @@ class Timing:
     lead: float = signals.W_LEAD
     lag: float = signals.W_TRAIL
     pulse: float = signals.WRITE_PULSE
-    relax: float = 300e-12      # after W0/W1 return high: the next write's lead starts from settled grounds
+    relax: float = 100e-12      # after W0/W1 return high: the next write's lead starts from settled grounds
 
 
 def _ramp(t, t0, edge, v0, v1):
@@ -534,7 +603,7 @@ def _ramp(t, t0, edge, v0, v1):
 
 
 def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing=Timing(), rows=16,
-                     caps=None, dt=0.5e-12, bias=Bias()):
+                     caps=None, dt=2e-12, bias=Bias(), m1_w=None):
     """Write `writes` rows of one column in turn with `op`, each starting from the opposite value,
     while a victim row holds that opposite value.
 
@@ -543,7 +612,7 @@ def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing
     'victim_end': its (Q, QB) after the last write}.
     """
     caps = load_caps() if caps is None else caps
-    d = Devices(fits, s, point)
+    d = Devices(fits, s, point, m1_w)
     c = node_caps(s, caps, rows)
     vdd = point.vdd
     lowered = write_lines(op, reading)
@@ -586,7 +655,7 @@ def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing
             grounds = np.array([g1, g2, g1, g2])
             pd_gate = np.array([wqb, wq, vqb, vq])
             i_pd = d.pd.ich_signed(pd_gate - grounds, nodes - grounds, grounds)
-            sink = d.sw_nf * d.sw.ich_signed(np.array([g1, w1, g2, w0]), np.array([g1, g1, g2, g2]))
+            sink = d.slice_currents(g1, g2, w1, w0)
             into = np.array([i_pg[0] - i_pd[0], i_pg[1] - i_pd[1],
                              i_pd[0] + i_pd[2] - sink[0] - sink[1],
                              i_pd[1] + i_pd[3] - sink[2] - sink[3],
@@ -606,7 +675,8 @@ def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing
                 raise ModelError("the write transient diverged")
             diff = y[0] - y[1]
             if crossed is None and np.sign(diff) != np.sign(prev) and t > 0:
-                crossed = t - timing.edge / 2
+                # the crossing inside the step, by linear interpolation
+                crossed = t - dt * diff / (diff - prev) - timing.edge / 2
             prev = diff
             least = min(least, float(sign * (y[4] - y[5])))
         victim = y[4:6].copy()
@@ -622,6 +692,8 @@ def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing
 PEER_CORNERS = HOLD_POINTS      # the 6T is sized to read and write at every point of the hold row
 READ_FRACTION = 0.8             # the read bump must stay below 0.8 of PD2's threshold
 WRITE_FRACTION = 0.8            # the write must pull the '1' node below 0.8 of the other inverter's trip
+CELL_RATIO_MIN = 1.2            # (W/L) of PD over PG, the customary floor
+PULL_UP_RATIO_MAX = 1.8         # (W/L) of PU over PG, the customary ceiling
 
 
 def peer_read_bump(fits, peer, point):
@@ -659,12 +731,15 @@ def peer_margins(fits, peer, points=PEER_CORNERS):
 
 
 def size_peer(fits, widths_pg, widths_pd, widths_pu, length=150, points=PEER_CORNERS):
-    """The 6T of least total width that reads and writes at every point; ties go to the narrower PG."""
+    """The 6T of least total width that keeps the customary cell and pull-up ratios and reads and
+    writes at every point; ties go to the narrower PG."""
     best = None
     for wg in widths_pg:
         for wd in widths_pd:
             for wu in widths_pu:
                 peer = Sizes6T(Dev(wg, length), Dev(wd, length), Dev(wu, length))
+                if wd < CELL_RATIO_MIN * wg or wu > PULL_UP_RATIO_MAX * wg:
+                    continue
                 (r, _), (w, _) = peer_margins(fits, peer, points)
                 if r < 0 or w < 0:
                     continue
@@ -674,3 +749,209 @@ def size_peer(fits, widths_pg, widths_pd, widths_pu, length=150, points=PEER_COR
     if best is None:
         raise ModelError("no 6T in the grid reads and writes at every point")
     return best[1]
+
+
+# The joint search
+
+@dataclass
+class Candidate:
+    s: Sizes5TA
+    bias: Bias
+    leak: float                 # A, the larger stored value, at LEAK_POINT
+    ratio: float                # 6T peer's leakage over this
+    hold: dict                  # Point -> snm (V), over the points searched
+    area_um2: float
+    writes: bool = True         # both writes flip the cell with WLB at the write target
+
+    @property
+    def hold_worst(self):
+        return min(self.hold.values())
+
+    @property
+    def hold_worst_point(self):
+        return min(self.hold, key=lambda p: self.hold[p])
+
+
+def cell_area_um2(s):
+    g = bit5ta.geometry(s)
+    return g.W * g.H * 1e-6
+
+
+def hold_points(fits, s, bias, points):
+    """SNM (V) of the one-cell hold butterfly at each point."""
+    return {pt: hold(fits, s, pt, bias, held=False)["snm"] for pt in points}
+
+
+def leak_screen(fits, s, point, bias):
+    """A lower bound (A) on the cell's standby current: the access device across the '0' node alone."""
+    d = Devices(fits, s, point)
+    vdd = point.vdd
+    return float(d.pg.ich(bias.wlb_offset, vdd) + d.pg.igidl(vdd - bias.wlb_offset, vdd))
+
+
+BOUND_POINT = Point("sf", 1.62, 25)     # where the margin is least for every design tried: searched first
+RATIO_MARGIN = 0.10                     # design margin on the leakage ratio, for the extracted cell
+
+
+def bounds(fits, peer_leak, pg, pd_sizes, offsets, ratio_target, pr=START_5TA.pr, sw=START_5TA.sw,
+           bound=BOUND_POINT):
+    """(margin at `bound`, sizes, bias, leakage) of every PD and offset with this PG that meets the ratio."""
+    out = []
+    for off in offsets:
+        bias = Bias(wlb_offset=off)
+        probe = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd_sizes[0]), pr=pr, sw=sw)
+        if peer_leak / leak_screen(fits, probe, LEAK_POINT, bias) < ratio_target:
+            continue
+        for pd in pd_sizes:
+            s = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd), pr=pr, sw=sw)
+            try:
+                leak = larger_state(leak_5ta(fits, s, LEAK_POINT, bias))
+            except ModelError:
+                continue
+            if peer_leak / leak < ratio_target:
+                continue
+            out.append((hold(fits, s, bound, bias, held=False)["snm"], s, bias, leak))
+    return out
+
+
+WRITE_DESIGN_MARGIN = 0.10     # the hand model's write trip over ngspice's, and extraction
+
+
+def write_target():
+    """WLB level (V) at which a design must still write: the write_margin limit and its design margin."""
+    return limits()["write_margin"][1] / 1000 * (1 + WRITE_DESIGN_MARGIN)
+
+
+def writes_at(fits, s, v_wlb, point=WRITE_MARGIN_POINT, reading=None, flat=1e-3):
+    """True when both writes flip the cell with WLB at v_wlb, i.e. the write margin is at least v_wlb."""
+    return all(write_lobe(fits, s, point, op, reading, v_wlb) <= flat for op in ("write0", "write1"))
+
+
+def branch_and_bound(fits, peer_leak, candidates, points=HOLD_POINTS + HOLD_MID, bound=BOUND_POINT, log=None,
+                     write_v=None):
+    """Run designs over every point in falling order of their margin at `bound`, which caps their worst
+    margin, until that cap falls below the best worst margin found.  With `write_v`, a design that does
+    not write at that WLB level is kept with writes=False and sets no best."""
+    found = []
+    best = -1.0
+    for ub, s, bias, leak in sorted(candidates, key=lambda b: -b[0]):
+        if ub < best:
+            break
+        if write_v is not None and not writes_at(fits, s, write_v):
+            found.append(Candidate(s, bias, leak, peer_leak / leak, {bound: ub}, cell_area_um2(s), writes=False))
+            continue
+        full = hold_points(fits, s, bias, [p for p in points if p != bound])
+        full[bound] = ub
+        c = Candidate(s, bias, leak, peer_leak / leak, full, cell_area_um2(s))
+        found.append(c)
+        if c.hold_worst > best:
+            best = c.hold_worst
+            if log:
+                log(f"best so far {best * 1000:.1f} mV at {c.hold_worst_point.label}: PG {s.pg}, PD {s.pd}, "
+                    f"offset {bias.wlb_offset} V, ratio {c.ratio:.2f}")
+    return found
+
+
+def search(fits, peer_leak, pg_sizes, pd_sizes, offsets, ratio_target, points=HOLD_POINTS + HOLD_MID, log=None):
+    """Every PG, PD and standby WLB offset that meets ratio_target, by branch and bound on the hold margin."""
+    candidates = []
+    for pg in pg_sizes:
+        candidates += bounds(fits, peer_leak, pg, pd_sizes, offsets, ratio_target)
+    return branch_and_bound(fits, peer_leak, candidates, points, log=log), candidates
+
+
+def choose(found):
+    """The writing candidate with the greatest worst-case hold margin; equal margins go to the smaller cell."""
+    writing = [c for c in found if c.writes]
+    if not writing:
+        raise ModelError("no candidate meets the leakage ratio and writes")
+    return max(writing, key=lambda c: (round(c.hold_worst, 4), -c.area_um2))
+
+
+RAIL_ERROR = 0.010      # V, the least error of a standby WLB rail set below VDD by a bias generator
+
+
+def rail_ratio(fits, c, peer_leak):
+    """The leakage ratio of candidate c with its standby WLB offset RAIL_ERROR larger (c's own ratio at VDD)."""
+    if c.bias.wlb_offset == 0:
+        return c.ratio
+    bias = Bias(wlb_offset=c.bias.wlb_offset + RAIL_ERROR, grounds=c.bias.grounds)
+    return peer_leak / larger_state(leak_5ta(fits, c.s, LEAK_POINT, bias))
+
+
+def choose_bias(fits, best_any, best_at_vdd, peer_leak, ratio_target):
+    """The design to draw: the best over every standby offset if its ratio still meets the target with
+    the offset's rail RAIL_ERROR off, since the standby current grows by a decade per 90 to 130 mV of
+    offset; else the best with WLB at VDD, which needs no rail of its own."""
+    if best_at_vdd is None or rail_ratio(fits, best_any, peer_leak) >= ratio_target:
+        return best_any
+    return best_at_vdd
+
+
+# Every predicted figure of one design
+
+def column_disturb(fits, s, point, op, bias=Bias(), caps=None, m1_w=None, writes=15):
+    """Least signed margin (mV) of a victim row while `writes` other rows are written with `op`."""
+    return column_transient(fits, s, point, writes=writes, op=op, caps=caps, bias=bias, m1_w=m1_w)["victim_margin"] * 1000
+
+
+def worst_disturb(results):
+    """(label, least margin in mV) over {(point, op): margin}."""
+    return worst({f"{p.label}, {op}s": v for (p, op), v in results.items()})
+
+
+def evaluate(fits, s, bias, peer, caps=None, disturb_points=(), m1_w=None, log=None):
+    """The design's predicted figures, each in the unit its row prints."""
+    caps = load_caps() if caps is None else caps
+    out = {"sizes": s, "bias": bias, "peer": peer}
+    hold_all = {}
+    # floating grounds depend on the column's data: the 16-row column of equal data is the harder case
+    rows = 16 if bias.grounds == "diode" else 1
+    for pt in HOLD_POINTS + HOLD_MID + HOLD_CROSS:
+        hold_all[pt] = hold(fits, s, pt, bias, rows=rows)
+    out["hold"] = hold_all
+    locked = {p: hold_all[p]["snm"] * 1000 for p in HOLD_POINTS}
+    out["hold_snm"] = worst({p.label: v for p, v in locked.items()})
+    out["hold_snm_mid"] = worst({p.label: hold_all[p]["snm"] * 1000 for p in HOLD_MID})
+    out["hold_cross"] = worst({p.label: hold_all[p]["snm"] * 1000 for p in HOLD_CROSS})
+    leak5 = leak_5ta(fits, s, LEAK_POINT, bias)
+    out["leak_5ta_pa"] = larger_state(leak5) * 1e12
+    out["leak_5ta_states_pa"] = {k: v * 1e12 for k, v in leak5.items()}
+    out["leak_6t_pa"] = leak_6t(fits, peer) * 1e12
+    out["leakage_ratio"] = out["leak_6t_pa"] / out["leak_5ta_pa"]
+    same_length = replace(peer, pu=Dev(peer.pu.w, s.pg.l))
+    out["leak_6t_pg_length_pa"] = leak_6t(fits, same_length) * 1e12
+    out["leakage_ratio_pg_length"] = out["leak_6t_pg_length_pa"] / out["leak_5ta_pa"]
+    margin, trips = write_margin(fits, s, WRITE_MARGIN_POINT, m1_w=m1_w)
+    out["write_margin"] = margin * 1000
+    out["write_trips"] = {k: v * 1000 for k, v in trips.items()}
+    out["read_current"] = read_current(fits, s, READ_POINT) * 1e6
+    held = hold_all.get(READ_POINT) or hold(fits, s, READ_POINT, bias)
+    out["read_current_held"] = read_current(fits, s, READ_POINT, qb=held["q_high"]) * 1e6
+    times = {}
+    for op in ("write0", "write1"):
+        r = column_transient(fits, s, WRITE_TIME_POINT, writes=1, op=op, caps=caps, bias=bias, m1_w=m1_w)
+        times[op] = r["time"] * 1e9
+    out["write_time"] = max(times.values())
+    out["write_times"] = times
+    disturb = {}
+    for pt in disturb_points:
+        for op in ("write1", "write0"):
+            disturb[(pt, op)] = column_disturb(fits, s, pt, op, bias, caps, m1_w)
+    out["column_disturb_all"] = disturb
+    out["column_disturb"] = worst_disturb(disturb) if disturb else None
+    out["area_um2"] = cell_area_um2(s)
+    g = bit5ta.geometry(s)
+    out["pitch_um"] = (g.W / 1000, g.H / 1000)
+    return out
+
+
+def required_offset(fits, s, point, target, step=0.01, top=0.4):
+    """The least standby WLB offset (V, on a grid of `step`) that gives a hold margin of `target` V
+    at `point`; None when no offset up to `top` does."""
+    count = int(round(top / step))
+    for k in range(count + 1):
+        off = k * step
+        if hold(fits, s, point, Bias(wlb_offset=off))["snm"] >= target:
+            return off
+    return None

@@ -12,7 +12,7 @@ import pytest
 from snetile import devices, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WIDTHS = {"nfet": (420, 500, 550, 600, 700, 800, 900, 1000, 1200, 1500, 2000, 4000, 20000),
+WIDTHS = {"nfet": (420, 500, 550, 600, 700, 800, 900, 1000, 1200, 1500, 2000, 2500, 3000, 4000, 4500, 5000, 6000, 20000),
           "pfet": (420, 450, 500, 600, 800, 1000, 1500, 2000)}
 LENGTHS = {"nfet": (150, 180, 200, 250, 350, 500), "pfet": (150, 160, 170, 180, 190, 200, 250)}
 

@@ -11,7 +11,7 @@ from snetile import compiler, netlist, sizing, spice, tech, tiler
 from snetile.layout import assist, bit5ta
 from snetile.leaf import Device
 
-S = sizing.DEFAULT["5ta"]
+S = sizing.START_5TA
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "test-runs")
 

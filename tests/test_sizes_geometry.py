@@ -13,7 +13,7 @@ from snetile.layout.route import Canvas, new_layout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-START = sizing.DEFAULT["5ta"]
+START = sizing.START_5TA
 HC = tech.LICON // 2
 
 

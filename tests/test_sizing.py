@@ -4,7 +4,7 @@ import pytest
 
 from snetile import sizing
 
-S = sizing.DEFAULT["5ta"]
+S = sizing.START_5TA
 
 
 def test_thesis_start_sizes():

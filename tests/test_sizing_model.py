@@ -25,7 +25,7 @@ class Expo:
         vds = np.asarray(vds, dtype=float)
         return np.sign(vds) * self.ich(np.where(vds >= 0, vgs, np.asarray(vgs) - vds), np.abs(vds))
 
-    def igidl(self, vdg):
+    def igidl(self, vdg, vdb=None):
         return np.zeros_like(np.asarray(vdg, dtype=float))
 
     def ijunc(self, vr, area, perim):
@@ -35,12 +35,12 @@ class Expo:
 class FakeFits:
     """fits.device() for made-up devices: the pfet leaks ip, the nfet i0n at vgs = 0."""
 
-    def __init__(self, ip=1e-12, i0n=1e-15, n=1.3):
-        self.ip, self.i0n, self.n = ip, i0n, n
+    def __init__(self, ip=1e-12, i0n=1e-15, n=1.3, pn=1e9):
+        self.ip, self.i0n, self.n, self.pn = ip, i0n, n, pn
 
     def device(self, kind, w, l, corner, temp):
         if kind == "pfet":
-            return Expo(self.ip, 1e9)           # n huge: a constant current source at any vgs
+            return Expo(self.ip, self.pn)       # pn huge: a constant current source at any vgs
         return Expo(self.i0n * w / 1000.0, self.n)
 
 
@@ -168,3 +168,105 @@ def test_bad_bias_fails():
         Bias(grounds="floating")
     with pytest.raises(sizing.ModelError):
         Bias(wlb_offset=-0.1)
+
+
+class ScaledFits(FakeFits):
+    """The pfet leaks in proportion to its width, so wider PGs hold better."""
+
+    def device(self, kind, w, l, corner, temp):
+        if kind == "pfet":
+            return Expo(self.ip * w / 1000.0, 1e9)
+        return Expo(self.i0n * w / 1000.0, self.n)
+
+
+def design(pg_w):
+    return Sizes5TA(pg=Dev(pg_w, 180), pd=Dev(1000, 180))
+
+
+def test_choose_takes_the_greater_worst_margin_either_order():
+    fits = ScaledFits()
+    pts = [P]
+    a = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(420), Bias(), pts), 5.0)
+    b = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(1000), Bias(), pts), 6.0)
+    assert b.hold_worst > a.hold_worst
+    assert sizing.choose([a, b]) is b and sizing.choose([b, a]) is b
+    with pytest.raises(sizing.ModelError):
+        sizing.choose([])
+
+
+def test_equal_margins_go_to_the_smaller_cell_either_order():
+    h = {P: 0.1}
+    small = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, dict(h), 5.0)
+    large = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, dict(h), 6.0)
+    assert sizing.choose([small, large]) is small and sizing.choose([large, small]) is small
+
+
+def test_branch_and_bound_skips_designs_whose_bound_is_below_the_best():
+    fits = ScaledFits()
+    cold = Point("tt", 1.8, -40)
+    pts = [P, cold]
+    good, poor = design(1000), design(420)
+    good_worst = min(sizing.hold_points(fits, good, Bias(), pts).values())
+    # the poor design's bound sits just under the good one's worst: it must never be run
+    cands = [(good_worst - 1e-4, poor, Bias(), 1e-12),
+             (sizing.hold(fits, good, P, Bias(), held=False)["snm"], good, Bias(), 1e-12)]
+    found = sizing.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
+    assert [c.s for c in found] == [good]
+    # just above the worst, it is run as well
+    cands[0] = (good_worst + 1e-4, poor, Bias(), 1e-12)
+    found = sizing.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
+    assert {c.s for c in found} == {good, poor}
+
+
+def test_the_ratio_target_keeps_designs_at_it_and_drops_those_just_below():
+    fits = ScaledFits(ip=1e-12, i0n=1e-18)
+    leak = sizing.larger_state(sizing.leak_5ta(fits, design(420), P))
+    kept = sizing.bounds(fits, 3.0 * leak * 1.0001, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
+    dropped = sizing.bounds(fits, 3.0 * leak * 0.999, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
+    assert len(kept) == 1 and dropped == []
+
+
+def test_required_offset_is_the_least_that_reaches_the_target():
+    fits = FakeFits(ip=1e-13, pn=1.5)
+    base = sizing.hold(fits, S, P)["snm"]
+    off = sizing.required_offset(fits, S, P, base + 0.02)
+    assert off is not None and off > 0
+    assert sizing.hold(fits, S, P, Bias(wlb_offset=off))["snm"] >= base + 0.02
+    assert sizing.hold(fits, S, P, Bias(wlb_offset=off - 0.01))["snm"] < base + 0.02
+    assert sizing.required_offset(fits, S, P, 5.0) is None
+
+
+def test_writes_at_just_either_side_of_the_trip():
+    fits = FakeFits(ip=1e-9, pn=1.3)
+    margin, _ = sizing.write_margin(fits, S, P)
+    assert 0 < margin < P.vdd
+    assert sizing.writes_at(fits, S, margin - 1e-3, P)
+    assert not sizing.writes_at(fits, S, margin + 1e-3, P)
+
+
+def test_write_target_is_the_limit_and_its_margin():
+    assert sizing.write_target() == pytest.approx(sizing.limits()["write_margin"][1] / 1000 * 1.1)
+
+
+def test_choose_passes_over_a_design_that_does_not_write_either_order():
+    fits = ScaledFits()
+    pts = [P]
+    a = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(420), Bias(), pts), 5.0)
+    b = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(1000), Bias(), pts), 6.0,
+                         writes=False)
+    assert b.hold_worst > a.hold_worst
+    assert sizing.choose([a, b]) is a and sizing.choose([b, a]) is a
+    with pytest.raises(sizing.ModelError):
+        sizing.choose([b])
+
+
+def test_branch_and_bound_runs_on_past_a_design_that_does_not_write():
+    fits = FakeFits(ip=1e-9, pn=1.3)
+    w = sizing.WRITE_MARGIN_POINT
+    margin, _ = sizing.write_margin(fits, S, w)
+    # the narrower PD loses to the same PG at a higher WLB level
+    other = Sizes5TA(pg=Dev(420, 180), pd=Dev(500, 180))
+    assert sizing.writes_at(fits, other, margin + 1e-3, w)
+    cands = [(0.5, S, Bias(), 1e-12), (0.4, other, Bias(), 1e-12)]
+    found = sizing.branch_and_bound(fits, 4e-12, cands, points=[P], bound=P, write_v=margin + 1e-3)
+    assert [(c.s, c.writes) for c in found] == [(S, False), (other, True)]

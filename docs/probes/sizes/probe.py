@@ -46,7 +46,7 @@ def load_sets(path=SETS_PATH):
         if not isinstance(overrides, str) or not overrides.strip():
             raise ValueError(f"{path}: set {name} gives no sizes")
         try:
-            s = sizing.check(sizing.parse_override(sizing.DEFAULT["5ta"], overrides))
+            s = sizing.check(sizing.parse_override(sizing.START_5TA, overrides))
         except sizing.SizeError as e:
             raise ValueError(f"{path}: set {name}: {e}") from None
         sets[name] = (overrides, s)

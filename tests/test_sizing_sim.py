@@ -1,0 +1,84 @@
+"""The hand analysis against ngspice on the netlister's schematic cells, at the chosen sizes."""
+
+import pytest
+
+from snetile import crosscheck, devices, sizing
+from snetile.sizing import Point
+
+S = sizing.DEFAULT["5ta"]
+PEER = sizing.PEER_6T
+BIAS = sizing.Bias()
+
+
+@pytest.fixture(scope="module")
+def fits():
+    return devices.Fits.load()
+
+
+@pytest.mark.parametrize("point", [Point("tt", 1.8, 25), Point("sf", 1.62, -40)], ids=lambda p: p.label)
+def test_hold_margin(fits, tmp_path, point):
+    model = sizing.hold(fits, S, point, BIAS, held=False)["snm"]
+    sim = min(crosscheck.hold(S, point, str(tmp_path), BIAS))
+    assert model == pytest.approx(sim, rel=0.2), (model, sim)
+
+
+def test_leakage_of_both_cells(fits, tmp_path):
+    p = sizing.LEAK_POINT
+    model5 = sizing.larger_state(sizing.leak_5ta(fits, S, p, BIAS))
+    sim5 = max(crosscheck.leak_5ta(S, p, str(tmp_path / f"q{int(q)}"), q, BIAS) for q in (False, True))
+    model6 = sizing.leak_6t(fits, PEER, p)
+    sim6 = crosscheck.leak_6t(PEER, p, str(tmp_path / "6t"))
+    assert model5 == pytest.approx(sim5, rel=0.3), (model5, sim5)
+    assert model6 == pytest.approx(sim6, rel=0.3), (model6, sim6)
+    assert model6 / model5 == pytest.approx(sim6 / sim5, rel=0.3)
+
+
+def test_write_trip(fits, tmp_path):
+    p = sizing.WRITE_MARGIN_POINT
+    model, trips = sizing.write_margin(fits, S, p)
+    sim = {op: crosscheck.write_trip(S, p, str(tmp_path / op), op) for op in ("write0", "write1")}
+    for op in sim:
+        assert trips[op] == pytest.approx(sim[op], rel=0.25), (op, trips[op], sim[op])
+    assert model == pytest.approx(min(sim.values()), rel=0.25)
+
+
+def test_read_current(fits, tmp_path):
+    p = sizing.READ_POINT
+    model = sizing.read_current(fits, S, p)
+    sim = crosscheck.read_current(S, p, str(tmp_path))
+    assert model == pytest.approx(sim, rel=0.15), (model, sim)
+
+
+@pytest.fixture(scope="module")
+def writes(fits, tmp_path_factory):
+    p = sizing.WRITE_TIME_POINT
+    out = {}
+    for op in ("write0", "write1"):
+        sim = crosscheck.write_time(S, p, str(tmp_path_factory.mktemp(op)), op)
+        hand = sizing.column_transient(fits, S, p, writes=1, op=op, rows=2, bias=BIAS)
+        out[op] = (hand, sim)
+    return out
+
+
+@pytest.mark.parametrize("op", ["write0", "write1"])
+def test_write_time(writes, op):
+    hand, sim = writes[op]
+    assert hand["crossed"]
+    assert hand["time"] == pytest.approx(sim["time"], rel=0.3), (hand["time"], sim["time"])
+
+
+@pytest.mark.parametrize("op", ["write0", "write1"])
+def test_victim_dip_is_not_understated(writes, op):
+    hand, sim = writes[op]
+    vdd = sizing.WRITE_TIME_POINT.vdd
+    assert vdd - hand["victim_margin"] >= vdd - sim["victim_margin"] > 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the hand model leaves out the coupling of the victim's '1' "
+                   "node to the channel of its on PD, which lifts that node as the ground rises; its dip is "
+                   "about twice ngspice's (docs/sizing.md)")
+@pytest.mark.parametrize("op", ["write0", "write1"])
+def test_victim_dip_against_ngspice(writes, op):
+    hand, sim = writes[op]
+    vdd = sizing.WRITE_TIME_POINT.vdd
+    assert vdd - hand["victim_margin"] == pytest.approx(vdd - sim["victim_margin"], rel=0.3)

@@ -56,24 +56,24 @@ lowest strap's met1 rails).  Blocks of up to 16 cells also label, as named
 inner nets, `Q_r_c` and `QB_r_c` on li and `GND1_c`, `GND2_c` on met2, so
 benches can probe them in the extracted netlist.
 
-## Leaves (start sizes of `snetile/sizing.py`)
+## Leaves (sizes chosen by the sizing study, `snetile/sizing.py`)
 
 | leaf | what | x pitch x y pitch (um) |
 |---|---|---|
-| bit5ta | the 5TA cell (PG 0.45/0.18, PD 0.80/0.15, PR 0.70/0.15) | 5.250 x 1.565 |
-| edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 5.250 x 1.565 |
-| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 5.250 x 1.800 |
-| assist5ta | M1 to M4 of architecture 2.2, 5 fingers of 4.0/0.15 each | 5.250 x 9.840 |
+| bit5ta | the 5TA cell (PG 0.50/0.19, PD 1.00/0.18, PR 0.42/0.15; at the thesis's sizes, 5.250 x 1.565) | 5.470 x 1.575 |
+| edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 5.470 x 1.575 |
+| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 5.470 x 1.800 |
+| assist5ta | M1 to M4, the column's ground switches and diodes, 5 fingers of 4.0/0.15 each | 5.470 x 9.840 |
 
 ## Blocks (`make blocks`)
 
 | block | what | width x height (um) | area (um2, signoff's lvs figure) |
 |---|---|---|---|
-| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 15.750 x 18.135 | 285.63 |
-| sram5ta_2x2 | four live cells, rows and columns mirrored | 21.000 x 19.700 | 413.7 |
+| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 16.410 x 18.165 | 298.09 |
+| sram5ta_2x2 | four live cells, rows and columns mirrored | 21.880 x 19.740 | 431.91 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/sram5ta.toml`
-(run of 2026-12-25 on the commit that adds this table).
+(run of 2026-12-25 at the chosen sizes, on the commit that sets them).
 
 Every block, bottom to top: one assist slice per live column, a strap row,
 the frame's bottom dummy row, the live rows, the top dummy row, a strap row;
@@ -98,20 +98,40 @@ module and in the file's `model` section; the achieved errors are in its
     pg = fits.device("pfet", 450, 180, "sf", -40)
     pg.ich(0.0, 1.8), pg.igidl(1.8), pg.i0, pg.n
 
+## Signal table and sizing
+
+`snetile/signals.py` holds the one signal table of the 5TA block (standby,
+read, write 0, write 1; the standby bias and the write timing), which the
+netlister's standby sources and the PWL stimulus of `snetile/stimulus.py`
+read.  `make polarity` (`scripts/polarity_study.py`, about a minute) simulates
+both readings of the thesis's write polarity and writes `docs/polarity.md`.
+
+`make sizing` (`scripts/sizing_study.py`, about 30 minutes on 3 cores, not in
+CI) runs the hand analysis of `snetile/sizing.py` over every fitted size and
+standby bias and writes `docs/sizing.md` (chosen sizes, every predicted figure
+against its limit, the planted faults' predicted effects, the ngspice second
+simulation) and `docs/attempts/hold_snm.md`.  The chosen sizes are
+`sizing.CHOSEN_5TA` and `sizing.PEER_6T`; `tests/test_sizing_sim.py` repeats
+the second simulation in pytest.
+
 ## Layout
 
 ```
 snetile/tech.py      layers and the logic rules used, each with its rule name
-snetile/sizing.py    device sizes (one place)
+snetile/sizing.py    device sizes (one place) and the hand analysis that chooses them
+snetile/signals.py   the signal table; snetile/stimulus.py, PWL sources from it
 snetile/layout/      route.py (shapes, contacts), bit5ta.py (cell and dummies), strap.py, assist.py, mos.py
 snetile/tiler.py     placement, mirroring, frame, straps, block pins
 snetile/netlist.py   SPICE from the leaves' device lists and the placement
 snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
 snetile/devices.py   fitted hand models of nfet_01v8 and pfet_01v8, read from snetile/data/device_fits.json
-scripts/             fit_devices.py (`make fits`), the generator of that file
+snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
+snetile/char/        butterfly.py (largest square of each lobe)
+scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
 docs/review.md       how each design-review finding and second-review case is answered
+docs/polarity.md     the write polarity and signal table; docs/sizing.md and docs/attempts/, the sizing study
 docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
                      sizes/ (the leaves at the sizing study's candidate sizes; report.md)
 ```
