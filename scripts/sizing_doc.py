@@ -202,8 +202,8 @@ drain leakage (GIDL), which hardly depends on temperature, holds it, well below 
 above). At 125 C the channel dominates again. Between the two, near 25 C, neither holds the node well,
 which is why the project added the mid-temperature row: the locked points at -40 and 125 C alone miss the
 least margin. The leakage ratio, taken at tt, 1.8 V, 25 C, caps the PG's off-current there, and with it
-the ratio at every other point, since a fixed standby WLB level moves the PG's current by the same factor
-at every process and temperature."""
+the ratio at every other point: a fixed standby WLB offset raises the PG's current at tt, 25 C as well as
+at sf, and a longer or narrower PG lowers it at both."""
 
 MODELS = """\
 Device currents come from snetile/devices.py, fitted for every width and length of the search at each
@@ -281,12 +281,13 @@ def search_section(st):
     out.append(
         f"The best over all offsets holds {ba.hold_worst * 1000:.1f} mV at its worst, with WLB "
         f"{ba.bias.wlb_offset * 1000:.0f} mV below VDD; the best with WLB at VDD holds {bv.hold_worst * 1000:.1f} mV. "
-        "An offset needs a standby rail below VDD for every word-line driver, and the standby current follows "
-        f"that rail exponentially: with the rail {rail:.0f} mV lower the offset design's leakage ratio is "
-        f"{st['rail']:.2f}, " + ("below" if st["rail"] < st["target"] else "still above") +
-        f" the target of {st['target']:.2f}. " +
-        ("The chosen design therefore keeps WLB at VDD, and the offset design stands as attempt 3 of "
-         "docs/attempts/hold_snm.md." if st["best"] is bv else "The chosen design takes the offset."))
+        "A standby WLB level below VDD needs a rail of its own and a generator to set it, and the standby current "
+        f"follows that rail exponentially: with the rail {rail:.0f} mV lower the offset design's leakage ratio is "
+        f"{st['rail']:.2f} against the target of {st['target']:.2f}. The study takes an offset only where it meets "
+        "the hold limit that WLB at VDD misses. " +
+        ("Neither reaches 150 mV here, so the chosen design keeps WLB at VDD, and the offset design stands as "
+         "attempt 3 of docs/attempts/hold_snm.md." if st["best"] is bv else
+         "It does here, and the chosen design takes the offset."))
     return "\n".join(out)
 
 
@@ -434,10 +435,10 @@ def attempt2(st, e):
     n = len(st["candidates"])
     return (f"The search screened every fitted PG and PD size with WLB at VDD and at fixed offsets below it, "
             f"kept the {n} designs whose leakage ratio reaches {st['target']:.2f} (3 with a 10% design margin "
-            "for the extracted cell), and ran the best of them over every hold point. A longer or narrower PG "
-            "leaks less at tt, 25 C, but the same factor lowers its current at sf, where the margin is least. "
-            "The PD of the least-leaking bin raises the ratio of the two leakages at every point, but only by the "
-            "ratio of the bins, far short of the decades that sf needs.")
+            f"for the extracted cell) and write with WLB at {st['write_v'] * 1000:.0f} mV, and ran the best of "
+            "them over every hold point. A longer or narrower PG leaks less at tt, 25 C, as the leakage ratio "
+            "needs, but carries less current at sf as well, where the margin is least; a wider or shorter PG "
+            "holds and writes better but leaks more.")
 
 
 def attempt3(e, chosen, st):

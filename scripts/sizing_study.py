@@ -146,7 +146,7 @@ def main(argv=None):
     found_vdd = sizing.branch_and_bound(fits, peer_leak, [c for c in candidates if c[2].wlb_offset == 0], log=log,
                                        write_v=write_v)
     best_vdd = sizing.choose(found_vdd) if found_vdd else None
-    best = sizing.choose_bias(fits, best_any, best_vdd, peer_leak, target)
+    best = sizing.choose_bias(fits, best_any, best_vdd, peer_leak, target, lim["hold_snm"][1] / 1000)
     rail = sizing.rail_ratio(fits, best_any, peer_leak)
     log(f"best over all offsets: ratio {rail:.2f} with its rail {sizing.RAIL_ERROR * 1000:.0f} mV off")
     chosen = choose_pr(fits, best.s, best.bias)

@@ -879,11 +879,15 @@ def rail_ratio(fits, c, peer_leak):
     return peer_leak / larger_state(leak_5ta(fits, c.s, LEAK_POINT, bias))
 
 
-def choose_bias(fits, best_any, best_at_vdd, peer_leak, ratio_target):
-    """The design to draw: the best over every standby offset if its ratio still meets the target with
-    the offset's rail RAIL_ERROR off, since the standby current grows by a decade per 90 to 130 mV of
-    offset; else the best with WLB at VDD, which needs no rail of its own."""
-    if best_at_vdd is None or rail_ratio(fits, best_any, peer_leak) >= ratio_target:
+def choose_bias(fits, best_any, best_at_vdd, peer_leak, ratio_target, hold_limit):
+    """The design to draw.  A standby WLB level below VDD needs a rail and a generator of its own, so
+    the best over every offset is taken only where it meets the hold limit that the best with WLB at
+    VDD misses, and still meets the ratio target with its rail RAIL_ERROR off (the standby current
+    grows by a decade per 90 to 130 mV of offset); else the best with WLB at VDD."""
+    if best_at_vdd is None:
+        return best_any
+    if best_any.hold_worst >= hold_limit > best_at_vdd.hold_worst and \
+            rail_ratio(fits, best_any, peer_leak) >= ratio_target:
         return best_any
     return best_at_vdd
 

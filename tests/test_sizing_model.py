@@ -270,3 +270,34 @@ def test_branch_and_bound_runs_on_past_a_design_that_does_not_write():
     cands = [(0.5, S, Bias(), 1e-12), (0.4, other, Bias(), 1e-12)]
     found = sizing.branch_and_bound(fits, 4e-12, cands, points=[P], bound=P, write_v=margin + 1e-3)
     assert [(c.s, c.writes) for c in found] == [(S, False), (other, True)]
+
+
+def _with_hold(s, bias, snm):
+    return sizing.Candidate(s, bias, 1e-12, 3.5, {P: snm}, 5.0)
+
+
+def test_an_offset_is_taken_only_where_it_meets_the_hold_limit():
+    fits = FakeFits(ip=1e-12, pn=1.3)
+    off = Bias(wlb_offset=0.05)
+    at_vdd = _with_hold(S, Bias(), 0.100)
+    rail = sizing.rail_ratio(fits, _with_hold(S, off, 0.150), 4e-12)
+    # at the limit, with the rail's ratio just at the target: the offset
+    assert sizing.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 0.999, 0.150).bias == off
+    # just under the limit: WLB at VDD, however much better the offset holds
+    assert sizing.choose_bias(fits, _with_hold(S, off, 0.1499), at_vdd, 4e-12, rail * 0.999, 0.150) is at_vdd
+    # the rail's ratio just under the target: WLB at VDD
+    assert sizing.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 1.001, 0.150) is at_vdd
+    # both meet the limit: no rail is needed
+    assert sizing.choose_bias(fits, _with_hold(S, off, 0.200), _with_hold(S, Bias(), 0.150), 4e-12, 1.0,
+                              0.150).bias == Bias()
+    # nothing writes with WLB at VDD
+    best = _with_hold(S, off, 0.1)
+    assert sizing.choose_bias(fits, best, None, 4e-12, 1.0, 0.150) is best
+
+
+def test_rail_ratio_is_below_the_ratio_at_the_offset():
+    fits = FakeFits(ip=1e-12, pn=1.3)
+    c = _with_hold(S, Bias(wlb_offset=0.05), 0.1)
+    own = 4e-12 / sizing.larger_state(sizing.leak_5ta(fits, S, sizing.LEAK_POINT, c.bias))
+    assert sizing.rail_ratio(fits, c, 4e-12) < own
+    assert sizing.rail_ratio(fits, _with_hold(S, Bias(), 0.1), 4e-12) == 3.5
