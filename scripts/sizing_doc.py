@@ -165,7 +165,9 @@ def render_study(st):
     out.append(hold_table(e_chosen, sizing.HOLD_MID))
     out.append("")
     cw, cv = e_chosen["hold_cross"]
-    out.append(f"The crossings (1.7 V, and -20, 75 and 100 C, at every process) give at least {cv:.1f} mV ({cw}).")
+    out.append(f"The crossings (-20, 75 and 100 C at 1.62, 1.7 and 1.8 V, and 1.7 V at -40, 0, 25, 50 and 125 C, "
+               f"at every process; rows crossing_hold_snm_temp and crossing_hold_snm_vdd of "
+               f"signoff/sram5ta.toml) give at least {cv:.1f} mV ({cw}).")
     out.append("")
     out.append("## What sets the hold margin")
     out.append("")
@@ -251,8 +253,8 @@ def search_section(st):
     rows = [(f"{k * 1000:.0f}", n, f1(top[0] * 1000), dev(top[1].pg), dev(top[1].pd))
             for k, (n, top) in sorted(per.items())]
     out.append(f"Designs whose leakage ratio reaches {st['target']:.2f}, by standby WLB offset, with the highest "
-               f"margin at {bound}, which caps a design's worst margin, since every design tried holds least "
-               "at sf near room temperature:")
+               f"margin at {bound}, which caps a design's worst margin (the worst over all points is at most the "
+               "figure at any one of them):")
     out.append("")
     out.append(table(["WLB offset (mV)", "designs", f"best margin at {bound} (mV)", "its PG (um)", "its PD (um)"],
                      rows))
@@ -274,7 +276,7 @@ def search_section(st):
                "do were run over every point of the locked and mid-temperature rows:")
     out.append("")
     out.append(table(["PG (um)", "PD (um)", "WLB offset (mV)", "leakage ratio", f"writes at {wv:.0f} mV",
-                      "worst hold (mV)", "at", "cell area (um2)"], rows))
+                      "worst hold (mV)", "at", "cell area with the start PR1 (um2)"], rows))
     out.append("")
     ba, bv = st["best_any"], st["best_vdd"]
     rail = sizing.RAIL_ERROR * 1000
@@ -316,14 +318,17 @@ def fault_section(st):
         pd_text = "The chosen PD is already at the minimum width, so the pd_min patch changes nothing."
     else:
         pd_text = (f"The narrower PD {'raises' if d_hold > 0 else 'lowers'} the worst hold margin by "
-                   f"{abs(d_hold):.1f} mV: its off-current, not its strength, sets a loadless cell's margin, and "
-                   "the kit's width bins decide which way it moves.")
+                   f"{abs(d_hold):.1f} mV.")
+        if not sizing.meets(e_chosen["hold_snm"][1], *lim["hold_snm"][1:]):
+            pd_text += (" The clean design already misses hold_snm, so that row fails with or without the "
+                        "patch, and the fault can show only as a different figure.")
     out.append("A fault bites only when the patched design fails a row that the clean design meets. " + pd_text +
                " PR1 alone carries the read current, so the PD patch cannot move read.icell_ua. M1 is off in a "
-               "write of 1 and on in a write of 0, where it carries one cell's current while the diode M2 beside "
-               f"it also clamps GND1, so cutting it to 1 um moves the write time by {d_time * 1000:+.0f} ps and "
-               f"the write margin by {d_margin:+.1f} mV. The faults whose row stays met are expected to be listed "
-               "misses (docs/review.md, R3).")
+               "write of 1; in a write of 0 it holds GND1, under the PD that pulls the old '1' node down, and "
+               "carries that one cell's current. Cut to 1 um it still carries it with GND1 a little higher, and "
+               "the diode M2 beside it clamps GND1 in any case, so the write time moves by "
+               f"{d_time * 1000:+.0f} ps and the write margin by {d_margin:+.1f} mV. The faults whose row stays "
+               "met are expected to be listed misses (docs/review.md, R3).")
     return "\n".join(out)
 
 
@@ -426,9 +431,17 @@ def render_attempts(st):
 
 def attempt1(e, ratio_limit):
     ok = e["leakage_ratio"] >= ratio_limit
-    return (f"The thesis's 130 nm sizes {'meet' if ok else 'miss'} the leakage ratio against the study's 6T "
+    text = (f"The thesis's 130 nm sizes {'meet' if ok else 'miss'} the leakage ratio against the study's 6T "
             f"peer ({e['leakage_ratio']:.2f}) and hold least at {e['hold_snm_mid'][0]}, where the slow pfet's "
             "leakage no longer holds the '1' node against the fast nfet's.")
+    vdd = sizing.WRITE_MARGIN_POINT.vdd
+    if e["write_margin"] >= vdd * 1000 - 0.5:
+        text += (f" The write margin reads {e['write_margin']:.0f} mV, the whole supply, because at "
+                 f"{sizing.WRITE_MARGIN_POINT.label} the lobe of the old value closes even with WLB at VDD while "
+                 "the write floats the column ground: during a write, a cell of the written column in standby "
+                 "is then not bistable. The 15-write transient still kept its victim, since leakage-held nodes "
+                 "move little within one pulse.")
+    return text
 
 
 def attempt2(st, e):
@@ -443,9 +456,11 @@ def attempt2(st, e):
 
 def attempt3(e, chosen, st):
     gain = min(e["hold_snm"][1], e["hold_snm_mid"][1]) - min(chosen["hold_snm"][1], chosen["hold_snm_mid"][1])
-    return (f"A fixed standby offset lets a longer PG keep the leakage ratio while its current at sf rises again. "
-            f"The best such design gains {gain:.1f} mV of worst margin over attempt 2, still far below 150 mV, "
-            f"and its leakage ratio falls to {st['rail']:.2f} if the standby rail is "
+    grown = (e["area_um2"] / chosen["area_um2"] - 1) * 100
+    return (f"A fixed standby offset raises the PG's current at every point. The best design with one gains "
+            f"{gain:.1f} mV of worst margin over attempt 2, still far below 150 mV, on a cell of "
+            f"{e['area_um2']:.2f} um2 against {chosen['area_um2']:.2f} um2 ({grown:+.0f}%), needs a standby WLB "
+            f"rail of its own, and its leakage ratio falls to {st['rail']:.2f} if that rail is "
             f"{sizing.RAIL_ERROR * 1000:.0f} mV lower than meant.")
 
 
@@ -453,8 +468,8 @@ def attempt4(e, ratio_limit):
     return (f"Lowering the standby WLB by {e['bias'].wlb_offset * 1000:.0f} mV, the offset that the worst point "
             f"needs, gives {e['hold_snm'][1]:.1f} mV on the locked row and {e['hold_snm_mid'][1]:.1f} mV on the "
             f"mid row, but it raises the standby current at tt, 25 C to {e['leak_5ta_pa']:.1f} pA, and the "
-            f"leakage ratio falls to {e['leakage_ratio']:.2f} against {ratio_limit:g}: a fixed offset moves the "
-            "PG's current by the same factor at every point.")
+            f"leakage ratio falls to {e['leakage_ratio']:.2f} against {ratio_limit:g}: a fixed offset raises the "
+            "PG's current at tt, 25 C as well as at sf.")
 
 
 def attempt5(e, chosen):

@@ -115,6 +115,7 @@ def main(argv=None):
             write_docs(state, a.out, a.attempts)
         return
     started = time.time()
+    run_commit = commit()
     fits = devices.Fits.load()
     lim = sizing.limits()
 
@@ -179,7 +180,7 @@ def main(argv=None):
         ev[k]["column_disturb_all"] = dict(part)
         ev[k]["column_disturb"] = sizing.worst_disturb(dict(part))
 
-    state = {"fits": fits.meta.get("generator"), "commit": commit(), "elapsed_s": round(time.time() - started),
+    state = {"fits": fits.meta.get("generator"), "commit": run_commit, "elapsed_s": round(time.time() - started),
              "peer": peer, "peer_leak": peer_leak, "peer_read": peer_read, "peer_write": peer_write,
              "found": found, "found_vdd": found_vdd, "best_any": best_any, "best_vdd": best_vdd, "rail": rail,
              "candidates": candidates, "target": target, "best": best, "chosen": chosen,

@@ -59,7 +59,7 @@ START_5TA = Sizes5TA()
 START_6T = Sizes6T()
 
 # Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md)
-CHOSEN_5TA = Sizes5TA(pg=Dev(500, 190), pd=Dev(1000, 180), pr=Dev(420, 150))
+CHOSEN_5TA = Sizes5TA(pg=Dev(1000, 180), pd=Dev(1000, 180), pr=Dev(420, 150))
 PEER_6T = Sizes6T(pg=Dev(420, 150), pd=Dev(550, 150), pu=Dev(420, 150))
 
 DEFAULT = {"5ta": CHOSEN_5TA}

@@ -241,3 +241,7 @@ def test_bad_size_sets_fail(tmp_path, case):
 def test_missing_size_sets_fail(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         PROBE.load_sets(str(tmp_path / "none.toml"))
+
+
+def test_chosen_sizes_are_a_size_set():
+    assert SETS["chosen"][1] == sizing.CHOSEN_5TA

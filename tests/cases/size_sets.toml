@@ -50,3 +50,9 @@ sizes = "pg.w=2.0,pg.l=0.17,pd.w=1.5,pd.l=0.15,pr.w=1.0,pr.l=0.15,sw.w=8"
 [[set]]
 name = "shortpg"
 sizes = "pg.w=0.42,pg.l=0.17,pd.w=0.42,pd.l=0.5,pr.w=0.42,pr.l=0.15"
+
+# the sizing study's choice (sizing.CHOSEN_5TA)
+
+[[set]]
+name = "chosen"
+sizes = "pg.w=1.0,pg.l=0.18,pd.w=1.0,pd.l=0.18,pr.w=0.42,pr.l=0.15"

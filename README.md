@@ -60,17 +60,17 @@ benches can probe them in the extracted netlist.
 
 | leaf | what | x pitch x y pitch (um) |
 |---|---|---|
-| bit5ta | the 5TA cell (PG 0.50/0.19, PD 1.00/0.18, PR 0.42/0.15; at the thesis's sizes, 5.250 x 1.565) | 5.470 x 1.575 |
-| edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 5.470 x 1.575 |
-| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 5.470 x 1.800 |
-| assist5ta | M1 to M4, the column's ground switches and diodes, 5 fingers of 4.0/0.15 each | 5.470 x 9.840 |
+| bit5ta | the 5TA cell (PG 1.00/0.18, PD 1.00/0.18, PR 0.42/0.15; at the thesis's sizes, 5.250 x 1.565) | 6.470 x 1.565 |
+| edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 6.470 x 1.565 |
+| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 6.470 x 1.800 |
+| assist5ta | M1 to M4, the column's ground switches and diodes, 4 fingers of 5.0/0.15 each | 6.470 x 8.120 |
 
 ## Blocks (`make blocks`)
 
 | block | what | width x height (um) | area (um2, signoff's lvs figure) |
 |---|---|---|---|
-| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 16.410 x 18.165 | 298.09 |
-| sram5ta_2x2 | four live cells, rows and columns mirrored | 21.880 x 19.740 | 431.91 |
+| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 19.410 x 16.415 | 318.62 |
+| sram5ta_2x2 | four live cells, rows and columns mirrored | 25.880 x 17.980 | 465.32 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/sram5ta.toml`
 (run of 2026-12-25 at the chosen sizes, on the commit that sets them).
