@@ -25,7 +25,7 @@ SETTLE_AFTER = 3e-9
 STEP = 20e-12
 # Backward Euler, abstol 1e-15: at 1e-18 the runs at sf, -40 C stop with 'timestep too small' on the
 # branch currents that charge the 20 um switch gates (the trapezoidal rule at the thesis's sizes,
-# backward Euler too at the chosen sizes)
+# backward Euler too at PG 0.50/0.19, PD 1.00/0.18, a size set the sizing study once chose)
 METHOD = "method=gear maxord=1"
 TRAPEZOIDAL = "method=trap"
 GMIN = 1e-20
@@ -367,7 +367,8 @@ def document(results, checks, commit, version):
         f"The runs use gmin = {GMIN:g} S, because the '1' node is held only by leakage, abstol = {ABSTOL:g} A, "
         f"backward Euler integration and a {STEP * 1e12:g} ps step limit. At abstol = 1e-18 A the sf, 1.62 V, "
         f"-40 C runs stopped with 'timestep too small' on the branch currents that charge the switch gates: "
-        f"with the trapezoidal rule at the thesis's sizes, and with backward Euler as well at the chosen sizes. "
+        f"with the trapezoidal rule at the thesis's sizes, and with backward Euler as well at PG 0.50/0.19 and "
+        f"PD 1.00/0.18 um, a size set that the sizing study once chose. "
         f"An error of {ABSTOL:g} A held for the {_ns(HOLD_BEFORE)} ns of standby moves a storage node of about "
         f"2 fF by about 1 mV.",
         "",
