@@ -101,7 +101,7 @@ def render_study(st):
         "access device (PG) against the leakage of the off driver (PD). The same PG leakage, into the "
         "'0' node, is most of the cell's standby current. The hold margin and the leakage ratio therefore "
         "pull on one device, and the study below sizes PG, PD and PR1 and sets the standby bias for all "
-        "binding rows at once, by hand analysis on device models fitted to the kit's own models.")
+        "binding rows at once, from a hand analysis on device models fitted to the kit's own models.")
     out.append("")
     out.append("## Chosen design")
     out.append("")
