@@ -1,6 +1,6 @@
 """Markdown of the sizing study, from the state that sizing_study.py computes."""
 
-from snetile import sizing
+from snetile import crosscheck, sizing
 from snetile.sizing import Point
 
 
@@ -341,11 +341,15 @@ def bites(lim, row, clean, patched):
 
 def second_section(st):
     sim, model = st["sim"], st["model"]
-    spec = [("hold SNM (mV)", "hold_tt", "tt 1.8 V 25 C", 0.2), ("hold SNM (mV)", "hold_sf", "sf 1.62 V -40 C", 0.2),
-            ("5TA leakage (pA)", "leak5", "tt 1.8 V 25 C", 0.3), ("6T leakage (pA)", "leak6", "tt 1.8 V 25 C", 0.3),
-            ("write margin (mV)", "trip", "sf 1.62 V -40 C", 0.25), ("read current (uA)", "read", "ss 1.62 V 125 C", 0.15),
-            ("write time, write 0 (ns)", "time_write0", "ss 1.62 V 125 C", 0.3),
-            ("write time, write 1 (ns)", "time_write1", "ss 1.62 V 125 C", 0.3),
+    tol = crosscheck.TOLERANCE
+    spec = [("hold SNM (mV)", "hold_tt", "tt 1.8 V 25 C", tol["hold"]),
+            ("hold SNM (mV)", "hold_sf", "sf 1.62 V -40 C", tol["hold"]),
+            ("5TA leakage (pA)", "leak5", "tt 1.8 V 25 C", tol["leak"]),
+            ("6T leakage (pA)", "leak6", "tt 1.8 V 25 C", tol["leak"]),
+            ("write margin (mV)", "trip", "sf 1.62 V -40 C", tol["trip"]),
+            ("read current (uA)", "read", "ss 1.62 V 125 C", tol["read"]),
+            ("write time, write 0 (ns)", "time_write0", "ss 1.62 V 125 C", tol["write_time"]),
+            ("write time, write 1 (ns)", "time_write1", "ss 1.62 V 125 C", tol["write_time"]),
             ("victim's dip in one write 0 (mV)", "dip_write0", "ss 1.62 V 125 C", None),
             ("victim's dip in one write 1 (mV)", "dip_write1", "ss 1.62 V 125 C", None)]
     rows = []
@@ -370,7 +374,8 @@ def second_section(st):
         "'0' node rises: that node is the gate of the on PD, whose channel follows the ground, and the gate's "
         "capacitance to the channel carries the node up with it. The hand model counts that capacitance to a "
         "fixed ground, so it overstates the disturb; its column-disturb figures above are pessimistic. "
-        "tests/test_sizing_sim.py keeps the comparison at 30% as a listed miss (xfail) and checks that the "
+        f"tests/test_sizing_sim.py keeps the comparison at {crosscheck.TOLERANCE['victim_dip'] * 100:.0f}% as a "
+        "listed miss (xfail) and checks that the "
         "hand model's dip is not the smaller.")
     return "\n".join(out)
 

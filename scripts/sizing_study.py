@@ -104,11 +104,10 @@ def main(argv=None):
     JOBS[0] = a.jobs
     os.makedirs(a.work, exist_ok=True)
     saved = os.path.join(a.work, "state.pickle")
-    ap_resume = a.resume
-    if a.docs_only or ap_resume:
+    if a.docs_only or a.resume:
         with open(saved, "rb") as f:
             state = pickle.load(f)
-        if ap_resume:
+        if a.resume:
             state["elapsed_before"] = state["elapsed_s"]
             finish(state, devices.Fits.load(), a, saved, time.time())
         else:

@@ -11,6 +11,8 @@ from .layout import assist, bit5ta
 from .leaf import Device
 
 OPTIONS = ".option gmin=1e-22 abstol=1e-22 reltol=1e-6"
+# relative tolerance of each comparison with the hand model (tests/test_sizing_sim.py, docs/sizing.md)
+TOLERANCE = {"hold": 0.2, "leak": 0.3, "trip": 0.25, "read": 0.15, "write_time": 0.3, "victim_dip": 0.3}
 GRID_STEP = 0.005           # V, both axes of the hold grid
 
 
@@ -31,10 +33,8 @@ def _cell_6t(peer):
             Device("PU1", "pfet", d="Q", g="QB", s="VDD", b="VDD", w=peer.pu.w, l=peer.pu.l),
             Device("PU2", "pfet", d="QB", g="Q", s="VDD", b="VDD", w=peer.pu.w, l=peer.pu.l)]
     lines = [".subckt bit6t_schematic " + " ".join(ports)]
-    ext = int(round(sizing.EXT_UM * 1000))
     for dv in devs:
-        # no 6T leaf yet: each terminal extends EXT_UM past the gate, perimeter with the gate edge
-        area, perim = dv.w * ext, 2 * (dv.w + ext)
+        area, perim = sizing.peer_diffusion(dv.w)
         dv = replace(dv, drain_area=area, drain_perimeter=perim, source_area=area, source_perimeter=perim)
         lines.append(netlist.device_line(dv))
     lines.append(".ends bit6t_schematic")

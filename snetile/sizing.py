@@ -191,9 +191,17 @@ EXT_UM = 0.29       # a diffusion's length from gate edge to its end: licon plus
 CAPS_PATH = os.path.join(os.path.dirname(os.path.abspath(__file__)), "data", "caps.json")
 
 
-def _diffusion(w_nm, ext=EXT_UM):
-    w = w_nm / 1000.0
-    return w * ext, 2 * (w + ext)
+def peer_diffusion(w_nm):
+    """A 6T device's drain or source while no 6T leaf is drawn: EXT_UM past the gate, as a leaf
+    device gives it (area nm2, perimeter nm with the gate edge)."""
+    ext = int(round(EXT_UM * 1000))
+    return w_nm * ext, 2 * (w_nm + ext)
+
+
+def _peer_junction(w_nm):
+    # um2 and um, the perimeter without the gate edge, as the junction model takes them
+    area, perim = peer_diffusion(w_nm)
+    return area * 1e-6, (perim - w_nm) * 1e-3
 
 
 @dataclass(frozen=True)
@@ -493,11 +501,9 @@ def leak_6t(fits, peer, point=LEAK_POINT):
     pg = fits.device("nfet", peer.pg.w, peer.pg.l, p, t)
     pd = fits.device("nfet", peer.pd.w, peer.pd.l, p, t)
     pu = fits.device("pfet", peer.pu.w, peer.pu.l, p, t)
-    # no 6T leaf yet: each terminal extends EXT_UM past its gate (perimeters without the gate edge)
-    a_n, p_n = _diffusion(peer.pd.w)
-    a_g, p_g = _diffusion(peer.pg.w)
-    a_u, p_u = _diffusion(peer.pu.w)
-    p_n, p_g, p_u = p_n - peer.pd.w / 1000, p_g - peer.pg.w / 1000, p_u - peer.pu.w / 1000
+    a_n, p_n = _peer_junction(peer.pd.w)
+    a_g, p_g = _peer_junction(peer.pg.w)
+    a_u, p_u = _peer_junction(peer.pu.w)
     # Q = VDD, QB = 0: PU2, PD1 and PG2 are off across the full supply
     channel = float(pu.ich(0.0, vdd) + pd.ich(0.0, vdd) + pg.ich(0.0, vdd))
     gidl = float(pu.igidl(vdd, vdd) + pd.igidl(vdd, vdd) + 3 * pg.igidl(vdd, vdd))   # PG1 at both ends, PG2 at BLB

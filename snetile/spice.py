@@ -99,10 +99,3 @@ def read_table(path, columns):
     if data.shape[0] == 0 or data.shape[1] != columns or not np.all(np.isfinite(data)):
         raise SpiceError(f"{path}: expected rows of {columns} finite numbers, got shape {data.shape}")
     return data
-
-
-def junctions(w_um, ext_um):
-    """ad, as, pd, ps text for a device whose drain and source each extend ext_um past the gate."""
-    a = w_um * ext_um
-    p = 2 * (w_um + ext_um)
-    return f"ad={a:.6g} as={a:.6g} pd={p:.6g} ps={p:.6g}"

@@ -8,6 +8,7 @@ from snetile.sizing import Point
 S = sizing.DEFAULT["5ta"]
 PEER = sizing.PEER_6T
 BIAS = sizing.Bias()
+TOL = crosscheck.TOLERANCE
 
 
 @pytest.fixture(scope="module")
@@ -19,7 +20,7 @@ def fits():
 def test_hold_margin(fits, tmp_path, point):
     model = sizing.hold(fits, S, point, BIAS, held=False)["snm"]
     sim = min(crosscheck.hold(S, point, str(tmp_path), BIAS))
-    assert model == pytest.approx(sim, rel=0.2), (model, sim)
+    assert model == pytest.approx(sim, rel=TOL["hold"]), (model, sim)
 
 
 def test_leakage_of_both_cells(fits, tmp_path):
@@ -28,9 +29,9 @@ def test_leakage_of_both_cells(fits, tmp_path):
     sim5 = max(crosscheck.leak_5ta(S, p, str(tmp_path / f"q{int(q)}"), q, BIAS) for q in (False, True))
     model6 = sizing.leak_6t(fits, PEER, p)
     sim6 = crosscheck.leak_6t(PEER, p, str(tmp_path / "6t"))
-    assert model5 == pytest.approx(sim5, rel=0.3), (model5, sim5)
-    assert model6 == pytest.approx(sim6, rel=0.3), (model6, sim6)
-    assert model6 / model5 == pytest.approx(sim6 / sim5, rel=0.3)
+    assert model5 == pytest.approx(sim5, rel=TOL["leak"]), (model5, sim5)
+    assert model6 == pytest.approx(sim6, rel=TOL["leak"]), (model6, sim6)
+    assert model6 / model5 == pytest.approx(sim6 / sim5, rel=TOL["leak"])
 
 
 def test_write_trip(fits, tmp_path):
@@ -38,15 +39,15 @@ def test_write_trip(fits, tmp_path):
     model, trips = sizing.write_margin(fits, S, p)
     sim = {op: crosscheck.write_trip(S, p, str(tmp_path / op), op) for op in ("write0", "write1")}
     for op in sim:
-        assert trips[op] == pytest.approx(sim[op], rel=0.25), (op, trips[op], sim[op])
-    assert model == pytest.approx(min(sim.values()), rel=0.25)
+        assert trips[op] == pytest.approx(sim[op], rel=TOL["trip"]), (op, trips[op], sim[op])
+    assert model == pytest.approx(min(sim.values()), rel=TOL["trip"])
 
 
 def test_read_current(fits, tmp_path):
     p = sizing.READ_POINT
     model = sizing.read_current(fits, S, p)
     sim = crosscheck.read_current(S, p, str(tmp_path))
-    assert model == pytest.approx(sim, rel=0.15), (model, sim)
+    assert model == pytest.approx(sim, rel=TOL["read"]), (model, sim)
 
 
 @pytest.fixture(scope="module")
@@ -64,7 +65,7 @@ def writes(fits, tmp_path_factory):
 def test_write_time(writes, op):
     hand, sim = writes[op]
     assert hand["crossed"]
-    assert hand["time"] == pytest.approx(sim["time"], rel=0.3), (hand["time"], sim["time"])
+    assert hand["time"] == pytest.approx(sim["time"], rel=TOL["write_time"]), (hand["time"], sim["time"])
 
 
 @pytest.mark.parametrize("op", ["write0", "write1"])
@@ -81,4 +82,8 @@ def test_victim_dip_is_not_understated(writes, op):
 def test_victim_dip_against_ngspice(writes, op):
     hand, sim = writes[op]
     vdd = sizing.WRITE_TIME_POINT.vdd
-    assert vdd - hand["victim_margin"] == pytest.approx(vdd - sim["victim_margin"], rel=0.3)
+    assert vdd - hand["victim_margin"] == pytest.approx(vdd - sim["victim_margin"], rel=TOL["victim_dip"])
+
+
+def test_every_tolerance_catches_a_factor_of_two():
+    assert TOL and all(0 < v < 0.5 for v in TOL.values())
