@@ -5,6 +5,7 @@
 #   make fits    rerun the ngspice device fits and capacitance densities into snetile/data/ (about 20 min, not in CI)
 #   make sizing  rerun the joint sizing study into docs/sizing.md and docs/attempts/ (about 30 min, not in CI)
 #   make polarity  rerun the write-polarity study into docs/polarity.md (about a minute, not in CI)
+#   make speed   time the compiler from 16x16 to 256x256 into docs/performance.md (seconds, not in CI)
 
 PYTHON ?= python3
 VENV   := .venv
@@ -12,9 +13,9 @@ PY     := $(VENV)/bin/python
 BUILD  := build
 
 # name:kind:rows:cols of every block that signoff/sram5ta.toml signs off
-BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2
+BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2 sram5ta_16x1:5ta:16:1 sram5ta_16x16:5ta:16:16 sram5ta_25x2:5ta:25:2
 
-.PHONY: all blocks test pytest signoff pending fits sizing polarity clean
+.PHONY: all blocks test pytest signoff pending fits sizing polarity speed clean
 
 all: blocks
 
@@ -44,6 +45,9 @@ sizing: $(PY)
 
 polarity: $(PY)
 	$(PY) scripts/polarity_study.py
+
+speed: $(PY)
+	$(PY) scripts/compile_speed.py
 
 pending:
 	@echo "== signoff/pending: open items =="

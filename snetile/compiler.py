@@ -28,8 +28,9 @@ def _draw_leaf(name, s):
     modes = {v: k for k, v in bit5ta.LEAF_NAMES.items()}
     if name in modes:
         bit5ta.draw(cv, bit5ta.geometry(s), modes[name])
-    elif name in ("strap5ta", "strap5ta_tie"):
-        strap.draw(cv, s, tie_columns=name.endswith("_tie"))
+    elif name in strap.VARIANTS:
+        tie, foot = strap.VARIANTS[name]
+        strap.draw(cv, s, tie_columns=tie, foot=foot)
     elif name == "assist5ta":
         assist.draw(cv, s)
     else:

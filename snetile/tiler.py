@@ -7,10 +7,12 @@ and column c about the y axis when c is odd, so every pair of neighbours
 meets face to mirrored face and shares the contacts and wells on it.
 
 Bottom to top a column is: its assist slice, a strap, rows -1 .. R with more
-straps between them where the latch-up tap distance needs them, and a strap.
+straps between them where the latch-up tap distance needs them, and a strap
+at the top only where the top run is too far from the strap below it.
 Leaves join by abutment only: the tiler draws nothing of a leaf's nets except
 the met3 VDD lines over the two frame columns, which join the straps' VDD
-rails (the nwell alone would join them through the well).
+rails (the nwell alone would join them through the well) and run to the
+block's top.
 
 The placement is the one description of the block: the compiler writes the
 GDS from it and the netlister the SPICE, each from the same list.
@@ -79,6 +81,7 @@ class Tiling:
     pins: list                      # BlockPin, ports first in port order
     lines: list = field(default_factory=list)     # (layer, box) drawn in the top cell
     strap_rows: list = field(default_factory=list)  # (y0, y1) of each strap row
+    rows_top: int = 0                               # top face of the top frame row
     ports: list = field(default_factory=list)      # subcircuit port order
 
     def place_of(self, row, col, leaf=None):
@@ -103,19 +106,37 @@ def port_order(rows, cols):
     return out + ["VDD", "VSS"]
 
 
-def rows_between_straps(s):
-    """The most grid rows that fit between two straps under LU.2/LU.3.
+def tap_reach(s):
+    """(row pitch, strap tap licon to strap face, diffusion beyond a row's face), nm.
 
-    The farthest diffusion of a run of n rows lies n/2 row pitches from the
-    strap face, and the tap lies `tap_to_face` inside the strap.
+    LU.2/LU.3 measure from the contacted tap, so from the strap's licon row.
     """
     g = bit5ta.geometry(s)
     _, hs = strap.geometry(s)
-    tap_to_face = hs - (strap.TAP_Y0 + strap.TAP_H)
-    n = 2 * (tech.LU_TAP_DISTANCE - tap_to_face) // g.H
+    ty = (2 * strap.TAP_Y0 + strap.TAP_H) // 2 // tech.GRID * tech.GRID
+    return g.H, hs - (ty + tech.LICON // 2), bit5ta.FACE_DIFF
+
+
+def rows_between_straps(s):
+    """The most grid rows between two straps under LU.2/LU.3 (< 15 um).
+
+    The farthest diffusion of a run of n rows lies n/2 row pitches from either
+    strap face, where two rows share their face contacts.
+    """
+    h, to_face, _ = tap_reach(s)
+    n = (2 * (tech.LU_TAP_DISTANCE - to_face) - 1) // h
     if n < 1:
         raise TilingError("a single bitcell row is farther from a tap than LU.2/LU.3 allow")
     return int(n)
+
+
+def rows_above_last_strap(s):
+    """The most grid rows above the top strap with no strap over them.
+
+    The open face of the top row carries its face contacts' diffusion beyond the tile.
+    """
+    h, to_face, beyond = tap_reach(s)
+    return int(max(0, (tech.LU_TAP_DISTANCE - to_face - beyond - 1) // h))
 
 
 def segments(grid_rows, per):
@@ -143,8 +164,8 @@ def tile(kind, rows, cols, sizes, probes=None):
     for mode in bit5ta.MODES:
         lf = bit5ta.leaf(sizes, mode)
         leaves[lf.name] = lf
-    for tie in (False, True):
-        lf = strap.leaf(sizes, tie_columns=tie)
+    for tie, foot in strap.VARIANTS.values():
+        lf = strap.leaf(sizes, tie_columns=tie, foot=foot)
         leaves[lf.name] = lf
     lf = assist.leaf(sizes)
     leaves[lf.name] = lf
@@ -186,11 +207,12 @@ def tile(kind, rows, cols, sizes, probes=None):
         for c in all_cols:
             tie = c in frame_cols
             nets = dict(col_nets(c), VDD="VDD", VSS="VSS")
-            add("strap5ta_tie" if tie else "strap5ta", x_of(c), y, mirrored, c % 2 == 1, nets, f"s{k}", c, "xs")
+            add(strap.leaf_name(tie, k == 0), x_of(c), y, mirrored, c % 2 == 1, nets, f"s{k}", c, "xs")
         strap_rows.append((y, y + hs))
 
     per = rows_between_straps(sizes)
     runs = segments(rows + 2, per)
+    top_strap = runs[-1] > rows_above_last_strap(sizes)
     add_strap(y, False, 0)
     y += hs
     r = -1
@@ -213,13 +235,15 @@ def tile(kind, rows, cols, sizes, probes=None):
             y += H
             r += 1
         last = k == len(runs) - 1
-        add_strap(y, last, k + 1)
-        y += hs
-    height = y
+        if not last or top_strap:
+            add_strap(y, last, k + 1)
+            y += hs
+    # with no strap above, the top row's face shapes stand out of its tile
+    height = y if top_strap else y + bit5ta.FACE_REACH
     width = x_of(cols + 1)
 
     tiling = Tiling(name, kind, rows, cols, width, height, leaves, places, [], strap_rows=strap_rows,
-                    ports=port_order(rows, cols))
+                    rows_top=y if not top_strap else strap_rows[-1][0], ports=port_order(rows, cols))
     tiling.pins = _pins(tiling, probes)
     tiling.lines = _vdd_lines(tiling)
     return tiling
@@ -261,10 +285,25 @@ def _pins(t, probes):
 
 
 def _vdd_lines(t):
-    """met3 lines over each frame column from the lowest strap's VDD stack to the highest's."""
+    """met3 lines over each frame column from the lowest strap's VDD stack to the block's top."""
     lines = []
     for c in (-1, t.cols):
-        boxes = [placed_box(t, p, "VDD3") for p in t.places if p.col == c and p.leaf == "strap5ta_tie"]
+        boxes = [placed_box(t, p, "VDD3") for p in t.places if p.col == c and p.leaf.endswith("_tie")]
         lines.append(("met3", (min(b[0] for b in boxes), min(b[1] for b in boxes),
-                               max(b[2] for b in boxes), max(b[3] for b in boxes))))
+                               max(b[2] for b in boxes), t.height)))
     return lines
+
+
+def worst_tap_distance(t, s):
+    """The farthest a row's diffusion can lie from a strap's tap licon, nm.
+
+    Half the gap between the licon rows of two straps (their runs meet in
+    shared face contacts midway), or, above the top strap, the top row's open
+    face plus its contacts' diffusion.
+    """
+    _, to_face, beyond = tap_reach(s)
+    licons = [(y0 + to_face, y1 - to_face) for y0, y1 in t.strap_rows]
+    worst = max(((b[0] - a[1]) / 2 for a, b in zip(licons, licons[1:])), default=0)
+    if t.strap_rows[-1][1] < t.rows_top:
+        worst = max(worst, t.rows_top + beyond - licons[-1][1])
+    return worst

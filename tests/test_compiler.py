@@ -22,6 +22,7 @@ BAD = {
     "zero columns": ["--kind", "5ta", "--rows", "1", "--cols", "0"],
     "negative rows": ["--kind", "5ta", "--rows", "-2", "--cols", "1"],
     "rows not a number": ["--kind", "5ta", "--rows", "two", "--cols", "1"],
+    "rows not whole": ["--kind", "5ta", "--rows", "1.5", "--cols", "16"],
     "unknown kind": ["--kind", "7t", "--rows", "1", "--cols", "1"],
     "unknown kit": ["--kind", "5ta", "--rows", "1", "--cols", "1", "--kit", "nokit"],
     "negative size": ["--kind", "5ta", "--rows", "1", "--cols", "1", "--size", "pd.w=-0.8"],

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from snetile import netlist, sizing, tiler
+from snetile import compiler, netlist, sizing, tech, tiler
 from snetile.layout import assist, bit5ta
 
 S = sizing.DEFAULT["5ta"]
@@ -93,3 +93,43 @@ def test_frame_dummies_tied_off():
             # every dummy device is shorted, or its gate sits at its source, or an nfet's gate at VSS
             off = d.d == d.s or d.g == d.s or (d.kind == "nfet" and d.g == "VSS")
             assert off, (inst, d)
+
+
+def _labels(layout):
+    """Top-cell labels as name -> (label layer, pin box layer found under it)."""
+    top = layout.top_cell()
+    out = {}
+    for purpose, table in (("pin", tech.PIN), ("text", tech.TEXT)):
+        for metal, ld in table.items():
+            li = layout.find_layer(*ld)
+            if li is None:
+                continue
+            for sh in top.shapes(li).each():
+                if sh.is_text():
+                    assert sh.text_string not in out, sh.text_string
+                    out[sh.text_string] = (purpose, metal)
+    return out
+
+
+def test_macro_pins():
+    t = tiler.tile("5ta", 16, 16, S)
+    ports = parse(netlist.block_spice(t))[t.name][0]
+    assert len(ports) == 98
+    want = []
+    for name in ("WLB", "RWL", "BL", "RBL", "W0", "W1"):
+        want += [f"{name}[{i}]" for i in range(16)]
+    assert ports == want + ["VDD", "VSS"] == t.ports
+    labels = _labels(compiler.build_layout(t, S))
+    assert sorted(labels) == sorted(ports)               # every port, no probe in the macro
+    for name, (purpose, metal) in labels.items():
+        assert purpose == "pin"
+        assert metal == ("met1" if name[:3] in ("WLB", "RWL", "VDD", "VSS") else "met2"), name
+
+
+def test_column_probes():
+    t = tiler.tile("5ta", 16, 1, S)
+    labels = _labels(compiler.build_layout(t, S))
+    probes = {n for n, (purpose, _) in labels.items() if purpose == "text"}
+    want = {f"{q}_{r}_0" for q in ("Q", "QB") for r in range(16)} | {"GND1_0", "GND2_0"}
+    assert probes == want
+    assert len(labels) - len(probes) == 38

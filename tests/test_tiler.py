@@ -91,18 +91,100 @@ def test_nwell_runs_unbroken(t22, drawn):
     assert wells.merged().count() == 1
 
 
-def test_strap_runs():
+def test_strap_run_limits():
+    h, to_face, beyond = tiler.tap_reach(S)
+    lu = tech.LU_TAP_DISTANCE
     per = tiler.rows_between_straps(S)
-    g = bit5ta.geometry(S)
-    # the farthest diffusion of a run stays within LU.2/LU.3 of a tap, one more row does not
-    assert per * g.H / 2 < tech.LU_TAP_DISTANCE < (per + 2) * g.H / 2 + 2000
+    end = tiler.rows_above_last_strap(S)
+    # two-sided run: the middle of `per` rows is within 15 um of a licon, one more row is not
+    assert per * h / 2 + to_face < lu <= (per + 1) * h / 2 + to_face
+    # one-sided run above the top strap, counting the open face's contact diffusion
+    assert end * h + beyond + to_face < lu <= (end + 1) * h + beyond + to_face
+    assert (h, to_face, beyond) == (1565, 815, 125)       # 5TA pitch, strap licon row, face contact
+    assert (per, end) == (18, 8)
     assert tiler.segments(per, per) == [per]
     assert tiler.segments(per + 1, per) == [per, 1]
     assert tiler.segments(3, per) == [3]
-    t = tiler.tile("5ta", 1, 1, S)
-    assert len(t.strap_rows) == 2
-    t = tiler.tile("5ta", per - 1, 1, S)       # per - 1 live rows + 2 frame rows: one extra strap
-    assert len(t.strap_rows) == 3
+
+
+def _strap_count(rows):
+    return len(tiler.tile("5ta", rows, 1, S, probes=False).strap_rows)
+
+
+@pytest.mark.parametrize("rows,straps", [
+    (1, 1), (6, 1),          # 3 .. 8 grid rows: the foot strap reaches the top row
+    (7, 2),                  # 9 grid rows: exactly one extra strap, at the top
+    (16, 2), (24, 2),        # 18 rows between two straps; 18 + 8 with no top strap
+    (25, 3), (34, 3), (35, 3), (42, 3), (43, 4),
+])
+def test_strap_count(rows, straps):
+    assert _strap_count(rows) == straps
+
+
+def test_strap_positions():
+    g = bit5ta.geometry(S)
+    for rows in (1, 7, 16, 25, 43):
+        t = tiler.tile("5ta", rows, 2, S, probes=False)
+        hs = t.leaves["strap5ta"].height
+        y = t.leaves["assist5ta"].height
+        runs = tiler.segments(rows + 2, tiler.rows_between_straps(S))
+        want = []
+        for k in range(len(t.strap_rows)):
+            want.append((y, y + hs))
+            y += hs + (runs[k] * g.H if k < len(runs) else 0)
+        assert t.strap_rows == want, rows
+        # every strap row spans all columns, the foot row with the stub variants
+        for k in range(len(want)):
+            placed = sorted((p.col, p.leaf, p.mx) for p in t.places if p.row == f"s{k}")
+            foot = "_foot" if k == 0 else ""
+            top = k == len(want) - 1 and k == len(runs)
+            assert placed == [(c, f"strap5ta{foot}" + ("_tie" if c in (-1, 2) else ""), top)
+                              for c in range(-1, 3)]
+        assert tiler.worst_tap_distance(t, S) < tech.LU_TAP_DISTANCE
+
+
+@pytest.mark.parametrize("rows,cols", [(1, 1), (1, 4), (5, 1), (16, 1), (16, 16), (25, 2)])
+def test_mirror_pattern(rows, cols):
+    t = tiler.tile("5ta", rows, cols, S, probes=False)
+    W = t.leaves["bit5ta"].width
+    grid = [p for p in t.places if isinstance(p.row, int)]
+    assert len(grid) == (rows + 2) * (cols + 2)
+    for p in grid:
+        assert (p.mx, p.my) == (p.row % 2 == 1, p.col % 2 == 1), p.name
+        assert p.x == (p.col + 1) * W
+    for p in t.places:
+        assert p.my == (p.col % 2 == 1), p.name
+    rows_y = sorted({p.y for p in grid})
+    assert len(rows_y) == rows + 2
+    assert t.width == (cols + 2) * W
+
+
+def _worst_measured(t, layout):
+    """Least d (5 nm steps) for which squares of half-side d round every tap licon cover all row diffusion."""
+    top = layout.top_cell()
+
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS[name])))
+
+    above = kdb.Region(kdb.Box(0, t.strap_rows[0][1], t.width, t.height + 1000))
+    diff = region("diff") & above
+    taps = region("licon") & region("tap")
+    lo, hi = 0, 40000
+    while hi - lo > 5:
+        mid = (lo + hi) // 2
+        if (diff - taps.sized(mid)).is_empty():
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+@pytest.mark.parametrize("rows", [1, 16, 25])
+def test_worst_tap_distance_against_layout(rows):
+    t = tiler.tile("5ta", rows, 1, S, probes=False)
+    layout = compiler.build_layout(t, S)
+    hand = tiler.worst_tap_distance(t, S)
+    assert abs(_worst_measured(t, layout) - hand) <= 10, (rows, hand)
 
 
 def test_ports_and_probes(t22):

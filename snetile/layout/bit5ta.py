@@ -154,7 +154,7 @@ def draw(cv, g, mode):
     row_lines = mode in ("live", "dummy_col")
 
     # Wells and implants.
-    nw_ext = T.DIFF_ENC_LICON + hc + T.NWELL_ENC_PDIFF      # covers the P stripes' shared end
+    nw_ext = FACE_REACH      # covers the P stripes' shared end
     cv.rect("nwell", g.nw[0], -nw_ext, g.nw[1], g.H + nw_ext)
     cv.rect("psdm", g.nw[0], -IMP_EXT, g.nw[1], g.p_top + T.IMP_ENC_DIFF)
     nb = min(g.n_bot.values()) - T.IMP_ENC_DIFF
@@ -162,7 +162,7 @@ def draw(cv, g, mode):
     cv.rect("nsdm", g.nw[1], nb, g.W, g.H + IMP_EXT)
 
     # Diffusion stripes.
-    shared = hc + T.DIFF_ENC_LICON
+    shared = FACE_DIFF
     for p in (g.p1, g.p2):
         cv.rect("diff", p[0], -shared, p[1], g.p_top)
     for name, n in (("N1", g.n1), ("N2", g.n2), ("N3", g.n3)):
@@ -259,6 +259,8 @@ def draw(cv, g, mode):
         cv.rect("li", x["N3"] - hc, n3l, x["N3"] + hc, g.H)          # QB tied to GND2
 
 
+FACE_DIFF = tech.LICON // 2 + tech.DIFF_ENC_LICON   # 125: diffusion of a face contact beyond the tile
+FACE_REACH = FACE_DIFF + tech.NWELL_ENC_PDIFF        # 305: nwell beyond the tile, the farthest shape
 IMP_EXT = 250   # implant beyond a shared row edge: the shared diffusion (125) plus nsd.5a/psd.5a (125)
 
 

@@ -39,7 +39,7 @@ def rails(H):
     return (lo, mid - 250), (mid + 250, hi)
 
 
-def draw(cv, s, tie_columns):
+def draw(cv, s, tie_columns, foot=False):
     g, H = geometry(s)
     T = tech
     hc = T.LICON // 2
@@ -88,10 +88,12 @@ def draw(cv, s, tie_columns):
             cv.mcon(xc, mc, m1_long_x=True)
     cv.rect("met1", 0, vss[0], W, vss[1])
     cv.rect("met1", 0, vdd[0], W, vdd[1])
-    # VSS stub down to the face at y = 0 on the x = 0 edge, where the assist
-    # slice's VSS spine meets it (and the mirrored neighbour's stub); the
-    # bitcells' met1 on a face sits at the column lines, far from it.
-    cv.rect("met1", 0, 0, STUB_W, vss[1])
+    # The lowest strap (foot) takes a VSS stub down to the face at y = 0 on
+    # the x = 0 edge, where the assist slice's VSS spine meets it (and the
+    # mirrored neighbour's stub).  Over a bitcell row it would come within
+    # m1.2 of the row's face pads, so no other strap has it.
+    if foot:
+        cv.rect("met1", 0, 0, STUB_W, vss[1])
     sx = rail_x(g)
     if tie_columns:
         # VDD up to the met3 line that the tiler runs over a frame column.
@@ -131,7 +133,7 @@ def _licon_row(a, b):
     return [a + i * step for i in range(n)]
 
 
-def leaf(s, tie_columns=False):
+def leaf(s, tie_columns=False, foot=False):
     g, H = geometry(s)
     vss, vdd = rails(H)
     pins = []
@@ -144,6 +146,13 @@ def leaf(s, tie_columns=False):
         h = (tech.VIA2 // 2) + tech.M3_ENC_VIA2
         vx, vy = rail_x(g), _mid(vdd)
         pins.append(Pin("VDD3", "global", "met3", (vx - h, vy - h, vx + h, vy + h)))
-    name = "strap5ta_tie" if tie_columns else "strap5ta"
+    name = leaf_name(tie_columns, foot)
     ports = ["VDD", "VSS"] if tie_columns else [p.name for p in pins]
-    return Leaf(name, g.W, H, pins, [], ports, notes={"tie_columns": tie_columns})
+    return Leaf(name, g.W, H, pins, [], ports, notes={"tie_columns": tie_columns, "foot": foot})
+
+
+def leaf_name(tie_columns, foot):
+    return "strap5ta" + ("_foot" if foot else "") + ("_tie" if tie_columns else "")
+
+
+VARIANTS = {leaf_name(t, f): (t, f) for t in (False, True) for f in (False, True)}

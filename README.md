@@ -44,6 +44,9 @@ fingers is written as nf devices of w/nf, because the kit's subcircuit scales
 its corner threshold shift with the w it is given, and one line with nf would
 shift every finger as if it were as wide as the whole device.
 
+The compiler takes about half a second up to 128 x 128 cells, mostly
+Python's start; `make speed` times it into `docs/performance.md`.
+
 Bad input (0 rows or columns, a negative or off-grid size, an unknown
 kind or kit, a size below the rules) gives one error line and exit status 2
 and writes nothing.  The same input gives the same bytes.
@@ -62,23 +65,43 @@ benches can probe them in the extracted netlist.
 |---|---|---|
 | bit5ta | the 5TA cell (PG 1.00/0.18, PD 1.00/0.18, PR 0.42/0.15; at the thesis's sizes, 5.250 x 1.565) | 6.470 x 1.565 |
 | edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 6.470 x 1.565 |
-| strap5ta, strap5ta_tie | N tap to VDD, P taps to VSS; the _tie variant in a frame column ties its column lines to VSS and lifts VDD to met3 | 6.470 x 1.800 |
+| strap5ta, strap5ta_tie, strap5ta_foot, strap5ta_foot_tie | N tap to VDD, P taps to VSS; the _tie variants in a frame column tie its column lines to VSS and lift VDD to met3; the _foot variants, in the lowest strap row, add the VSS stub that meets the assist slice | 6.470 x 1.800 |
 | assist5ta | M1 to M4, the column's ground switches and diodes, 4 fingers of 5.0/0.15 each | 6.470 x 8.120 |
 
 ## Blocks (`make blocks`)
 
-| block | what | width x height (um) | area (um2, signoff's lvs figure) |
-|---|---|---|---|
-| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 19.410 x 16.415 | 318.62 |
-| sram5ta_2x2 | four live cells, rows and columns mirrored | 25.880 x 17.980 | 465.32 |
+| block | what | width x height (um) | area (um2, signoff's lvs figure) | strap rows (y0 .. y1, um) | worst diffusion to tap (um) |
+|---|---|---|---|---|---|
+| sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 19.410 x 14.920 | 289.60 | 8.120 .. 9.920 | 5.635 |
+| sram5ta_2x2 | four live cells, rows and columns mirrored | 25.880 x 16.485 | 426.63 | 8.120 .. 9.920 | 7.200 |
+| sram5ta_16x1 | a 16-row column: RBL, write-time and column-disturb benches | 19.410 x 39.890 | 774.26 | 8.120 .. 9.920, 38.090 .. 39.890 | 14.900 |
+| sram5ta_16x16 | the macro: 16 x 16 live cells, 16 assist slices, frame | 116.460 x 39.890 | 4645.60 | 8.120 .. 9.920, 38.090 .. 39.890 | 14.900 |
+| sram5ta_25x2 | 25 rows in two runs: the one block with a strap row between runs | 25.880 x 55.775 | 1443.50 | 8.120 .. 9.920, 38.090 .. 39.890, 53.975 .. 55.775 | 14.900 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/sram5ta.toml`
-(run of 2026-12-25 at the chosen sizes, on the commit that sets them).
+(run of 2026-12-25 on the commit that adds the 16-row blocks); the strap rows
+and distances are `tiler.tile(...).strap_rows` and `tiler.worst_tap_distance`.
+The assist slice is 8.120 um tall in every block (4 fingers of 5.0/0.15 for
+each of M1 to M4).
 
-Every block, bottom to top: one assist slice per live column, a strap row,
-the frame's bottom dummy row, the live rows, the top dummy row, a strap row;
-dummy columns left and right.  A run of at most `tiler.rows_between_straps`
-rows lies between two straps (the kit's latch-up rules LU.2/LU.3, 15 um).
+Every block, bottom to top: one assist slice per live column, the foot strap
+row (its VSS stub meets the assist slice's VSS spine; VDD and VSS are labelled
+on its met1 rails), the frame's bottom dummy row, the live rows, the top
+dummy row; dummy columns left and right.  Straps are as sparse as the kit's
+latch-up rules LU.2/LU.3 allow (a row's diffusion less than 15 um from a
+contacted tap): at most 18 grid rows (`tiler.rows_between_straps`) lie
+between two straps, whose tap contacts are then 29.8 um apart, so the shared
+face contacts midway are 14.900 um from either; above the last strap at most
+8 rows (`tiler.rows_above_last_strap`) may stand with no strap over them,
+since the top row's open face carries its contacts' diffusion 125 nm out.
+So a strap row closes the top only where the top run is longer (the 16-row
+blocks), and no strap of a block can be removed without breaking LU.2/LU.3
+(the fault strap_removed).  The distances are measured from the strap's licon
+row; `tests/test_tiler.py` compares the formula with a measurement on the
+drawn layout.  Where no strap closes the top, the block's outline stands
+0.305 um above the top row's tile, the reach of its nwell.  Met3 VDD lines
+over the two frame columns join the straps' VDD rails and run to the block's
+top.
 
 ## Device fits
 

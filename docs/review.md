@@ -12,10 +12,10 @@ A figure names the run that made it.
 | R1 writes disturb the unselected cells of the written columns | the sizing study's hand transient of 15 writes into the other rows of a 16-row column, at the 20 points of the hold row, gives the chosen cell a least victim margin of 452.1 mV (sf, 1.8 V, 125 C, writes of 1), no flip (`make sizing`, run of 2026-12-25, docs/sizing.md); an ngspice run of one write beside one victim shows that the hand model overstates the victim's dip about twofold (the victim's '1' node rides up on its on PD's gate-to-channel capacitance), so that figure is pessimistic (tests/test_sizing_sim.py, the comparison kept as a listed miss); the disturb bench on the extracted 16-row column (order of work, step 4) is still to come, row plan:stretch:column_disturb on signoff/pending; the second review's case 2 below adds that the bench must run until the victim's level settles | predicted; bench open |
 | R2 hold SNM and the leakage ratio pull on the same device | the joint sizing study (scripts/sizing_study.py, docs/sizing.md; `make sizing`, run of 2026-12-25): with the leakage ratio at 3.3 or more and every design writing at 330 mV, the best worst-case hold margin at one fixed standby bias is 103.2 mV on the locked row and 59.8 mV on the project's mid-temperature row with WLB at VDD (the chosen cell: PG 1.00/0.18, PD 1.00/0.18, PR1 0.42/0.15, ratio 4.23), and 118.4 and 70.0 mV with WLB 25 mV below VDD; five attempts in docs/attempts/hold_snm.md; a standby WLB level that follows process and temperature (up to 180 mV below VDD at sf, 1.62 V, -40 C, none at tt, 25 C) would meet both rows, but its generator is not designed; rows sram5ta:spec:hold_snm, sram5ta:spec:hold_snm_mid and sram5ta:spec:crossing_* stay on signoff/pending, unmet | studied; rows unmet |
 | R3 three named faults may not bite | predicted by the sizing study at the chosen cell (docs/sizing.md, Planted faults): PD at 0.42 um lowers the worst hold margin by 8.1 mV (103.2 to 95.1 mV), but the clean cell already misses hold_snm, so that row fails with or without the patch; PR1 alone carries the read current, so pd_min cannot move read.icell_ua (100.8 uA either way) and pd_min_read is predicted not to bite; M1 at 1 um moves the write time by +2 ps (0.44 ns against 2 ns) and the write margin by -2.2 mV (427.7 against 300 mV), because in a write of 0 M1 carries one cell's current and the diode M2 clamps GND1 in any case, so m1_cut is predicted not to bite on either row; each is added with its bench (order of work, steps 6 and 7) and a fault that does not bite stays in as the listed miss sram5ta:faults:NAME; rows plan:fault:* on signoff/pending | predicted not to bite; faults open |
-| R4 faults crash instead of failing; a pattern run may compare nothing | Q, QB, GND1 and GND2 of every live cell of sram5ta_1x1 and sram5ta_2x2 are labelled in the top cell (tests/test_tiler.py::test_ports_and_probes; the extracted netlist keeps the names, see below); gnd_short was first run alone with `signoff run signoff/sram5ta.toml --only faults`; the pattern parts come with the pattern bench (step 4) | partly answered; pattern part open |
+| R4 faults crash instead of failing; a pattern run may compare nothing | Q, QB, GND1 and GND2 of every live cell of sram5ta_1x1, sram5ta_2x2 and sram5ta_16x1 are labelled in the top cell (tests/test_tiler.py::test_ports_and_probes, tests/test_netlist.py::test_column_probes; the extracted netlist keeps the names, see below); gnd_short was first run alone with `signoff run signoff/sram5ta.toml --only faults`; the pattern parts come with the pattern bench (step 4) | partly answered; pattern part open |
 | R5 the leakage bench counts the frame | the leak bench with the frame's own current removed (step 5) | open |
-| R6 CI does not build what signoff checks; faults rebuild nothing | `make blocks` recompiles every block on every call (a phony target, so a patched source can never leave an old GDS), `make test` depends on it, and the fault gnd_short has build = "make blocks" and is caught by lvs in `signoff run` | answered |
-| R7 a removed strap may go uncaught | straps as sparse as LU.2/LU.3 allow: snetile/tiler.py rows_between_straps (18 grid rows at the start sizes and at the chosen ones), tests/test_tiler.py::test_strap_runs; the probe docs/probes/latch-up/probe.py with `signoff run build/probe-latch-up/lu.toml --only drc` (2026-12-25) passed a run of 18 rows and failed runs of 19 and 22 rows on Magic's LU.2 and LU.3, so the run sits at the limit and no strap can go; the fault strap_removed comes with the 16-row blocks (step 3) | partly answered; fault open |
+| R6 CI does not build what signoff checks; faults rebuild nothing | `make blocks` recompiles every block on every call (a phony target, so a patched source can never leave an old GDS): sram5ta_1x1, sram5ta_2x2, sram5ta_16x1, sram5ta_16x16 and sram5ta_25x2, each a [[cell]] of signoff/sram5ta.toml; `make test` depends on it, and every fault (gnd_short, flip_drc, flip_lvs, strap_removed) has build = "make blocks"; `signoff run signoff/sram5ta.toml --only drc,lvs,pex,faults` (2026-12-25, the commit that adds the 16-row blocks) passed drc, lvs and pex on all five blocks and caught all four faults: gnd_short and flip_lvs by lvs on sram5ta_16x1, flip_drc by drc (KLayout nsdm.1, 12 places) on sram5ta_16x1 | answered |
+| R7 a removed strap may go uncaught | straps as sparse as LU.2/LU.3 allow, measured from the strap's tap licons: at most 18 grid rows between two straps (licon rows 29.8 um apart, the midway face contacts 14.900 um from either) and at most 8 above the last strap, where the top row's open face carries 125 nm of contact diffusion (snetile/tiler.py rows_between_straps, rows_above_last_strap); so a strap closes the top only where the top run needs one, which drops the top strap of sram5ta_1x1 and sram5ta_2x2 (both were drawn with one before, which LU.2/LU.3 did not need); tests/test_tiler.py checks both limits one row past, the strap count at 6/7 and 24/25 rows, and the worst distance against a measurement on the drawn layout; the earlier probe docs/probes/latch-up/probe.py (`signoff run build/probe-latch-up/lu.toml --only drc`, 2026-12-25) passed a run of 18 rows and failed 19 and 22 on Magic's LU.2 and LU.3; the fault strap_removed (the top strap left out) is caught by Magic's LU.2 on sram5ta_16x16 (756 places; LU.3 fails there too) with fails = "drc:sram5ta_16x16/LU.2"; the patched build fails nothing else in drc (a run of `signoff run signoff/sram5ta.toml --only drc` on a patched copy, 2026-12-25: LU.2 and LU.3 on both 16-row blocks, LU.3 alone at the 9 open rows of sram5ta_25x2, where the top row shows its BL face, so 9 rows is one past the limit of 8 as computed); no own tap-distance check. A one-off DRC of a 25-row block found that a strap between runs met a bitcell row's face pads within m1.2 through the VSS stub that only the lowest strap needs; the stub is now drawn only in the foot strap, and sram5ta_25x2 signs off the strap between runs in CI | answered |
 | R8 the Liberty check has no budget | the views work (step 10) | open |
 | R9 issues too large and out of order | work follows the re-cut order; this first part is step 1 (leaf, frame, assist, tiler and netlister for sram5ta_1x1 and sram5ta_2x2, fault gnd_short) | answered by the order of work |
 | R10 characterisation has no count and erases its results | `make characterise` in chunks with their own output folders (step 8) | open |
