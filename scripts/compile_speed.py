@@ -55,7 +55,8 @@ def render(rows, at, cores):
         "",
         "`python -m snetile compile --kind 5ta --rows N --cols N --out DIR` writes the GDS, the",
         "SPICE and the pin map of an N x N block with its frame, straps and assist slices; no",
-        "sign-off is run.  Each size is one run under `/usr/bin/time -v`, on a machine with",
+        "sign-off is run.  Each size is one run under `/usr/bin/time -v`, after one untimed",
+        "1 x 1 compile that warms the file cache, on a machine with",
         f"{cores} cores, at commit {at}.  The compiler is one Python process.",
         "",
         "| block | live cells | wall time (s) | peak memory (MB) | GDS + SPICE (MB) | command |",
@@ -83,6 +84,7 @@ def main(argv=None):
     sizes = [int(x) for x in a.sizes.split(",")]
     rows = []
     with tempfile.TemporaryDirectory() as out:
+        run(1, out)     # warm the file cache; not recorded
         for n in sizes:
             wall, rss, size = run(n, out)
             rows.append((n, wall, rss, size))
