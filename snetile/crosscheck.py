@@ -45,6 +45,16 @@ def _pins(leaf, nets):
     return " ".join(nets[p] for p in leaf.ports)
 
 
+def _first_rise(x, y, reached):
+    """x where y, negative at the start, first reaches zero at a point of `reached`
+    (linear between samples), or None."""
+    k = np.nonzero(reached)[0]
+    if k.size == 0:
+        return None
+    k = k[0]
+    return float(x[k - 1] + (x[k] - x[k - 1]) * (-y[k - 1]) / (y[k] - y[k - 1]))
+
+
 def _zero_crossings(axis, current):
     """For each row of `current` (along `axis`), where it crosses zero from above; asinh keeps the
     interpolation fair across decades of current."""
@@ -166,11 +176,8 @@ def write_trip(s, point, folder, op="write1", reading=None):
     diff = (q - qb) if op == "write1" else (qb - q)
     if diff[0] >= 0:
         raise spice.SpiceError("the schematic cell did not start from the value to be overwritten")
-    flipped = np.nonzero(diff >= 0)[0]
-    if flipped.size == 0:
-        return 0.0
-    k = flipped[0]
-    return float(wlb[k - 1] + (wlb[k] - wlb[k - 1]) * (-diff[k - 1]) / (diff[k] - diff[k - 1]))
+    flipped = _first_rise(wlb, diff, diff >= 0)
+    return 0.0 if flipped is None else flipped
 
 
 def write_time(s, point, folder, op="write1", reading=None, timing=sizing.Timing(), bias=sizing.Bias()):
@@ -217,13 +224,8 @@ def write_time(s, point, folder, op="write1", reading=None, timing=sizing.Timing
     if diff[0] >= 0:
         raise spice.SpiceError("the schematic cell did not start from the value to be overwritten")
     start = t0 + timing.edge / 2
-    after = np.nonzero((diff >= 0) & (time > t0))[0]
-    if after.size == 0:
-        crossed = end - start
-    else:
-        k = after[0]
-        crossed = float(time[k - 1] + (time[k] - time[k - 1]) * (-diff[k - 1]) / (diff[k] - diff[k - 1])) - start
-    return {"time": crossed, "victim_margin": float(victim.min())}
+    crossed = _first_rise(time, diff, (diff >= 0) & (time > t0))
+    return {"time": (end if crossed is None else crossed) - start, "victim_margin": float(victim.min())}
 
 
 def read_current(s, point, folder):

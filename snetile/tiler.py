@@ -111,10 +111,8 @@ def tap_reach(s):
 
     LU.2/LU.3 measure from the contacted tap, so from the strap's licon row.
     """
-    g = bit5ta.geometry(s)
-    _, hs = strap.geometry(s)
-    ty = (2 * strap.TAP_Y0 + strap.TAP_H) // 2 // tech.GRID * tech.GRID
-    return g.H, hs - (ty + tech.LICON // 2), bit5ta.FACE_DIFF
+    g, hs = strap.geometry(s)
+    return g.H, hs - (strap.TAP_LICON_Y + tech.LICON // 2), bit5ta.FACE_DIFF
 
 
 def rows_between_straps(s):
@@ -234,6 +232,7 @@ def tile(kind, rows, cols, sizes, probes=None):
                 add(leafname, x_of(c), y, r % 2 == 1, c % 2 == 1, nets, r, c, "xb")
             y += H
             r += 1
+        rows_top = y
         last = k == len(runs) - 1
         if not last or top_strap:
             add_strap(y, last, k + 1)
@@ -243,7 +242,7 @@ def tile(kind, rows, cols, sizes, probes=None):
     width = x_of(cols + 1)
 
     tiling = Tiling(name, kind, rows, cols, width, height, leaves, places, [], strap_rows=strap_rows,
-                    rows_top=y if not top_strap else strap_rows[-1][0], ports=port_order(rows, cols))
+                    rows_top=rows_top, ports=port_order(rows, cols))
     tiling.pins = _pins(tiling, probes)
     tiling.lines = _vdd_lines(tiling)
     return tiling

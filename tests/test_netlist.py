@@ -96,7 +96,7 @@ def test_frame_dummies_tied_off():
 
 
 def _labels(layout):
-    """Top-cell labels as name -> (label layer, pin box layer found under it)."""
+    """Top-cell labels as name -> ("pin" or "text", the metal they are on)."""
     top = layout.top_cell()
     out = {}
     for purpose, table in (("pin", tech.PIN), ("text", tech.TEXT)):

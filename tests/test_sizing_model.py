@@ -154,13 +154,8 @@ def test_just_past_each_limit(row, value, ok):
     assert sizing.meets(value, lo, hi) is ok
 
 
-def test_missing_or_garbled_specification_fails(tmp_path):
-    with pytest.raises(sizing.ModelError):
-        sizing.limits(str(tmp_path / "none.toml"))
-    bad = tmp_path / "bad.toml"
-    bad.write_text("[[spec]\nname = ")
-    with pytest.raises(sizing.ModelError):
-        sizing.limits(str(bad))
+def test_missing_or_garbled_specification_fails(rejects_missing_and_garbled):
+    rejects_missing_and_garbled(sizing.limits, ".toml", "[[spec]\nname = ")
 
 
 def test_bad_bias_fails():

@@ -1,5 +1,6 @@
 """The hand analysis against ngspice on the netlister's schematic cells, at the chosen sizes."""
 
+import numpy as np
 import pytest
 
 from snetile import crosscheck, devices, sizing
@@ -87,3 +88,10 @@ def test_victim_dip_against_ngspice(writes, op):
 
 def test_every_tolerance_catches_a_factor_of_two():
     assert TOL and all(0 < v < 0.5 for v in TOL.values())
+
+
+def test_first_rise_interpolates_and_misses():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([-2.0, -1.0, 3.0, 4.0])
+    assert crosscheck._first_rise(x, y, y >= 0) == pytest.approx(1.25)     # hand: 1 + 1 * 1/4
+    assert crosscheck._first_rise(x, -np.abs(y), -np.abs(y) >= 0) is None

@@ -1,5 +1,7 @@
 """Tiling geometry: pitch, mirrors, shared shapes, strap runs."""
 
+from types import SimpleNamespace
+
 import klayout.db as kdb
 import pytest
 
@@ -157,6 +159,23 @@ def test_mirror_pattern(rows, cols):
     rows_y = sorted({p.y for p in grid})
     assert len(rows_y) == rows + 2
     assert t.width == (cols + 2) * W
+
+
+@pytest.mark.parametrize("gaps", [(20000, 12000), (12000, 20000)])
+def test_worst_tap_distance_takes_the_larger(gaps):
+    _, to_face, beyond = tiler.tap_reach(S)
+    hs = tiler.tile("5ta", 1, 1, S).leaves["strap5ta"].height
+    rows, y = [], 0
+    for gap in gaps + (0,):
+        rows.append((y, y + hs))
+        y += hs + gap
+    closed = SimpleNamespace(strap_rows=rows, rows_top=rows[-1][0])
+    assert tiler.worst_tap_distance(closed, S) == (max(gaps) + 2 * to_face) / 2
+    # with the top strap gone, the open run above the middle strap counts from its licons
+    for top in (5000, 15000):
+        open_top = SimpleNamespace(strap_rows=rows[:-1], rows_top=rows[-2][1] + top)
+        expect = max((gaps[0] + 2 * to_face) / 2, top + beyond + to_face)
+        assert tiler.worst_tap_distance(open_top, S) == expect
 
 
 def _worst_measured(t, layout):

@@ -23,6 +23,7 @@ FACE = bit5ta.IMP_EXT                 # 250: bitcell implants stop here
 SUB_SWITCH = FACE + tech.IMP_S        # 630: where the substrate's implant turns to psdm
 TAP_Y0 = SUB_SWITCH + tech.IMP_ENC_DIFF   # 755
 TAP_H = tech.LICON + 2 * 60               # licon with 60 nm of tap above and below
+TAP_LICON_Y = (2 * TAP_Y0 + TAP_H) // 2 // tech.GRID * tech.GRID    # centre of the tap licon row
 
 
 def geometry(s):
@@ -56,7 +57,7 @@ def draw(cv, s, tie_columns, foot=False):
         cv.rect("nsdm", x0, H - SUB_SWITCH, x1, H)
         cv.rect("psdm", x0, SUB_SWITCH, x1, H - SUB_SWITCH)
     t0, t1 = TAP_Y0, TAP_Y0 + TAP_H
-    ty = (t0 + t1) // 2 // T.GRID * T.GRID
+    ty = TAP_LICON_Y
     vss, vdd = rails(H)
     # N tap in the nwell, li to the VDD rail.
     ntap = (nw0 + T.NWELL_ENC_NTAP, nw1 - T.NWELL_ENC_NTAP)
