@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -13,16 +14,16 @@ DOC = os.path.join(ROOT, "docs", "performance.md")
 
 
 class TimeError(ValueError):
-    """A /usr/bin/time -v report without the fields read here."""
+    """A GNU time -v report without the fields read here."""
 
 
 def parse_time(text):
-    """(wall seconds, peak resident kB) from the report of /usr/bin/time -v."""
+    """(wall seconds, peak resident kB) from the report of GNU time -v."""
     wall = re.search(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ((\d+):)?(\d+):(\d+(\.\d+)?)\s*$",
                      text, re.M)
     rss = re.search(r"Maximum resident set size \(kbytes\): (\d+)\s*$", text, re.M)
     if not wall or not rss:
-        raise TimeError("no wall time or peak memory in the /usr/bin/time -v report")
+        raise TimeError("no wall time or peak memory in the GNU time -v report")
     h = int(wall.group(2) or 0)
     return h * 3600 + int(wall.group(3)) * 60 + float(wall.group(4)), int(rss.group(1))
 
@@ -30,7 +31,10 @@ def parse_time(text):
 def run(n, out):
     cmd = [sys.executable, "-m", "snetile", "compile", "--kind", "5ta", "--rows", str(n), "--cols", str(n),
            "--out", out]
-    r = subprocess.run(["/usr/bin/time", "-v"] + cmd, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    gnu_time = shutil.which("time")     # the program, not the shell's keyword
+    if gnu_time is None:
+        raise SystemExit("compile_speed: GNU time is not on PATH (Debian package time)")
+    r = subprocess.run([gnu_time, "-v"] + cmd, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     if r.returncode != 0:
         raise SystemExit(f"compile_speed: {n}x{n} failed: {r.stderr.strip().splitlines()[-1]}")
     wall, rss = parse_time(r.stderr)
@@ -55,7 +59,7 @@ def render(rows, at, cores):
         "",
         "`python -m snetile compile --kind 5ta --rows N --cols N --out DIR` writes the GDS,",
         "the SPICE and the pin map of an N x N block with its frame, straps and assist",
-        "slices; no sign-off is run.  Each size is one run under `/usr/bin/time -v`, after",
+        "slices; no sign-off is run.  Each size is one run under GNU `time -v`, after",
         "one untimed 1 x 1 compile that warms the file cache, in one Python process, on a",
         f"machine with {cores} cores, at commit {at}.",
         "",

@@ -1,4 +1,4 @@
-"""The compile-speed script's reading of /usr/bin/time -v."""
+"""The compile-speed script's reading of GNU time -v."""
 
 import importlib.util
 import os
