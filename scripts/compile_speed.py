@@ -86,6 +86,7 @@ def main(argv=None):
     ap.add_argument("--doc", default=DOC)
     a = ap.parse_args(argv)
     sizes = [int(x) for x in a.sizes.split(",")]
+    at = commit()       # before the doc is opened, which would count as a change
     rows = []
     with tempfile.TemporaryDirectory() as out:
         run(1, out)     # warm the file cache; not recorded
@@ -94,7 +95,7 @@ def main(argv=None):
             rows.append((n, wall, rss, size))
             print(f"{n}x{n}: {wall:.2f} s, {rss / 1024:.1f} MB")
     with open(a.doc, "w") as f:
-        f.write(render(rows, commit(), os.cpu_count()))
+        f.write(render(rows, at, os.cpu_count()))
     return 0
 
 
