@@ -1,7 +1,4 @@
-"""python -m snetile compile --kind 5ta --rows R --cols C [--out DIR] [--size DEV.w=UM,...]
-
-Bad input gives one error line and exit status 2, and writes nothing.
-"""
+"""python -m snetile compile --kind 5ta --rows R --cols C [--out DIR] [--size DEV.w=UM,...]"""
 
 import argparse
 import sys

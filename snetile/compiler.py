@@ -1,12 +1,4 @@
-"""compile(kind, rows, cols) -> GDS, SPICE and the pin map of a framed block.
-
-The tiler places the leaves; this module draws each leaf once into a
-klayout.db Layout, instantiates the placement in the top cell, labels the
-block's pins (and, on characterisation blocks, the probe nets) on metal in the
-top cell, and writes the three files.  Everything is built in memory first and
-a file is written only when all of it succeeded, each through a temporary name,
-so a failure leaves nothing half written.  The same inputs give the same bytes.
-"""
+"""GDS, SPICE and the pin map of a framed block."""
 
 import json
 import os
@@ -98,6 +90,7 @@ def compile_block(kind, rows, cols, out_dir="build", overrides="", name=None, ki
 
     os.makedirs(out_dir, exist_ok=True)
     paths = {ext: os.path.join(out_dir, f"{t.name}.{ext}") for ext in ("gds", "spice", "pins.json")}
+    # each file goes through a temporary name, so a failure leaves nothing half written
     tmp = {ext: p + ".tmp" for ext, p in paths.items()}
     opts = kdb.SaveLayoutOptions()
     opts.format = "GDS2"

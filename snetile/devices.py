@@ -1,19 +1,4 @@
-"""Fitted hand models of nfet_01v8 and pfet_01v8, read from snetile/data/device_fits.json.
-
-Voltages are in the device's own polarity (a pfet's vgs is Vs - Vg, vds Vs - Vd,
-vsb Vb - Vs, vdg Vg - Vd), so one set of equations serves both kinds:
-
-    B = 2 phi (sqrt(1 + vsb/phi) - 1)          D = vdibl ln(1 + vds/vdibl)
-    nb = ninf + (n - ninf) / sqrt(1 + vsb/phi)     nv = nb + nd vds / sqrt(1 + vsb/phi)
-    x = vgs - vth + eta (1 + etab vsb) D - gb B
-    q = (nv vT/m) ln(1 + exp(m x/(nv vT))) exp(-(1 - m) wknee ln(1 + exp((vknee - x)/(wknee nb vT))))
-    vdsat = 2 vT + ksat q/(1 + bsat q)     w = (vdsat - 2 vT)/vdsat     r = vds/vdsat
-    S = (1 - w)(1 - exp(-2 r)) + w min(r, 1)(2 - min(r, 1))
-    ich = beta q/(1 + theta q) vdsat S (1 + lam vds)(1 + lamt vds/(1 + q/vlam))
-
-    igidl = ag (vdg - eg) exp(-bg/(vdg - eg)) vdb^3/(cg + vdb^3)  +  ai vdb exp(-bi/vdb) exp(min(vdb - vdg, 0)/si)
-    ijunc = (ja area + jp perimeter)(1 - exp(-vr/(nj vT)))
-"""
+"""Fitted hand models of nfet_01v8 and pfet_01v8; the equations are in the fit file's model section."""
 
 import json
 import math
@@ -113,6 +98,9 @@ def subthreshold(p, temp_c):
 
 class Device:
     """One geometry at one process section and any temperature in the fitted range.
+
+    Voltages are in the device's own polarity (for a pfet vgs = Vs - Vg,
+    vds = Vs - Vd, vsb = Vb - Vs, vdg = Vg - Vd), so one set of equations serves both kinds.
 
     Between two fitted temperatures every current is interpolated as ln I linear
     in 1/T (kelvin), from the two fitted models each evaluated at its own

@@ -1,13 +1,4 @@
-"""The record that every leaf generator returns beside its klayout.db cell.
-
-The layout and the netlist both read the device list of a Leaf, so a size or a
-connection exists in one place.  Pins carry their role in the tiling:
-
-- "col": shared by every leaf of a grid column (BL, RBL, GND1, GND2, W0, W1);
-- "row": shared by every leaf of a grid row (WLB, RWL);
-- "global": one net for the whole block (VDD, VSS);
-- "node": an inner node that the block may label for probing (Q, QB).
-"""
+"""The record that every leaf generator returns beside its klayout.db cell."""
 
 from dataclasses import dataclass, field
 

@@ -1,12 +1,4 @@
-"""The netlister: hierarchical SPICE of a tiled block, from the leaves' device
-lists and the tiler's placement (never from the layout).
-
-One subcircuit per leaf that holds devices, then the block's subcircuit with
-one instance per placed leaf.  Leaves without devices (the straps) join nets
-by metal only and are not instantiated.  Devices are the kit's subcircuits
-sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with w and l in um and
-their junctions, ad and as in um2, pd and ps in um.
-"""
+"""Hierarchical SPICE of a tiled block, from the leaves' device lists and the placement."""
 
 from dataclasses import replace
 

@@ -1,11 +1,4 @@
-"""SKY130 layers and the logic design rules that the leaf generators use.
-
-Every length is an integer in nanometres (database unit 1 nm, manufacturing
-grid 5 nm).  Each rule carries the name it has in the kit's rule decks
-(Magic's sky130A.tech drc section and KLayout's sky130A_mr.drc).  No SRAM
-(areaid.ce) rule is used anywhere: the cells are drawn under the ordinary
-periphery rules.
-"""
+"""SKY130 layers and the logic design rules that the leaves use, in nm."""
 
 KIT = "sky130"          # the process kit (sky130A under $PDK_ROOT) whose layers and rules these are
 DBU_UM = 0.001          # one database unit in micrometres

@@ -1,22 +1,4 @@
-"""The tiler: places leaves on the array grid and names the nets they join.
-
-Grid: rows r = -1 .. R and columns c = -1 .. C, where row -1 and row R are
-the frame's dummy rows and column -1 and column C its dummy columns (the
-frame, architecture 2.5).  Row r is mirrored about the x axis when r is odd
-and column c about the y axis when c is odd, so every pair of neighbours
-meets face to mirrored face and shares the contacts and wells on it.
-
-Bottom to top a column is: its assist slice, a strap, rows -1 .. R with more
-straps between them where the latch-up tap distance needs them, and a strap
-at the top only where the top run is too far from the strap below it.
-Leaves join by abutment only: the tiler draws nothing of a leaf's nets except
-the met3 VDD lines over the two frame columns, which join the straps' VDD
-rails (the nwell alone would join them through the well) and run to the
-block's top.
-
-The placement is the one description of the block: the compiler writes the
-GDS from it and the netlister the SPICE, each from the same list.
-"""
+"""Placement of the leaves on the block grid: frame, straps, mirroring and block pins."""
 
 from dataclasses import dataclass, field
 
@@ -172,6 +154,8 @@ def tile(kind, rows, cols, sizes, probes=None):
     hs = leaves["strap5ta"].height
     ha = leaves["assist5ta"].height
 
+    # Grid rows -1 and R and columns -1 and C are the frame.  Odd rows are
+    # mirrored about x and odd columns about y, so neighbours share their faces.
     places = []
     frame_cols = (-1, cols)
     all_cols = range(-1, cols + 1)

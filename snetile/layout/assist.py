@@ -1,37 +1,4 @@
-"""The column ground-switch slice `assist5ta` (architecture 2.2), one per column.
-
-Circuit: M1 (GND1 to VSS, gate W1), M2 (GND1 to VSS, gate GND1), M3 (GND2 to
-VSS, gate GND2), M4 (GND2 to VSS, gate W0), each sw.w / sw.l in total, drawn as
-nf equal fingers.
-
-Floor plan (x to the right, y up; one column, before any mirroring):
-
-    y = H   face shared with the strap: GND1 and GND2 come in on met2
-            li track from M1's comb to the via under the W1 line
-            M1 fingers   (gate comb left, contact on the top gate)
-            M2 fingers   (gate comb right, tied to a GND1 drain in li)
-            M3 fingers   (gate comb left, tied to a GND2 drain in li)
-            M4 fingers   (gate comb right, contact on the bottom gate)
-            met1 from M4's comb along the bottom source strip to the W0 line
-            ptap row, met1 VSS rail
-    y = 0   block edge: W0 and W1 leave on met2
-
-All the fingers are one row stacked up the column (mos.py, axis "y"): every
-gate runs across the column and every source or drain is a horizontal contact
-column shared by the two gates beside it.  M1 and M2 share their drains (GND1)
-and sources, as do M3 and M4 (GND2), so the row is S D S D ... S with VSS on
-every even column.  Gate combs alternate sides from one device to the next,
-so no two different gate nets meet in one margin.
-
-Sources reach VSS on met1: each source strip runs left onto a met1 spine on
-the x = 0 edge, which the mirrored neighbour column shares, and the spine runs
-down to the rail and up to the top face, where the strap's VSS stub meets it.  The bottom source strip joins the tap's li instead, which
-leaves its met1 lane to the W0 route.  Each drain strip has a via up to its
-ground's met2 line, which passes over the strip.  W1 runs between GND1 and
-BL, W0 between BL and GND2, so both fit the narrowest column the bitcell's
-rules allow.  Only VSS shapes (spine, rail, tap, implants) touch the x = 0 and
-x = W edges; the rest keep half their spacing from them.
-"""
+"""The column ground-switch slice assist5ta."""
 
 from dataclasses import dataclass
 

@@ -1,39 +1,4 @@
-"""The 5TA bitcell leaf `bit5ta` and its dummy variants (architecture 2.1, 2.5).
-
-Floor plan (x to the right, y up; one cell, before any mirroring):
-
-    x:  N1 (PR1) | N2 (PD1) | nwell: P1 (PG1)  P2 (PG2) | N3 (PD2)
-
-    y = H   shared with the mirrored row above: RBL (N1), GND1 (N2), GND2 (N3)
-            contacts, each on met2 through li, mcon and via
-            Q poly: gate of PD2, pad above P1
-            QB poly: gate of PR1 and PD1, pad above P2
-            internal contacts: RWL (N1), Q (N2, P1), QB (P2, N3)
-            WLB poly: one line along the row, gate of PG1 and PG2
-    y = 0   shared with the mirrored row below: BL contacts of P1 and P2
-
-Every diffusion stripe runs along the column, so each contact on a row edge is
-shared with the mirrored neighbour row (BL below; RBL, GND1, GND2 above); the
-WLB poly contact sits on the x = 0 edge and is shared with the mirrored
-neighbour column; the nwell stripe runs unbroken along the column.  The cross
-coupling goes in poly over the nwell, above the short PG stripes, where there
-is no diffusion: the QB poly runs right to a pad above P2 and the Q poly runs
-left from PD2 to a pad above P1, so the two cross without meeting.
-
-Row lines are met1 (WLB, RWL), column lines met2 (BL, RBL, GND1, GND2).
-The nwell is the bodies' VDD and the substrate their VSS; the taps are in the
-strap cells, never in the bitcell.
-
-Variants (the `mode` argument):
-- "live": the bitcell.
-- "dummy_col": a dummy in a frame column (left or right of the array).  It
-  keeps the row lines of its row; its column lines are tied to VSS by the
-  frame; Q is tied to GND1 and QB to GND2, so every device is shorted or off.
-- "dummy_row": a dummy in a frame row (below or above the array).  It has no
-  row lines: its WLB poly is cut at the cell edges and tied to BL (PG off),
-  Q to GND1, QB to GND2 and RWL to RBL (PD1, PD2, PR1 shorted).
-- "corner": the dummy_row drawing placed in a frame column (all nets VSS).
-"""
+"""The 5TA bitcell leaf bit5ta and its dummy variants."""
 
 from dataclasses import dataclass
 
@@ -41,7 +6,7 @@ from .. import tech
 from ..leaf import Device, Leaf, Pin
 from .route import Canvas
 
-MODES = ("live", "dummy_col", "dummy_row", "corner")
+MODES = ("live", "dummy_col", "dummy_row", "corner")     # variants, described in docs/cells.md
 
 
 def _half(v):

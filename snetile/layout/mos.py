@@ -1,16 +1,4 @@
-"""One row of nfet fingers on one shared diffusion: the transistor-row drawer.
-
-The fingers lie side by side along the row.  Every source or drain between two
-gates is one contact column shared by both, so a row of n gates has n + 1
-contact columns, each a net of its own (the caller names them).  The row is
-planned in row coordinates, u along the row and v across it (the finger
-width), and drawn into the cell either as it stands (axis "x": gates run in y)
-or turned (axis "y": fingers stacked up the cell, gates run in x).
-
-The row draws its diffusion, the gate poly, the contact columns (licon, li
-strip, mcon, met1 strip) and nothing else: implants, gate contacts and the
-routing of the contact columns belong to the leaf that places the row.
-"""
+"""One row of nfet fingers on a shared diffusion."""
 
 from dataclasses import dataclass
 
@@ -58,7 +46,12 @@ def fill(a, b, step_min):
 
 @dataclass(frozen=True)
 class Row:
-    """A planned row.  u0: centre of the first contact column; v0: low edge of the diffusion."""
+    """A planned row in row coordinates: u along the row, v across it (the finger width).
+
+    u0 is the centre of the first contact column and v0 the low edge of the
+    diffusion.  Axis "x" draws the row as it stands (gates run in y); axis "y"
+    turns it, so the fingers stack up the cell and the gates run in x.
+    """
 
     l: int
     w: int

@@ -1,10 +1,4 @@
-"""Shapes, contacts and via stacks, drawn into per-layer regions.
-
-A Canvas collects rectangles per layer as klayout.db Regions and merges them
-when it is written into a cell, so that overlapping pieces of one net become
-one polygon.  Contact helpers place the cut and the enclosures that the kit's
-rules ask for (rule names in snetile.tech).
-"""
+"""Shapes, contacts and via stacks, collected per layer."""
 
 import klayout.db as kdb
 
@@ -12,6 +6,8 @@ from .. import tech
 
 
 class Canvas:
+    """Rectangles per layer, merged when written so that overlapping pieces of a net become one polygon."""
+
     def __init__(self):
         self.regions = {}
 

@@ -1,18 +1,4 @@
-"""The well-tap strap `strap5ta`: one column wide, placed as a row across the array.
-
-An N tap in the column's nwell stripe goes to a VDD met1 rail, P taps in the
-substrate on either side go to a VSS met1 rail; the met2 column lines pass
-through.  In a frame (dummy) column the column lines are tied to VSS here,
-which is how the dummies' nets reach a rail.
-
-Both faces of the strap meet a bitcell row edge, whose shared contacts stick
-out of the cell: diffusion 125 nm, li 85 nm, met1 pads 130 nm, implants
-250 nm.  The strap keeps its own shapes clear of them by the spacing rules.
-
-Implants: see draw(); over the nwell the strap leaves the first FACE nm of
-each face to the bitcell's psdm, over the substrate it continues the
-bitcell's nsdm up to SUB_SWITCH.
-"""
+"""The well-tap strap strap5ta and its variants."""
 
 from .. import tech
 from ..leaf import Leaf, Pin

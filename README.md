@@ -59,7 +59,7 @@ lowest strap's met1 rails).  Blocks of up to 16 cells also label, as named
 inner nets, `Q_r_c` and `QB_r_c` on li and `GND1_c`, `GND2_c` on met2, so
 benches can probe them in the extracted netlist.
 
-## Leaves (sizes chosen by the sizing study, `snetile/sizing.py`)
+## Leaves (sizes chosen by the sizing study, `snetile/sizing.py`; drawings in docs/cells.md)
 
 | leaf | what | x pitch x y pitch (um) |
 |---|---|---|
@@ -84,24 +84,14 @@ and distances are `tiler.tile(...).strap_rows` and `tiler.worst_tap_distance`.
 The assist slice is 8.120 um tall in every block (4 fingers of 5.0/0.15 for
 each of M1 to M4).
 
-Every block, bottom to top: one assist slice per live column, the foot strap
-row (its VSS stub meets the assist slice's VSS spine; VDD and VSS are labelled
-on its met1 rails), the frame's bottom dummy row, the live rows, the top
-dummy row; dummy columns left and right.  Straps are as sparse as the kit's
-latch-up rules LU.2/LU.3 allow (a row's diffusion less than 15 um from a
-contacted tap): at most 18 grid rows (`tiler.rows_between_straps`) lie
-between two straps, whose tap contacts are then 29.8 um apart, so the shared
-face contacts midway are 14.900 um from either; above the last strap at most
-8 rows (`tiler.rows_above_last_strap`) may stand with no strap over them,
-since the top row's open face carries its contacts' diffusion 125 nm out.
-So a strap row closes the top only where the top run is longer (the 16-row
-blocks), and no strap of a block can be removed without breaking LU.2/LU.3
-(the fault strap_removed).  The distances are measured from the strap's licon
-row; `tests/test_tiler.py` compares the formula with a measurement on the
-drawn layout.  Where no strap closes the top, the block's outline stands
-0.305 um above the top row's tile, the reach of its nwell.  Met3 VDD lines
-over the two frame columns join the straps' VDD rails and run to the block's
-top.
+docs/cells.md explains each leaf and the block outline to a newcomer, with
+pictures (`make pictures`), the rules that set each pitch and the strap
+spacing.  Straps are as sparse as the kit's latch-up rules LU.2/LU.3 allow:
+at most 18 grid rows (`tiler.rows_between_straps`) between two straps and 8
+(`tiler.rows_above_last_strap`) above the last, so no strap of a block can be
+removed without breaking LU.2/LU.3 (the fault strap_removed).
+`tests/test_tiler.py` compares the distances with a measurement on the drawn
+layout.
 
 ## Device fits
 
@@ -112,9 +102,8 @@ cores, not run in CI).  The generator runs ngspice on every W and L of the
 size search at tt, ss, ff, sf and fs and at -40, 25 and 125 C, fits each
 geometry on its own because the kit's models are binned, and checks that the
 off currents do not move when gmin is divided by 100.  Other temperatures are
-interpolated as ln I linear in 1/T.  The equations are at the top of the
-module and in the file's `model` section; the achieved errors are in its
-`quality` and `temp_check` sections.
+interpolated as ln I linear in 1/T.  The equations are in the file's `model`
+section, and the achieved errors in its `quality` and `temp_check` sections.
 
     from snetile import devices
     fits = devices.Fits.load()
@@ -150,9 +139,11 @@ snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
 snetile/devices.py   fitted hand models of nfet_01v8 and pfet_01v8, read from snetile/data/device_fits.json
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe)
-scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py
+scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
+                     pictures.py (`make pictures`), compile_speed.py (`make speed`)
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
+docs/cells.md        the leaves and the block outline, with pictures/ (made by `make pictures`)
 docs/review.md       how each design-review finding and second-review case is answered
 docs/polarity.md     the write polarity and signal table; docs/sizing.md and docs/attempts/, the sizing study
 docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
