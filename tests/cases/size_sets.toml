@@ -1,5 +1,4 @@
-# Size sets the leaf generators are drawn and checked at: the sizes the sizing study may choose.
-# Each set gives size overrides in um; every device it leaves out keeps its start size.
+# Size sets that the sizing study may choose, as overrides in um of the start sizes.
 
 [[set]]
 name = "longpg"
