@@ -8,21 +8,14 @@ import sys
 import klayout.db as kdb
 import klayout.lay as lay
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from snetile import tech  # noqa: E402
+
 LAYER_PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
 class PictureError(ValueError):
     """A GDS, cell, size or layer-properties file that no picture can be made of."""
-
-
-def layer_properties():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PictureError("PDK_ROOT is not set: the kit's layer properties cannot be found")
-    path = os.path.join(root, LAYER_PROPERTIES)
-    if not os.path.isfile(path):
-        raise PictureError(f"no layer properties at {path}")
-    return path
 
 
 def parse_size(text):
@@ -38,7 +31,10 @@ def parse_size(text):
 def render(gds, cell, png, width, height):
     if not os.path.isfile(gds):
         raise PictureError(f"no GDS file at {gds}")
-    lyp = layer_properties()
+    try:
+        lyp = tech.kit_file(LAYER_PROPERTIES, "layer properties")
+    except tech.KitError as e:
+        raise PictureError(str(e)) from None
     view = lay.LayoutView()
     try:
         view.load_layout(gds, True)

@@ -8,6 +8,8 @@ import warnings
 
 import numpy as np
 
+from . import tech
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 DEVICE = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -29,13 +31,10 @@ class SpiceError(RuntimeError):
 
 
 def models_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set: the sky130A models cannot be found")
-    path = os.path.join(root, MODELS)
-    if not os.path.isfile(path):
-        raise SpiceError(f"no model library at {path}")
-    return path
+    try:
+        return tech.kit_file(MODELS, "model library")
+    except tech.KitError as e:
+        raise SpiceError(str(e)) from None
 
 
 def lib_line(corner):

@@ -1,8 +1,25 @@
 """SKY130 layers and the logic design rules that the leaves use, in nm."""
 
+import os
+
 KIT = "sky130"          # the process kit (sky130A under $PDK_ROOT) whose layers and rules these are
 DBU_UM = 0.001          # one database unit in micrometres
 GRID = 5                # manufacturing grid, nm
+
+
+class KitError(FileNotFoundError):
+    """A file of the kit that is not under $PDK_ROOT."""
+
+
+def kit_file(relative, what):
+    """The path of `relative` under $PDK_ROOT; raises KitError naming `what` where there is none."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set: the kit's {what} cannot be found")
+    path = os.path.join(root, relative)
+    if not os.path.isfile(path):
+        raise KitError(f"no {what} at {path}")
+    return path
 
 # GDS (layer, datatype) of the layers drawn.  TEXT is the label purpose, PIN
 # the pin purpose that Magic reads as a port.
