@@ -472,7 +472,7 @@ MODEL_TEXT = {
         "q = (nv vT/m) ln(1 + exp(m x/(nv vT))) exp(-(1 - m) wknee ln(1 + exp((vknee - x)/(wknee nb vT))))",
         "vdsat = 2 vT + ksat q/(1 + bsat q), w = (vdsat - 2 vT)/vdsat, r = vds/vdsat",
         "S = (1 - w)(1 - exp(-2 r)) + w min(r, 1)(2 - min(r, 1))",
-        "ich = beta q/(1 + theta q) vdsat S (1 + lam vds)",
+        "ich = beta q/(1 + theta q) vdsat S (1 + lam vds)(1 + lamt vds/(1 + q/vlam))",
     ],
     "regions": "Below vknee the current is the subthreshold exponential i0 exp((vgs + eta vds - gb vsb)/(n vT)) "
                "(1 - exp(-vds/vT)) to first order in vds and vsb; between vknee and vth its slope falls to m/(n vT) "
