@@ -126,7 +126,7 @@ The diodes M2 and M3 tie their comb contact to the drain beside it in li. W0
 runs from M4's comb along the bottom strip's lane to the W0 line, and W1 runs
 from M1's comb in li along a track above the row to the W1 line. W1 lies
 between GND1 and BL and W0 between BL and GND2, each m2.2 from its
-neighbours, which is the narrowest column that the bitcell allows.
+neighbours, so the slice needs no more width than the bitcell.
 
 The height is the row's 16 gates at the contacted pitch (0.15 um gate,
 licon.11 on both sides, one licon), the tap below, and the W1 track with its
@@ -179,7 +179,7 @@ at most 18 grid rows between them: the farthest diffusion lies midway, in the
 face contacts shared by two rows, 14.900 um from either licon row. Above the
 last strap at most 8 rows may stand with no strap over them, because the top
 row's open face carries its contacts' diffusion 125 nm further out. So a
-strap closes the top only where the top run is longer (the 16-row blocks),
+strap closes the top only where the top run is longer (the 16- and 25-row blocks),
 and no strap of a block can be removed without breaking LU.2 or LU.3. Where
 no strap closes the top, the outline stands 0.305 um above the top row's tile,
 which is how far its nwell reaches. `tests/test_tiler.py` compares these
