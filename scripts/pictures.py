@@ -50,8 +50,14 @@ def render(gds, cell, png, width, height):
 
     # Write through a temporary name so that a failed render leaves no picture behind.
     tmp = png + ".tmp.png"
-    view.save_image_with_options(tmp, width, height, 0, 1, 0, kdb.DBox(), False)
-    os.replace(tmp, png)
+    try:
+        view.save_image_with_options(tmp, width, height, 0, 1, 0, kdb.DBox(), False)
+        os.replace(tmp, png)
+    except (RuntimeError, OSError) as e:
+        raise PictureError(f"{png} cannot be written: {str(e).splitlines()[0]}") from None
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
 
 
 class _Parser(argparse.ArgumentParser):

@@ -70,6 +70,14 @@ def test_bad_input_one_line_exit_2(block, tmp_path, case):
     assert sorted(os.listdir(tmp_path)) == ["garbled.gds"]
 
 
+def test_unwritable_output_one_line_exit_2(block, tmp_path):
+    r = run(block, "bit5ta", str(tmp_path / "nofolder" / "x.png"))
+    assert r.returncode == 2, r.stderr
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("pictures: error:"), r.stderr
+    assert os.listdir(tmp_path) == []
+
+
 def test_size_at_the_limits(block, tmp_path):
     png = tmp_path / "small.png"
     assert run(block, "bit5ta", str(png), "--size", "16x4000").returncode == 0
