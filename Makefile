@@ -44,7 +44,7 @@ pending:
 	@cat signoff/pending
 
 # Studies and figures that CI does not rerun.
-# device fits and capacitance densities into snetile/data/ (about 20 min on 3 cores)
+# device fits and capacitance densities into snetile/model/data/ (about 20 min on 3 cores)
 fits: $(PY)
 	$(PY) scripts/fit_devices.py --jobs 3
 	$(PY) scripts/fit_caps.py

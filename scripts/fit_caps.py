@@ -15,7 +15,7 @@ from snetile import spice  # noqa: E402
 FREQ = 1e6
 W, L = 2.0, 0.15            # um, the test device
 AREA, PERIM = 10.0, 20.0    # um2 and um of the junction probes
-OUT = os.path.join("snetile", "data", "caps.json")
+OUT = os.path.join("snetile", "model", "data", "caps.json")
 
 
 def deck(kind, corner, temp, vdd):

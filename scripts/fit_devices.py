@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fit the hand models of snetile.devices to ngspice runs of the kit; writes snetile/data/device_fits.json."""
+"""Fit the hand device models to ngspice runs of the kit; writes snetile/model/data/device_fits.json."""
 
 import os
 
@@ -20,9 +20,11 @@ from scipy.optimize import least_squares  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from snetile import devices, spice  # noqa: E402
+from snetile import spice  # noqa: E402
 
-OUTPUT = os.path.join(ROOT, "snetile", "data", "device_fits.json")
+from snetile.model import devices  # noqa: E402
+
+OUTPUT = os.path.join(ROOT, "snetile", "model", "data", "device_fits.json")
 GENERATOR = "python scripts/fit_devices.py --jobs 3 (make fits)"
 
 WIDTHS = {

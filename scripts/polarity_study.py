@@ -356,7 +356,7 @@ def document(results, checks, commit, version):
         "",
         f"Each case compiles {BLOCK} (the live cell, its frame dummies and the column's assist slice) and drives "
         f"its ports from `snetile/stimulus.py` with the reading under test. The block is the netlister's "
-        f"SPICE at the sizes of snetile/sizing.py, not an extraction; its devices carry the leaf's own junction "
+        f"SPICE at the sizes of snetile/sizes.py, not an extraction; its devices carry the leaf's own junction "
         f"areas. The stored state is set by `.ic` on "
         f"Q_0_0 and QB_0_0, which fixes only the initial solution, and the cell then stands by "
         f"{_ns(HOLD_BEFORE)} ns. The state is checked at the end of that standby, just before W0/W1 move. After "

@@ -1,7 +1,8 @@
 """Markdown of the sizing study, from the state that sizing_study.py computes."""
 
-from snetile import crosscheck, sizing
-from snetile.sizing import Point
+from snetile import crosscheck, sizes
+from snetile.model import conditions, peer6t, search, write
+from snetile.model.conditions import Point
 
 
 def um(nm):
@@ -37,7 +38,7 @@ def limit_text(lim, row, unit=""):
 
 def met(lim, row, v):
     _, lo, hi = lim[row]
-    return "met" if sizing.meets(v, lo, hi) else "not met"
+    return "met" if conditions.meets(v, lo, hi) else "not met"
 
 
 def binding_rows(e, lim):
@@ -46,13 +47,13 @@ def binding_rows(e, lim):
     rows = [
         ("hold_snm", limit_text(lim, "hold_snm", "mV"), f1(h), hw, met(lim, "hold_snm", h)),
         ("hold_snm_mid, the project's own row", ">= 150 mV", f1(m), mw, "met" if m >= 150 else "not met"),
-        ("write_margin", limit_text(lim, "write_margin", "mV"), f1(e["write_margin"]), sizing.WRITE_MARGIN_POINT.label,
+        ("write_margin", limit_text(lim, "write_margin", "mV"), f1(e["write_margin"]), conditions.WRITE_MARGIN_POINT.label,
          met(lim, "write_margin", e["write_margin"])),
-        ("read_current", limit_text(lim, "read_current", "uA"), f1(e["read_current"]), sizing.READ_POINT.label,
+        ("read_current", limit_text(lim, "read_current", "uA"), f1(e["read_current"]), conditions.READ_POINT.label,
          met(lim, "read_current", e["read_current"])),
-        ("write_time", limit_text(lim, "write_time", "ns"), f"{e['write_time']:.2f}", sizing.WRITE_TIME_POINT.label,
+        ("write_time", limit_text(lim, "write_time", "ns"), f"{e['write_time']:.2f}", conditions.WRITE_TIME_POINT.label,
          met(lim, "write_time", e["write_time"])),
-        ("leakage_ratio", limit_text(lim, "leakage_ratio"), f"{e['leakage_ratio']:.2f}", sizing.LEAK_POINT.label,
+        ("leakage_ratio", limit_text(lim, "leakage_ratio"), f"{e['leakage_ratio']:.2f}", conditions.LEAK_POINT.label,
          met(lim, "leakage_ratio", e["leakage_ratio"])),
     ]
     return rows
@@ -105,10 +106,10 @@ def render_study(st):
     out.append("")
     out.append("## Chosen design")
     out.append("")
-    rows = [("PG1, PG2", "pfet", dev(sizing.START_5TA.pg), dev(c.pg)),
-            ("PD1, PD2", "nfet", dev(sizing.START_5TA.pd), dev(c.pd)),
-            ("PR1", "nfet", dev(sizing.START_5TA.pr), dev(c.pr)),
-            ("M1 to M4, each", "nfet", dev(sizing.START_5TA.sw), dev(c.sw))]
+    rows = [("PG1, PG2", "pfet", dev(sizes.START_5TA.pg), dev(c.pg)),
+            ("PD1, PD2", "nfet", dev(sizes.START_5TA.pd), dev(c.pd)),
+            ("PR1", "nfet", dev(sizes.START_5TA.pr), dev(c.pr)),
+            ("M1 to M4, each", "nfet", dev(sizes.START_5TA.sw), dev(c.sw))]
     out.append(table(["device", "type", "start W/L (um)", "chosen W/L (um)"], rows))
     out.append("")
     out.append(f"Standby bias: {bias_text(best.bias)}. The signal table (docs/polarity.md, snetile/signals.py) "
@@ -117,13 +118,13 @@ def render_study(st):
                f"({e_chosen['area_um2']:.2f} um2).")
     out.append("")
     out.append(f"The 6T peer, sized by its own cell and pull-up ratios: PG {dev(peer.pg)}, PD {dev(peer.pd)}, "
-               f"PU {dev(peer.pu)} um, the narrowest that keeps (W/L)PD/(W/L)PG >= {sizing.CELL_RATIO_MIN}, "
-               f"(W/L)PU/(W/L)PG <= {sizing.PULL_UP_RATIO_MAX}, a read bump under {sizing.READ_FRACTION} of PD's "
-               f"threshold and a write level under {sizing.WRITE_FRACTION} of the other inverter's trip at every "
+               f"PU {dev(peer.pu)} um, the narrowest that keeps (W/L)PD/(W/L)PG >= {peer6t.CELL_RATIO_MIN}, "
+               f"(W/L)PU/(W/L)PG <= {peer6t.PULL_UP_RATIO_MAX}, a read bump under {peer6t.READ_FRACTION} of PD's "
+               f"threshold and a write level under {peer6t.WRITE_FRACTION} of the other inverter's trip at every "
                f"point of the hold row. Its worst read headroom is {st['peer_read'][0] * 1000:.0f} mV "
                f"({st['peer_read'][1].label}) and its worst write headroom {st['peer_write'][0] * 1000:.0f} mV "
                f"({st['peer_write'][1].label}). It leaks {st['peer_leak'] * 1e12:.2f} pA at "
-               f"{sizing.LEAK_POINT.label}; a peer whose PU has the 5TA PG's length ({um(c.pg.l)} um) leaks "
+               f"{conditions.LEAK_POINT.label}; a peer whose PU has the 5TA PG's length ({um(c.pg.l)} um) leaks "
                f"{e_chosen['leak_6t_pg_length_pa']:.2f} pA, a ratio of {e_chosen['leakage_ratio_pg_length']:.2f}.")
     out.append("")
     out.append("## Predicted figures")
@@ -158,11 +159,11 @@ def render_study(st):
     out.append("")
     out.append("The locked hold row, 5 processes x 1.62 and 1.8 V x -40 and 125 C:")
     out.append("")
-    out.append(hold_table(e_chosen, sizing.HOLD_POINTS))
+    out.append(hold_table(e_chosen, conditions.HOLD_POINTS))
     out.append("")
     out.append("The project's own mid-temperature row (0, 25 and 50 C), where the margin at sf is least:")
     out.append("")
-    out.append(hold_table(e_chosen, sizing.HOLD_MID))
+    out.append(hold_table(e_chosen, conditions.HOLD_MID))
     out.append("")
     cw, cv = e_chosen["hold_cross"]
     out.append(f"The crossings (-20, 75 and 100 C at 1.62, 1.7 and 1.8 V, and 1.7 V at -40, 0, 25, 50 and 125 C, "
@@ -208,8 +209,8 @@ the ratio at every other point: a fixed standby WLB offset raises the PG's curre
 at sf, and a longer or narrower PG lowers it at both."""
 
 MODELS = """\
-Device currents come from snetile/devices.py, fitted for every width and length of the search at each
-process section and at -40, 25 and 125 C (snetile/data/device_fits.json, made by scripts/fit_devices.py):
+Device currents come from snetile/model/devices.py, fitted for every width and length of the search at each
+process section and at -40, 25 and 125 C (snetile/model/data/device_fits.json, made by scripts/fit_devices.py):
 a weak-inversion current with its slope factor n, DIBL and body effect, joined to a strong-inversion
 current, plus GIDL and junction leakage with the layout's own diffusion areas (bit5ta.junctions).
 
@@ -227,7 +228,7 @@ current, plus GIDL and junction leakage with the layout's own diffusion areas (b
 - Read current: PR1 with QB at VDD (and at QB's held level), RBL at VDD, RWL at 0.
 - Write time and column disturb: a fixed-step (2 ps) fourth-order Runge-Kutta transient of the
   written cell, both column grounds with their diode and switch, and one victim cell, with node
-  capacitances from the layout's diffusions and gate areas (snetile/data/caps.json, made by
+  capacitances from the layout's diffusions and gate areas (snetile/model/data/caps.json, made by
   scripts/fit_caps.py), the signal table's edges, lead, pulse and trail. The disturb figure is the
   victim's least signed margin (V(QB) - V(Q)) times the sign of its value over 15 writes of the other
   value into the other rows, each written row starting from the victim's value."""
@@ -244,7 +245,7 @@ The device fits are remade with `make fits` (about half an hour on 3 cores); nei
 
 def search_section(st):
     out = ["## The search", ""]
-    bound = sizing.BOUND_POINT.label
+    bound = search.BOUND_POINT.label
     per = {}
     for ub, s_, b, leak in st["candidates"]:
         k = b.wlb_offset
@@ -272,14 +273,14 @@ def search_section(st):
     out.append(f"Designs taken in falling order of that cap until it fell below the best worst margin found "
                f"(branch and bound), once over all offsets and once with WLB at VDD. Each must first write at "
                f"sf, 1.62 V, -40 C with WLB at {wv:.0f} mV (the write_margin limit and "
-               f"{sizing.WRITE_DESIGN_MARGIN * 100:.0f}% for the hand model's error and extraction); those that "
+               f"{write.WRITE_DESIGN_MARGIN * 100:.0f}% for the hand model's error and extraction); those that "
                "do were run over every point of the locked and mid-temperature rows:")
     out.append("")
     out.append(table(["PG (um)", "PD (um)", "WLB offset (mV)", "leakage ratio", f"writes at {wv:.0f} mV",
                       "worst hold (mV)", "at", "cell area with the start PR1 (um2)"], rows))
     out.append("")
     ba, bv = st["best_any"], st["best_vdd"]
-    rail = sizing.RAIL_ERROR * 1000
+    rail = search.RAIL_ERROR * 1000
     out.append(
         f"The best over all offsets holds {ba.hold_worst * 1000:.1f} mV at its worst, with WLB "
         f"{ba.bias.wlb_offset * 1000:.0f} mV below VDD; the best with WLB at VDD holds {bv.hold_worst * 1000:.1f} mV. "
@@ -319,7 +320,7 @@ def fault_section(st):
     else:
         pd_text = (f"The narrower PD {'raises' if d_hold > 0 else 'lowers'} the worst hold margin by "
                    f"{abs(d_hold):.1f} mV.")
-        if not sizing.meets(e_chosen["hold_snm"][1], *lim["hold_snm"][1:]):
+        if not conditions.meets(e_chosen["hold_snm"][1], *lim["hold_snm"][1:]):
             pd_text += (" The clean design already misses hold_snm, so that row fails with or without the "
                         "patch, and the fault can show only as a different figure.")
     out.append("A fault bites only when the patched design fails a row that the clean design meets. " + pd_text +
@@ -334,9 +335,9 @@ def fault_section(st):
 
 def bites(lim, row, clean, patched):
     _, lo, hi = lim[row]
-    if not sizing.meets(clean, lo, hi):
+    if not conditions.meets(clean, lo, hi):
         return "no (the clean design does not meet the row)"
-    return "yes" if not sizing.meets(patched, lo, hi) else "no"
+    return "yes" if not conditions.meets(patched, lo, hi) else "no"
 
 
 def second_section(st):
@@ -439,10 +440,10 @@ def attempt1(e, ratio_limit):
     text = (f"The thesis's 130 nm sizes {'meet' if ok else 'miss'} the leakage ratio against the study's 6T "
             f"peer ({e['leakage_ratio']:.2f}) and hold least at {e['hold_snm_mid'][0]}, where the slow pfet's "
             "leakage no longer holds the '1' node against the fast nfet's.")
-    vdd = sizing.WRITE_MARGIN_POINT.vdd
+    vdd = conditions.WRITE_MARGIN_POINT.vdd
     if e["write_margin"] >= vdd * 1000 - 0.5:
         text += (f" The write margin reads {e['write_margin']:.0f} mV, the whole supply, because at "
-                 f"{sizing.WRITE_MARGIN_POINT.label} the lobe of the old value closes even with WLB at VDD while "
+                 f"{conditions.WRITE_MARGIN_POINT.label} the lobe of the old value closes even with WLB at VDD while "
                  "the write floats the column ground: during a write, a cell of the written column in standby "
                  "is then not bistable. The 15-write transient still kept its victim, since leakage-held nodes "
                  "move little within one pulse.")
@@ -466,7 +467,7 @@ def attempt3(e, chosen, st):
             f"{gain:.1f} mV of worst margin over attempt 2, still far below 150 mV, on a cell of "
             f"{e['area_um2']:.2f} um2 against {chosen['area_um2']:.2f} um2 ({grown:+.0f}%), needs a standby WLB "
             f"rail of its own, and its leakage ratio falls to {st['rail']:.2f} if that rail is "
-            f"{sizing.RAIL_ERROR * 1000:.0f} mV lower than meant.")
+            f"{search.RAIL_ERROR * 1000:.0f} mV lower than meant.")
 
 
 def attempt4(e, ratio_limit):

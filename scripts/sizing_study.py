@@ -11,8 +11,10 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from snetile import crosscheck, devices, sizing  # noqa: E402
-from snetile.sizing import Bias, Dev, Point  # noqa: E402
+from snetile import crosscheck, sizes  # noqa: E402
+from snetile.model import conditions, devices, halfcell, leakage, peer6t, search, transient, write  # noqa: E402
+from snetile.model.conditions import Bias, Point  # noqa: E402
+from snetile.sizes import Dev  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from sizing_doc import dev, render_attempts, render_study  # noqa: E402
@@ -43,7 +45,7 @@ def log(msg):
 
 def _bounds(args):
     peer_leak, pg, pd_sizes, target = args
-    return sizing.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target)
+    return search.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target)
 
 
 def search_grid(fits, quick):
@@ -57,28 +59,28 @@ def search_grid(fits, quick):
 
 def choose_pr(fits, s, bias):
     """The narrowest PR1 that reads READ_MARGIN times the limit, at QB = VDD and at QB's held level."""
-    limit = sizing.limits()["read_current"][1] * 1e-6
-    held = sizing.hold(fits, s, sizing.READ_POINT, bias)["q_high"]
+    limit = conditions.limits()["read_current"][1] * 1e-6
+    held = halfcell.hold(fits, s, conditions.READ_POINT, bias)["q_high"]
     for w in PR_WIDTHS:
         t = replace(s, pr=Dev(w, 150))
-        if min(sizing.read_current(fits, t), sizing.read_current(fits, t, qb=held)) >= READ_MARGIN * limit:
+        if min(halfcell.read_current(fits, t), halfcell.read_current(fits, t, qb=held)) >= READ_MARGIN * limit:
             return t
-    raise sizing.ModelError("no PR width in the grid reads enough current")
+    raise conditions.ModelError("no PR width in the grid reads enough current")
 
 
 def _evaluate(args):
     s, bias, peer, m1_w = args
-    return sizing.evaluate(devices.Fits.load(), s, bias, peer, m1_w=m1_w)
+    return search.evaluate(devices.Fits.load(), s, bias, peer, m1_w=m1_w)
 
 
 def _disturb(args):
     s, bias, point, op = args
-    return (point, op), sizing.column_disturb(devices.Fits.load(), s, point, op, bias)
+    return (point, op), transient.column_disturb(devices.Fits.load(), s, point, op, bias)
 
 
 def _offset(args):
     s, point = args
-    return point, sizing.required_offset(devices.Fits.load(), s, point, TARGET_HOLD)
+    return point, search.required_offset(devices.Fits.load(), s, point, TARGET_HOLD)
 
 
 JOBS = [3]
@@ -116,16 +118,16 @@ def main(argv=None):
     started = time.time()
     run_commit = commit()
     fits = devices.Fits.load()
-    lim = sizing.limits()
+    lim = conditions.limits()
 
     log("6T peer by cell ratio and pull-up ratio")
-    peer = sizing.size_peer(fits, PEER_WIDTHS["pg"], PEER_WIDTHS["pd"], PEER_WIDTHS["pu"])
-    peer_leak = sizing.leak_6t(fits, peer)
-    peer_read, peer_write = sizing.peer_margins(fits, peer)
+    peer = peer6t.size_peer(fits, PEER_WIDTHS["pg"], PEER_WIDTHS["pd"], PEER_WIDTHS["pu"])
+    peer_leak = leakage.leak_6t(fits, peer)
+    peer_read, peer_write = peer6t.peer_margins(fits, peer)
     log(f"6T peer PG {dev(peer.pg)} PD {dev(peer.pd)} PU {dev(peer.pu)}: {peer_leak * 1e12:.2f} pA")
 
     pg_sizes, pd_sizes = search_grid(fits, a.quick)
-    target = lim["leakage_ratio"][1] * (1 + sizing.RATIO_MARGIN)
+    target = lim["leakage_ratio"][1] * (1 + search.RATIO_MARGIN)
     log(f"search over {len(pg_sizes)} PG x {len(pd_sizes)} PD x {len(OFFSETS)} standby WLB offsets, "
         f"leakage ratio at least {target:.2f}")
     searched = os.path.join(a.work, "search.pickle")
@@ -138,26 +140,26 @@ def main(argv=None):
         with open(searched, "wb") as f:
             pickle.dump(candidates, f)
     log(f"{len(candidates)} designs meet the leakage ratio")
-    write_v = sizing.write_target()
+    write_v = write.write_target()
     log(f"a design must write with WLB at {write_v * 1000:.0f} mV")
-    found = sizing.branch_and_bound(fits, peer_leak, candidates, log=log, write_v=write_v)
-    best_any = sizing.choose(found)
+    found = search.branch_and_bound(fits, peer_leak, candidates, log=log, write_v=write_v)
+    best_any = search.choose(found)
     log("the same, standby WLB at VDD")
-    found_vdd = sizing.branch_and_bound(fits, peer_leak, [c for c in candidates if c[2].wlb_offset == 0], log=log,
+    found_vdd = search.branch_and_bound(fits, peer_leak, [c for c in candidates if c[2].wlb_offset == 0], log=log,
                                        write_v=write_v)
-    best_vdd = sizing.choose(found_vdd) if found_vdd else None
-    best = sizing.choose_bias(fits, best_any, best_vdd, peer_leak, target, lim["hold_snm"][1] / 1000)
-    rail = sizing.rail_ratio(fits, best_any, peer_leak)
-    log(f"best over all offsets: ratio {rail:.2f} with its rail {sizing.RAIL_ERROR * 1000:.0f} mV off")
+    best_vdd = search.choose(found_vdd) if found_vdd else None
+    best = search.choose_bias(fits, best_any, best_vdd, peer_leak, target, lim["hold_snm"][1] / 1000)
+    rail = search.rail_ratio(fits, best_any, peer_leak)
+    log(f"best over all offsets: ratio {rail:.2f} with its rail {search.RAIL_ERROR * 1000:.0f} mV off")
     chosen = choose_pr(fits, best.s, best.bias)
     log(f"chosen PG {dev(chosen.pg)} PD {dev(chosen.pd)} PR {dev(chosen.pr)}, offset {best.bias.wlb_offset} V")
 
     # the offset each hold point would need, for the chosen cell
-    tracking = pool_map(_offset, [(chosen, pt) for pt in sizing.HOLD_POINTS + sizing.HOLD_MID])
+    tracking = pool_map(_offset, [(chosen, pt) for pt in conditions.HOLD_POINTS + conditions.HOLD_MID])
     offset_all = max((o for _, o in tracking if o is not None), default=None)
 
     # the attempts and the faults, each evaluated in full
-    start = sizing.START_5TA
+    start = sizes.START_5TA
     offset_design = replace(best_any.s, pr=chosen.pr)
     designs = [(start, Bias(), peer, None), (chosen, best.bias, peer, None),
                (offset_design, best_any.bias, peer, None),
@@ -165,7 +167,7 @@ def main(argv=None):
                (replace(chosen, pd=Dev(420, chosen.pd.l)), best.bias, peer, None), (chosen, best.bias, peer, 1000)]
     log("evaluating the attempts and the faults")
     ev = pool_map(_evaluate, designs)
-    points = sizing.HOLD_POINTS[:2] if a.quick else sizing.HOLD_POINTS
+    points = conditions.HOLD_POINTS[:2] if a.quick else conditions.HOLD_POINTS
     few = (Point("tt", 1.8, 25), Point("sf", 1.62, -40))
     jobs = [(chosen, best.bias, pt, op) for pt in points for op in ("write1", "write0")]
     others = (0, 2, 3, 4)
@@ -177,7 +179,7 @@ def main(argv=None):
     parts = [(1, results[:n])] + [(k, results[n + 4 * i:n + 4 * i + 4]) for i, k in enumerate(others)]
     for k, part in parts:
         ev[k]["column_disturb_all"] = dict(part)
-        ev[k]["column_disturb"] = sizing.worst_disturb(dict(part))
+        ev[k]["column_disturb"] = transient.worst_disturb(dict(part))
 
     state = {"fits": fits.meta.get("generator"), "commit": run_commit, "elapsed_s": round(time.time() - started),
              "peer": peer, "peer_leak": peer_leak, "peer_read": peer_read, "peer_write": peer_write,
@@ -206,23 +208,23 @@ def second_simulation(fits, chosen, bias, peer, e, work):
     sim = {
         "hold_tt": min(crosscheck.hold(chosen, tt, os.path.join(work, "x_hold_tt"), bias)) * 1000,
         "hold_sf": min(crosscheck.hold(chosen, sf, os.path.join(work, "x_hold_sf"), bias)) * 1000,
-        "leak5": max(crosscheck.leak_5ta(chosen, sizing.LEAK_POINT, os.path.join(work, f"x_leak_{q}"), q, bias)
+        "leak5": max(crosscheck.leak_5ta(chosen, conditions.LEAK_POINT, os.path.join(work, f"x_leak_{q}"), q, bias)
                      for q in (False, True)) * 1e12,
-        "leak6": crosscheck.leak_6t(peer, sizing.LEAK_POINT, os.path.join(work, "x_leak6")) * 1e12,
-        "trip": min(crosscheck.write_trip(chosen, sizing.WRITE_MARGIN_POINT, os.path.join(work, f"x_trip_{op}"), op)
+        "leak6": crosscheck.leak_6t(peer, conditions.LEAK_POINT, os.path.join(work, "x_leak6")) * 1e12,
+        "trip": min(crosscheck.write_trip(chosen, conditions.WRITE_MARGIN_POINT, os.path.join(work, f"x_trip_{op}"), op)
                     for op in ("write0", "write1")) * 1000,
-        "read": crosscheck.read_current(chosen, sizing.READ_POINT, os.path.join(work, "x_read")) * 1e6,
+        "read": crosscheck.read_current(chosen, conditions.READ_POINT, os.path.join(work, "x_read")) * 1e6,
     }
     # one write beside one victim, in ns and in mV of the victim's dip
-    wt = sizing.WRITE_TIME_POINT
+    wt = conditions.WRITE_TIME_POINT
     model_writes = {}
     for op in ("write0", "write1"):
         v = crosscheck.write_time(chosen, wt, os.path.join(work, f"x_write_{op}"), op, bias=bias)
-        h = sizing.column_transient(fits, chosen, wt, writes=1, op=op, rows=2, bias=bias)
+        h = transient.column_transient(fits, chosen, wt, writes=1, op=op, rows=2, bias=bias)
         sim[f"time_{op}"], model_writes[f"time_{op}"] = v["time"] * 1e9, h["time"] * 1e9
         sim[f"dip_{op}"] = (wt.vdd - v["victim_margin"]) * 1000
         model_writes[f"dip_{op}"] = (wt.vdd - h["victim_margin"]) * 1000
-    hold_tt = e["hold"].get(tt) or sizing.hold(fits, chosen, tt, bias)
+    hold_tt = e["hold"].get(tt) or halfcell.hold(fits, chosen, tt, bias)
     model = {"hold_tt": hold_tt["snm"] * 1000, "hold_sf": e["hold"][sf]["snm"] * 1000,
              "leak5": e["leak_5ta_pa"], "leak6": e["leak_6t_pa"], "trip": e["write_margin"], "read": e["read_current"]}
     model.update(model_writes)

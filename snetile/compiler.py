@@ -6,7 +6,7 @@ import re
 
 import klayout.db as kdb
 
-from . import __version__, netlist, sizing, tech, tiler
+from . import __version__, netlist, sizes, tech, tiler
 from .layout import assist, bit5ta, strap
 from .layout.route import Canvas, new_layout
 
@@ -73,12 +73,12 @@ def compile_block(kind, rows, cols, out_dir="build", overrides="", name=None, ki
     """Compile one block; returns the paths written.  Raises CompileError on bad input."""
     if kit != tech.KIT:
         raise CompileError(f"unknown process kit {kit!r}: the leaves are drawn for {tech.KIT} only")
-    if kind not in sizing.DEFAULT:
-        raise CompileError(f"unknown leaf kind {kind!r} (known: {', '.join(sorted(sizing.DEFAULT))})")
+    if kind not in sizes.DEFAULT:
+        raise CompileError(f"unknown leaf kind {kind!r} (known: {', '.join(sorted(sizes.DEFAULT))})")
     try:
-        s = sizing.check(sizing.parse_override(sizing.DEFAULT[kind], overrides))
+        s = sizes.check(sizes.parse_override(sizes.DEFAULT[kind], overrides))
         t = tiler.tile(kind, rows, cols, s)
-    except (sizing.SizeError, tiler.TilingError) as e:
+    except (sizes.SizeError, tiler.TilingError) as e:
         raise CompileError(str(e)) from None
     if name is not None:
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):

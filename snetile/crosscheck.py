@@ -5,7 +5,9 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import netlist, sizing, spice
+from . import netlist, spice
+
+from .model import conditions, junctions, transient, write
 from .char import butterfly
 from .layout import assist, bit5ta
 from .leaf import Device
@@ -34,7 +36,7 @@ def _cell_6t(peer):
             Device("PU2", "pfet", d="QB", g="Q", s="VDD", b="VDD", w=peer.pu.w, l=peer.pu.l)]
     lines = [".subckt bit6t_schematic " + " ".join(ports)]
     for dv in devs:
-        area, perim = sizing.peer_diffusion(dv.w)
+        area, perim = junctions.peer_diffusion(dv.w)
         dv = replace(dv, drain_area=area, drain_perimeter=perim, source_area=area, source_perimeter=perim)
         lines.append(netlist.device_line(dv))
     lines.append(".ends bit6t_schematic")
@@ -70,14 +72,14 @@ def _zero_crossings(axis, current):
     return out
 
 
-def hold(s, point, folder, bias=sizing.Bias()):
+def hold(s, point, folder, bias=conditions.Bias()):
     """Both lobes (V) of the hold butterfly of the schematic cell, grounds at VSS, both nodes forced on a grid.
 
     For each forced Q the cell's own current into QB gives QB = f(Q) where it is zero, and the
     same for Q = g(QB): no node is left for Newton to find, so leakage-held nodes cannot mislead it.
     """
     if bias.grounds != "vss":
-        raise sizing.ModelError("the schematic hold check holds the grounds at VSS")
+        raise conditions.ModelError("the schematic hold check holds the grounds at VSS")
     leaf = bit5ta.leaf(s, "live")
     vdd = point.vdd
     nets = {"BL": "bl", "RBL": "vdd", "GND1": "0", "GND2": "0", "WLB": "wlb", "RWL": "vdd",
@@ -102,7 +104,7 @@ def hold(s, point, folder, bias=sizing.Bias()):
     return butterfly.lobes(axis, qb_of_q, axis, q_of_qb)
 
 
-def leak_5ta(s, point, folder, q_high, bias=sizing.Bias()):
+def leak_5ta(s, point, folder, q_high, bias=conditions.Bias()):
     """Standby current (A) from BL, VDD, RBL and RWL into the schematic cell, grounds at VSS."""
     leaf = bit5ta.leaf(s, "live")
     vdd = point.vdd
@@ -152,7 +154,7 @@ def write_trip(s, point, folder, op="write1", reading=None):
     cell = bit5ta.leaf(s, "live")
     slice_ = assist.leaf(s)
     vdd = point.vdd
-    lowered = sizing.write_lines(op, reading)
+    lowered = write.write_lines(op, reading)
     w0 = 0.0 if lowered == "W0" else vdd
     w1 = 0.0 if lowered == "W1" else vdd
     q0, qb0 = (0.0, vdd) if op == "write1" else (vdd, 0.0)
@@ -180,7 +182,7 @@ def write_trip(s, point, folder, op="write1", reading=None):
     return 0.0 if flipped is None else flipped
 
 
-def write_time(s, point, folder, op="write1", reading=None, timing=sizing.Timing(), bias=sizing.Bias()):
+def write_time(s, point, folder, op="write1", reading=None, timing=transient.Timing(), bias=conditions.Bias()):
     """{'time': s from WLB's falling 50% point to the Q/QB crossing (the window's end when it does
     not cross), 'victim_margin': V, least signed V(QB) - V(Q) of the victim} for one write of a
     schematic cell on its slice, beside a second cell of the column in standby that holds the
@@ -188,7 +190,7 @@ def write_time(s, point, folder, op="write1", reading=None, timing=sizing.Timing
     cell = bit5ta.leaf(s, "live")
     slice_ = assist.leaf(s)
     vdd = point.vdd
-    lowered = sizing.write_lines(op, reading)
+    lowered = write.write_lines(op, reading)
     t0 = 1e-9 + timing.lead + timing.edge          # WLB starts to fall
     w_fall, w_rise = t0 - timing.lead, t0 + timing.pulse + timing.lag
     wl = f"pwl(0 {vdd} {w_fall} {vdd} {w_fall + timing.edge} 0 {w_rise} 0 {w_rise + timing.edge} {vdd})"

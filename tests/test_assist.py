@@ -4,15 +4,15 @@ from dataclasses import replace
 
 import pytest
 
-from snetile import sizing, tech
+from snetile import sizes, tech
 from snetile.layout import assist, bit5ta, mos
 from snetile.layout.route import Canvas, new_layout
 
-S = sizing.DEFAULT["5ta"]
+S = sizes.DEFAULT["5ta"]
 
 
 def _with_sw(w, l=None):
-    return replace(S, sw=sizing.Dev(w, S.sw.l if l is None else l))
+    return replace(S, sw=sizes.Dev(w, S.sw.l if l is None else l))
 
 
 def test_devices_match_sizes():
@@ -84,7 +84,7 @@ def test_draw_longer_gates():
 
 
 def test_draw_in_the_narrowest_column():
-    s = sizing.check(sizing.parse_override(S, "pd.w=0.42,pr.w=0.42,pg.w=0.42"))
+    s = sizes.check(sizes.parse_override(S, "pd.w=0.42,pr.w=0.42,pg.w=0.42"))
     g = assist.draw(Canvas(), s)
     assert g.W == bit5ta.geometry(s).W and g.total == s.sw.w
 

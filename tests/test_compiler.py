@@ -57,3 +57,15 @@ def test_same_input_same_bytes(tmp_path):
     assert a.returncode == b.returncode == 0
     for name in ("sram5ta_2x2.gds", "sram5ta_2x2.spice", "sram5ta_2x2.pins.json"):
         assert (tmp_path / "a" / "out" / name).read_bytes() == (tmp_path / "b" / "out" / name).read_bytes()
+
+
+def test_compiling_loads_no_hand_analysis(tmp_path):
+    probe = ("import sys\n"
+             "from snetile.compiler import compile_block\n"
+             f"compile_block('5ta', 1, 1, out_dir={str(tmp_path)!r})\n"
+             "print(' '.join(sorted(m for m in sys.modules if m.startswith('snetile'))))\n")
+    r = subprocess.run([sys.executable, "-c", probe], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stderr
+    loaded = r.stdout.split()
+    assert "snetile.compiler" in loaded and "snetile.sizes" in loaded
+    assert not [m for m in loaded if m.startswith("snetile.model")], loaded

@@ -9,7 +9,9 @@ import os
 import numpy as np
 import pytest
 
-from snetile import devices, spice
+from snetile import spice
+
+from snetile.model import devices
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WIDTHS = {"nfet": (420, 500, 550, 600, 700, 800, 900, 1000, 1200, 1500, 2000, 2500, 3000, 4000, 4500, 5000, 6000, 20000),

@@ -7,11 +7,11 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from snetile import compiler, netlist, sizing, spice, tech, tiler
+from snetile import compiler, netlist, sizes, spice, tech, tiler
 from snetile.layout import assist, bit5ta
 from snetile.leaf import Device
 
-S = sizing.START_5TA
+S = sizes.START_5TA
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNS = os.path.join(ROOT, "build", "test-runs")
 

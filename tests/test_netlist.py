@@ -4,10 +4,10 @@ import re
 
 import pytest
 
-from snetile import compiler, netlist, sizing, tech, tiler
+from snetile import compiler, netlist, sizes, tech, tiler
 from snetile.layout import assist, bit5ta
 
-S = sizing.DEFAULT["5ta"]
+S = sizes.DEFAULT["5ta"]
 
 
 def parse(text):

@@ -7,13 +7,13 @@ from dataclasses import replace
 import klayout.db as kdb
 import pytest
 
-from snetile import compiler, sizing, tech, tiler
+from snetile import compiler, sizes, tech, tiler
 from snetile.layout import assist, bit5ta, strap
 from snetile.layout.route import Canvas, new_layout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
-START = sizing.START_5TA
+START = sizes.START_5TA
 HC = tech.LICON // 2
 
 
@@ -136,7 +136,7 @@ def test_x_pitch_follows_the_widths(name):
     # one grid step wider: PR adds one step, PD and PG two (two stripes each); y is untouched
     g = bit5ta.geometry(s)
     for dev, steps in (("pr", 1), ("pd", 2), ("pg", 2)):
-        wider = replace(s, **{dev: sizing.Dev(getattr(s, dev).w + tech.GRID, getattr(s, dev).l)})
+        wider = replace(s, **{dev: sizes.Dev(getattr(s, dev).w + tech.GRID, getattr(s, dev).l)})
         g2 = bit5ta.geometry(wider)
         assert (g2.W - g.W, g2.H) == (steps * tech.GRID, g.H), dev
 
@@ -148,7 +148,7 @@ def test_y_pitch_never_shrinks_with_a_longer_gate(name):
     for dev in ("pg", "pd", "pr"):
         d = getattr(s, dev)
         for step in (tech.GRID, 10 * tech.GRID):
-            g2 = bit5ta.geometry(replace(s, **{dev: sizing.Dev(d.w, d.l + step)}))
+            g2 = bit5ta.geometry(replace(s, **{dev: sizes.Dev(d.w, d.l + step)}))
             assert g2.H >= g.H and g2.W == g.W, (dev, step)
 
 
@@ -244,4 +244,4 @@ def test_missing_size_sets_fail(tmp_path):
 
 
 def test_chosen_sizes_are_a_size_set():
-    assert SETS["chosen"][1] == sizing.CHOSEN_5TA
+    assert SETS["chosen"][1] == sizes.CHOSEN_5TA

@@ -2,9 +2,9 @@
 
 import pytest
 
-from snetile import sizing
+from snetile import sizes
 
-S = sizing.START_5TA
+S = sizes.START_5TA
 
 
 def test_thesis_start_sizes():
@@ -18,13 +18,13 @@ def test_thesis_start_sizes():
 ])
 def test_check_limits(text, ok):
     if ok:
-        sizing.check(sizing.parse_override(S, text))
+        sizes.check(sizes.parse_override(S, text))
     else:
-        with pytest.raises(sizing.SizeError):
-            sizing.check(sizing.parse_override(S, text))
+        with pytest.raises(sizes.SizeError):
+            sizes.check(sizes.parse_override(S, text))
 
 
 @pytest.mark.parametrize("text", ["pd", "pd.w", "pd.x=1", "qq.w=1", "pd.w=abc", "pd.w=1=2"])
 def test_garbled_override(text):
-    with pytest.raises(sizing.SizeError):
-        sizing.parse_override(S, text)
+    with pytest.raises(sizes.SizeError):
+        sizes.parse_override(S, text)

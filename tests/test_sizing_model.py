@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from snetile import sizing
-from snetile.sizing import Bias, Dev, Point, Sizes5TA
+from snetile.model import conditions, halfcell, junctions, leakage, search, write
+from snetile.model.conditions import Bias, Point
+from snetile.sizes import Dev, Sizes5TA
 
 U = 8.617333262e-5 * 298.15          # thermal voltage at 25 C
 
@@ -62,8 +63,8 @@ def closed_form_output(ip, i_n, vdd):
 @pytest.mark.parametrize("y", [0.0, 0.1, 0.2, 0.25, 0.3, 0.5])
 def test_half_cell_against_closed_form(y):
     fits = FakeFits()
-    d = sizing.Devices(fits, S, P)
-    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    d = halfcell.Devices(fits, S, P)
+    half = halfcell.HalfCell(d, junctions.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
     i_n = 1e-15 * 1.0 * math.exp(y / (1.3 * U))
     assert float(half.output([y])[0]) == pytest.approx(closed_form_output(1e-12, i_n, 1.8), abs=1e-6)
 
@@ -71,8 +72,8 @@ def test_half_cell_against_closed_form(y):
 def test_trip_point_follows_the_leakage_ratio():
     # the half-cell output crosses VDD/2 where i_n equals ip: y = n U ln(ip / i0)
     fits = FakeFits(ip=1e-12, i0n=1e-15)
-    d = sizing.Devices(fits, S, P)
-    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    d = halfcell.Devices(fits, S, P)
+    half = halfcell.HalfCell(d, junctions.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
     ys = np.linspace(0, 0.5, 5001)
     out = half.output(ys)
     trip = ys[np.argmin(np.abs(out - 0.9))]
@@ -80,19 +81,19 @@ def test_trip_point_follows_the_leakage_ratio():
 
 
 def test_hold_margin_rises_with_the_ratio():
-    low = sizing.hold(FakeFits(ip=1e-13), S, P)["snm"]
-    high = sizing.hold(FakeFits(ip=1e-11), S, P)["snm"]
+    low = halfcell.hold(FakeFits(ip=1e-13), S, P)["snm"]
+    high = halfcell.hold(FakeFits(ip=1e-11), S, P)["snm"]
     # a hundred times more pull-up moves the trip by n U ln(100)
     assert high - low == pytest.approx(1.3 * U * math.log(100), rel=0.1)
-    assert sizing.hold(FakeFits(ip=1e-12), S, P)["lobe_q0"] == pytest.approx(
-        sizing.hold(FakeFits(ip=1e-12), S, P)["lobe_q1"], abs=1e-4)
+    assert halfcell.hold(FakeFits(ip=1e-12), S, P)["lobe_q0"] == pytest.approx(
+        halfcell.hold(FakeFits(ip=1e-12), S, P)["lobe_q1"], abs=1e-4)
 
 
 def test_lesser_lobe_of_unequal_halves_both_orders():
-    weak = sizing.HalfCell(sizing.Devices(FakeFits(ip=1e-13), S, P), sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
-    strong = sizing.HalfCell(sizing.Devices(FakeFits(ip=1e-11), S, P), sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
-    a = sizing.butterfly_lobes(weak, strong, 1.8)
-    b = sizing.butterfly_lobes(strong, weak, 1.8)
+    weak = halfcell.HalfCell(halfcell.Devices(FakeFits(ip=1e-13), S, P), junctions.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    strong = halfcell.HalfCell(halfcell.Devices(FakeFits(ip=1e-11), S, P), junctions.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    a = halfcell.butterfly_lobes(weak, strong, 1.8)
+    b = halfcell.butterfly_lobes(strong, weak, 1.8)
     assert a[0] != pytest.approx(a[1], abs=0.01)
     assert min(a) == pytest.approx(min(b), abs=2e-3)
     assert a[0] == pytest.approx(b[1], abs=2e-3) and a[1] == pytest.approx(b[0], abs=2e-3)
@@ -100,7 +101,7 @@ def test_lesser_lobe_of_unequal_halves_both_orders():
 
 def test_leakage_is_the_access_device_current():
     fits = FakeFits(ip=2e-12, i0n=1e-18)
-    leak = sizing.leak_5ta(fits, S, P)
+    leak = leakage.leak_5ta(fits, S, P)
     # PG2 carries ip into the '0' node; PG1 only what the off PD takes
     for v in leak.values():
         assert v == pytest.approx(2e-12, rel=0.01)
@@ -109,33 +110,33 @@ def test_leakage_is_the_access_device_current():
 def test_no_held_state_is_an_error():
     # the pull-down leaks more than the pull-up: the '1' cannot be held
     fits = FakeFits(ip=1e-16, i0n=1e-13)
-    d = sizing.Devices(fits, S, P)
-    half = sizing.HalfCell(d, sizing.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
-    with pytest.raises(sizing.ModelError):
-        sizing.held_state(half, half, True)
+    d = halfcell.Devices(fits, S, P)
+    half = halfcell.HalfCell(d, junctions.NodeJunction(0, 0, 0, 0), 1.8, 1.8)
+    with pytest.raises(conditions.ModelError):
+        halfcell.held_state(half, half, True)
 
 
 @pytest.mark.parametrize("values,expected", [
     ({"a": 3.0, "b": 1.0}, ("b", 1.0)), ({"b": 1.0, "a": 3.0}, ("b", 1.0)),
 ])
 def test_worst_point_either_order(values, expected):
-    assert sizing.worst(values) == expected
+    assert conditions.worst(values) == expected
 
 
 @pytest.mark.parametrize("values,expected", [({"q0": 2e-12, "q1": 5e-12}, 5e-12), ({"q1": 5e-12, "q0": 2e-12}, 5e-12)])
 def test_larger_state_either_order(values, expected):
-    assert sizing.larger_state(values) == expected
+    assert conditions.larger_state(values) == expected
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(sizing.ModelError):
-        sizing.worst({})
-    with pytest.raises(sizing.ModelError):
-        sizing.larger_state({})
+    with pytest.raises(conditions.ModelError):
+        conditions.worst({})
+    with pytest.raises(conditions.ModelError):
+        conditions.larger_state({})
 
 
 def test_limits_come_from_the_locked_file():
-    rows = sizing.limits()
+    rows = conditions.limits()
     assert rows["hold_snm"] == ("hold.snm_mv", 150, None)
     assert rows["leakage_ratio"][1] == 3.0
     assert rows["write_time"][2] == 2.0
@@ -150,18 +151,18 @@ def test_limits_come_from_the_locked_file():
     ("hold_snm", float("nan"), False), ("hold_snm", None, False),
 ])
 def test_just_past_each_limit(row, value, ok):
-    _, lo, hi = sizing.limits()[row]
-    assert sizing.meets(value, lo, hi) is ok
+    _, lo, hi = conditions.limits()[row]
+    assert conditions.meets(value, lo, hi) is ok
 
 
 def test_missing_or_garbled_specification_fails(rejects_missing_and_garbled):
-    rejects_missing_and_garbled(sizing.limits, ".toml", "[[spec]\nname = ")
+    rejects_missing_and_garbled(conditions.limits, ".toml", "[[spec]\nname = ")
 
 
 def test_bad_bias_fails():
-    with pytest.raises(sizing.ModelError):
+    with pytest.raises(conditions.ModelError):
         Bias(grounds="floating")
-    with pytest.raises(sizing.ModelError):
+    with pytest.raises(conditions.ModelError):
         Bias(wlb_offset=-0.1)
 
 
@@ -181,19 +182,19 @@ def design(pg_w):
 def test_choose_takes_the_greater_worst_margin_either_order():
     fits = ScaledFits()
     pts = [P]
-    a = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(420), Bias(), pts), 5.0)
-    b = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(1000), Bias(), pts), 6.0)
+    a = search.Candidate(design(420), Bias(), 1e-12, 3.5, search.hold_points(fits, design(420), Bias(), pts), 5.0)
+    b = search.Candidate(design(1000), Bias(), 1e-12, 3.5, search.hold_points(fits, design(1000), Bias(), pts), 6.0)
     assert b.hold_worst > a.hold_worst
-    assert sizing.choose([a, b]) is b and sizing.choose([b, a]) is b
-    with pytest.raises(sizing.ModelError):
-        sizing.choose([])
+    assert search.choose([a, b]) is b and search.choose([b, a]) is b
+    with pytest.raises(conditions.ModelError):
+        search.choose([])
 
 
 def test_equal_margins_go_to_the_smaller_cell_either_order():
     h = {P: 0.1}
-    small = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, dict(h), 5.0)
-    large = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, dict(h), 6.0)
-    assert sizing.choose([small, large]) is small and sizing.choose([large, small]) is small
+    small = search.Candidate(design(420), Bias(), 1e-12, 3.5, dict(h), 5.0)
+    large = search.Candidate(design(1000), Bias(), 1e-12, 3.5, dict(h), 6.0)
+    assert search.choose([small, large]) is small and search.choose([large, small]) is small
 
 
 def test_branch_and_bound_skips_designs_whose_bound_is_below_the_best():
@@ -201,98 +202,98 @@ def test_branch_and_bound_skips_designs_whose_bound_is_below_the_best():
     cold = Point("tt", 1.8, -40)
     pts = [P, cold]
     good, poor = design(1000), design(420)
-    good_worst = min(sizing.hold_points(fits, good, Bias(), pts).values())
+    good_worst = min(search.hold_points(fits, good, Bias(), pts).values())
     # the poor design's bound sits just under the good one's worst: it must never be run
     cands = [(good_worst - 1e-4, poor, Bias(), 1e-12),
-             (sizing.hold(fits, good, P, Bias(), held=False)["snm"], good, Bias(), 1e-12)]
-    found = sizing.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
+             (halfcell.hold(fits, good, P, Bias(), held=False)["snm"], good, Bias(), 1e-12)]
+    found = search.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
     assert [c.s for c in found] == [good]
     # just above the worst, it is run as well
     cands[0] = (good_worst + 1e-4, poor, Bias(), 1e-12)
-    found = sizing.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
+    found = search.branch_and_bound(fits, 4e-12, cands, points=pts, bound=P)
     assert {c.s for c in found} == {good, poor}
 
 
 def test_the_ratio_target_keeps_designs_at_it_and_drops_those_just_below():
     fits = ScaledFits(ip=1e-12, i0n=1e-18)
-    leak = sizing.larger_state(sizing.leak_5ta(fits, design(420), P))
-    kept = sizing.bounds(fits, 3.0 * leak * 1.0001, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
-    dropped = sizing.bounds(fits, 3.0 * leak * 0.999, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
+    leak = conditions.larger_state(leakage.leak_5ta(fits, design(420), P))
+    kept = search.bounds(fits, 3.0 * leak * 1.0001, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
+    dropped = search.bounds(fits, 3.0 * leak * 0.999, (420, 180), [(1000, 180)], (0.0,), 3.0, bound=P)
     assert len(kept) == 1 and dropped == []
 
 
 def test_required_offset_is_the_least_that_reaches_the_target():
     fits = FakeFits(ip=1e-13, pn=1.5)
-    base = sizing.hold(fits, S, P)["snm"]
-    off = sizing.required_offset(fits, S, P, base + 0.02)
+    base = halfcell.hold(fits, S, P)["snm"]
+    off = search.required_offset(fits, S, P, base + 0.02)
     assert off is not None and off > 0
-    assert sizing.hold(fits, S, P, Bias(wlb_offset=off))["snm"] >= base + 0.02
-    assert sizing.hold(fits, S, P, Bias(wlb_offset=off - 0.01))["snm"] < base + 0.02
-    assert sizing.required_offset(fits, S, P, 5.0) is None
+    assert halfcell.hold(fits, S, P, Bias(wlb_offset=off))["snm"] >= base + 0.02
+    assert halfcell.hold(fits, S, P, Bias(wlb_offset=off - 0.01))["snm"] < base + 0.02
+    assert search.required_offset(fits, S, P, 5.0) is None
 
 
 def test_writes_at_just_either_side_of_the_trip():
     fits = FakeFits(ip=1e-9, pn=1.3)
-    margin, _ = sizing.write_margin(fits, S, P)
+    margin, _ = write.write_margin(fits, S, P)
     assert 0 < margin < P.vdd
-    assert sizing.writes_at(fits, S, margin - 1e-3, P)
-    assert not sizing.writes_at(fits, S, margin + 1e-3, P)
+    assert write.writes_at(fits, S, margin - 1e-3, P)
+    assert not write.writes_at(fits, S, margin + 1e-3, P)
 
 
 def test_write_target_is_the_limit_and_its_margin():
-    assert sizing.write_target() == pytest.approx(sizing.limits()["write_margin"][1] / 1000 * 1.1)
+    assert write.write_target() == pytest.approx(conditions.limits()["write_margin"][1] / 1000 * 1.1)
 
 
 def test_choose_passes_over_a_design_that_does_not_write_either_order():
     fits = ScaledFits()
     pts = [P]
-    a = sizing.Candidate(design(420), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(420), Bias(), pts), 5.0)
-    b = sizing.Candidate(design(1000), Bias(), 1e-12, 3.5, sizing.hold_points(fits, design(1000), Bias(), pts), 6.0,
+    a = search.Candidate(design(420), Bias(), 1e-12, 3.5, search.hold_points(fits, design(420), Bias(), pts), 5.0)
+    b = search.Candidate(design(1000), Bias(), 1e-12, 3.5, search.hold_points(fits, design(1000), Bias(), pts), 6.0,
                          writes=False)
     assert b.hold_worst > a.hold_worst
-    assert sizing.choose([a, b]) is a and sizing.choose([b, a]) is a
-    with pytest.raises(sizing.ModelError):
-        sizing.choose([b])
+    assert search.choose([a, b]) is a and search.choose([b, a]) is a
+    with pytest.raises(conditions.ModelError):
+        search.choose([b])
 
 
 def test_branch_and_bound_runs_on_past_a_design_that_does_not_write():
     fits = FakeFits(ip=1e-9, pn=1.3)
-    w = sizing.WRITE_MARGIN_POINT
-    margin, _ = sizing.write_margin(fits, S, w)
+    w = conditions.WRITE_MARGIN_POINT
+    margin, _ = write.write_margin(fits, S, w)
     # the narrower PD loses to the same PG at a higher WLB level
     other = Sizes5TA(pg=Dev(420, 180), pd=Dev(500, 180))
-    assert sizing.writes_at(fits, other, margin + 1e-3, w)
+    assert write.writes_at(fits, other, margin + 1e-3, w)
     cands = [(0.5, S, Bias(), 1e-12), (0.4, other, Bias(), 1e-12)]
-    found = sizing.branch_and_bound(fits, 4e-12, cands, points=[P], bound=P, write_v=margin + 1e-3)
+    found = search.branch_and_bound(fits, 4e-12, cands, points=[P], bound=P, write_v=margin + 1e-3)
     assert [(c.s, c.writes) for c in found] == [(S, False), (other, True)]
 
 
 def _with_hold(s, bias, snm):
-    return sizing.Candidate(s, bias, 1e-12, 3.5, {P: snm}, 5.0)
+    return search.Candidate(s, bias, 1e-12, 3.5, {P: snm}, 5.0)
 
 
 def test_an_offset_is_taken_only_where_it_meets_the_hold_limit():
     fits = FakeFits(ip=1e-12, pn=1.3)
     off = Bias(wlb_offset=0.05)
     at_vdd = _with_hold(S, Bias(), 0.100)
-    rail = sizing.rail_ratio(fits, _with_hold(S, off, 0.150), 4e-12)
+    rail = search.rail_ratio(fits, _with_hold(S, off, 0.150), 4e-12)
     # at the limit, with the rail's ratio just at the target: the offset
-    assert sizing.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 0.999, 0.150).bias == off
+    assert search.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 0.999, 0.150).bias == off
     # just under the limit: WLB at VDD, however much better the offset holds
-    assert sizing.choose_bias(fits, _with_hold(S, off, 0.1499), at_vdd, 4e-12, rail * 0.999, 0.150) is at_vdd
+    assert search.choose_bias(fits, _with_hold(S, off, 0.1499), at_vdd, 4e-12, rail * 0.999, 0.150) is at_vdd
     # the rail's ratio just under the target: WLB at VDD
-    assert sizing.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 1.001, 0.150) is at_vdd
+    assert search.choose_bias(fits, _with_hold(S, off, 0.150), at_vdd, 4e-12, rail * 1.001, 0.150) is at_vdd
     # both meet the limit: no rail is needed
-    assert sizing.choose_bias(fits, _with_hold(S, off, 0.200), _with_hold(S, Bias(), 0.150), 4e-12, 1.0,
+    assert search.choose_bias(fits, _with_hold(S, off, 0.200), _with_hold(S, Bias(), 0.150), 4e-12, 1.0,
                               0.150).bias == Bias()
     # nothing writes with WLB at VDD
     best = _with_hold(S, off, 0.1)
-    assert sizing.choose_bias(fits, best, None, 4e-12, 1.0, 0.150) is best
+    assert search.choose_bias(fits, best, None, 4e-12, 1.0, 0.150) is best
 
 
 def test_rail_ratio_is_below_the_ratio_at_the_offset():
     fits = FakeFits(ip=1e-12, pn=1.3)
     c = _with_hold(S, Bias(wlb_offset=0.05), 0.1)
-    own = 4e-12 / sizing.larger_state(sizing.leak_5ta(fits, S, sizing.LEAK_POINT, c.bias))
-    assert sizing.rail_ratio(fits, c, 4e-12) < own
-    assert sizing.rail_ratio(fits, _with_hold(S, Bias(), 0.1), 4e-12) == 3.5
+    own = 4e-12 / conditions.larger_state(leakage.leak_5ta(fits, S, conditions.LEAK_POINT, c.bias))
+    assert search.rail_ratio(fits, c, 4e-12) < own
+    assert search.rail_ratio(fits, _with_hold(S, Bias(), 0.1), 4e-12) == 3.5

@@ -3,12 +3,14 @@
 import numpy as np
 import pytest
 
-from snetile import crosscheck, devices, sizing
-from snetile.sizing import Point
+from snetile import crosscheck, sizes
 
-S = sizing.DEFAULT["5ta"]
-PEER = sizing.PEER_6T
-BIAS = sizing.Bias()
+from snetile.model import conditions, devices, halfcell, leakage, transient, write
+from snetile.model.conditions import Point
+
+S = sizes.DEFAULT["5ta"]
+PEER = sizes.PEER_6T
+BIAS = conditions.Bias()
 TOL = crosscheck.TOLERANCE
 
 
@@ -19,16 +21,16 @@ def fits():
 
 @pytest.mark.parametrize("point", [Point("tt", 1.8, 25), Point("sf", 1.62, -40)], ids=lambda p: p.label)
 def test_hold_margin(fits, tmp_path, point):
-    model = sizing.hold(fits, S, point, BIAS, held=False)["snm"]
+    model = halfcell.hold(fits, S, point, BIAS, held=False)["snm"]
     sim = min(crosscheck.hold(S, point, str(tmp_path), BIAS))
     assert model == pytest.approx(sim, rel=TOL["hold"]), (model, sim)
 
 
 def test_leakage_of_both_cells(fits, tmp_path):
-    p = sizing.LEAK_POINT
-    model5 = sizing.larger_state(sizing.leak_5ta(fits, S, p, BIAS))
+    p = conditions.LEAK_POINT
+    model5 = conditions.larger_state(leakage.leak_5ta(fits, S, p, BIAS))
     sim5 = max(crosscheck.leak_5ta(S, p, str(tmp_path / f"q{int(q)}"), q, BIAS) for q in (False, True))
-    model6 = sizing.leak_6t(fits, PEER, p)
+    model6 = leakage.leak_6t(fits, PEER, p)
     sim6 = crosscheck.leak_6t(PEER, p, str(tmp_path / "6t"))
     assert model5 == pytest.approx(sim5, rel=TOL["leak"]), (model5, sim5)
     assert model6 == pytest.approx(sim6, rel=TOL["leak"]), (model6, sim6)
@@ -36,8 +38,8 @@ def test_leakage_of_both_cells(fits, tmp_path):
 
 
 def test_write_trip(fits, tmp_path):
-    p = sizing.WRITE_MARGIN_POINT
-    model, trips = sizing.write_margin(fits, S, p)
+    p = conditions.WRITE_MARGIN_POINT
+    model, trips = write.write_margin(fits, S, p)
     sim = {op: crosscheck.write_trip(S, p, str(tmp_path / op), op) for op in ("write0", "write1")}
     for op in sim:
         assert trips[op] == pytest.approx(sim[op], rel=TOL["trip"]), (op, trips[op], sim[op])
@@ -45,19 +47,19 @@ def test_write_trip(fits, tmp_path):
 
 
 def test_read_current(fits, tmp_path):
-    p = sizing.READ_POINT
-    model = sizing.read_current(fits, S, p)
+    p = conditions.READ_POINT
+    model = halfcell.read_current(fits, S, p)
     sim = crosscheck.read_current(S, p, str(tmp_path))
     assert model == pytest.approx(sim, rel=TOL["read"]), (model, sim)
 
 
 @pytest.fixture(scope="module")
 def writes(fits, tmp_path_factory):
-    p = sizing.WRITE_TIME_POINT
+    p = conditions.WRITE_TIME_POINT
     out = {}
     for op in ("write0", "write1"):
         sim = crosscheck.write_time(S, p, str(tmp_path_factory.mktemp(op)), op)
-        hand = sizing.column_transient(fits, S, p, writes=1, op=op, rows=2, bias=BIAS)
+        hand = transient.column_transient(fits, S, p, writes=1, op=op, rows=2, bias=BIAS)
         out[op] = (hand, sim)
     return out
 
@@ -72,7 +74,7 @@ def test_write_time(writes, op):
 @pytest.mark.parametrize("op", ["write0", "write1"])
 def test_victim_dip_is_not_understated(writes, op):
     hand, sim = writes[op]
-    vdd = sizing.WRITE_TIME_POINT.vdd
+    vdd = conditions.WRITE_TIME_POINT.vdd
     assert vdd - hand["victim_margin"] >= vdd - sim["victim_margin"] > 0
 
 
@@ -82,7 +84,7 @@ def test_victim_dip_is_not_understated(writes, op):
 @pytest.mark.parametrize("op", ["write0", "write1"])
 def test_victim_dip_against_ngspice(writes, op):
     hand, sim = writes[op]
-    vdd = sizing.WRITE_TIME_POINT.vdd
+    vdd = conditions.WRITE_TIME_POINT.vdd
     assert vdd - hand["victim_margin"] == pytest.approx(vdd - sim["victim_margin"], rel=TOL["victim_dip"])
 
 

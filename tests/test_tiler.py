@@ -5,10 +5,10 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import pytest
 
-from snetile import compiler, sizing, tech, tiler
+from snetile import compiler, sizes, tech, tiler
 from snetile.layout import bit5ta
 
-S = sizing.DEFAULT["5ta"]
+S = sizes.DEFAULT["5ta"]
 
 
 @pytest.fixture(scope="module")

@@ -18,10 +18,10 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from snetile import compiler, sizing, tiler  # noqa: E402
+from snetile import compiler, sizes, tiler  # noqa: E402
 
 OUT = "build/probe-latch-up"
-own = tiler.rows_between_straps(sizing.START_5TA)
+own = tiler.rows_between_straps(sizes.START_5TA)
 print(f"tiler: at most {own} grid rows between two straps")
 cells = []
 for run in (own, own + 1, own + 4):

@@ -18,7 +18,7 @@ import tomllib
 
 sys.path.insert(0, os.getcwd())
 
-from snetile import compiler, sizing  # noqa: E402
+from snetile import compiler, sizes  # noqa: E402
 from snetile.layout import assist, bit5ta, strap  # noqa: E402
 
 SETS_PATH = "tests/cases/size_sets.toml"
@@ -46,8 +46,8 @@ def load_sets(path=SETS_PATH):
         if not isinstance(overrides, str) or not overrides.strip():
             raise ValueError(f"{path}: set {name} gives no sizes")
         try:
-            s = sizing.check(sizing.parse_override(sizing.START_5TA, overrides))
-        except sizing.SizeError as e:
+            s = sizes.check(sizes.parse_override(sizes.START_5TA, overrides))
+        except sizes.SizeError as e:
             raise ValueError(f"{path}: set {name}: {e}") from None
         sets[name] = (overrides, s)
     if not sets:

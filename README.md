@@ -59,7 +59,7 @@ lowest strap's met1 rails).  Blocks of up to 16 cells also label, as named
 inner nets, `Q_r_c` and `QB_r_c` on li and `GND1_c`, `GND2_c` on met2, so
 benches can probe them in the extracted netlist.
 
-## Leaves (sizes chosen by the sizing study, `snetile/sizing.py`; drawings in docs/cells.md)
+## Leaves (sizes chosen by the sizing study, `snetile/sizes.py`; drawings in docs/cells.md)
 
 | leaf | what | x pitch x y pitch (um) |
 |---|---|---|
@@ -96,7 +96,7 @@ layout.
 ## Device fits
 
 The sizing study works from hand models of nfet_01v8 and pfet_01v8 in
-`snetile/devices.py`.  Their parameters are in `snetile/data/device_fits.json`,
+`snetile/model/devices.py`.  Their parameters are in `snetile/model/data/device_fits.json`,
 which `make fits` regenerates (`scripts/fit_devices.py`, about 20 minutes on 3
 cores, not run in CI).  The generator runs ngspice on every W and L of the
 size search at tt, ss, ff, sf and fs and at -40, 25 and 125 C, fits each
@@ -105,7 +105,7 @@ off currents do not move when gmin is divided by 100.  Other temperatures are
 interpolated as ln I linear in 1/T.  The equations are in the file's `model`
 section, and the achieved errors in its `quality` and `temp_check` sections.
 
-    from snetile import devices
+    from snetile.model import devices
     fits = devices.Fits.load()
     pg = fits.device("pfet", 450, 180, "sf", -40)
     pg.ich(0.0, 1.8), pg.igidl(1.8), pg.i0, pg.n
@@ -119,24 +119,27 @@ read.  `make polarity` (`scripts/polarity_study.py`, about a minute) simulates
 both readings of the thesis's write polarity and writes `docs/polarity.md`.
 
 `make sizing` (`scripts/sizing_study.py`, about 30 minutes on 3 cores, not in
-CI) runs the hand analysis of `snetile/sizing.py` over every fitted size and
+CI) runs the hand analysis of `snetile/model/` over every fitted size and
 standby bias and writes `docs/sizing.md` (chosen sizes, every predicted figure
 against its limit, the planted faults' predicted effects, the ngspice second
 simulation) and `docs/attempts/hold_snm.md`.  The chosen sizes are
-`sizing.CHOSEN_5TA` and `sizing.PEER_6T`; `tests/test_sizing_sim.py` repeats
-the second simulation in pytest.
+`sizes.CHOSEN_5TA` and `sizes.PEER_6T`; `tests/test_sizing_sim.py` repeats
+the second simulation in pytest, and `tests/test_model_figures.py` compares the
+hand model's figures for the chosen design with those stored in
+`tests/cases/model_figures.json` (`scripts/model_figures.py`).
 
 ## Layout
 
 ```
 snetile/tech.py      layers and the logic rules used, each with its rule name
-snetile/sizing.py    device sizes (one place) and the hand analysis that chooses them
+snetile/sizes.py     device sizes (one place), all that the compiler reads of the study
 snetile/signals.py   the signal table; snetile/stimulus.py, PWL sources from it
 snetile/layout/      route.py (shapes, contacts), bit5ta.py (cell and dummies), strap.py, assist.py, mos.py
 snetile/tiler.py     placement, mirroring, frame, straps, block pins
 snetile/netlist.py   SPICE from the leaves' device lists and the placement
 snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
-snetile/devices.py   fitted hand models of nfet_01v8 and pfet_01v8, read from snetile/data/device_fits.json
+snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01v8, data/device_fits.json),
+                     conditions, junctions, halfcell (hold), leakage, write, transient, peer6t, search
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe)
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,

@@ -3,7 +3,7 @@
 A block is built from four kinds of leaf: the 5TA bitcell `bit5ta` with its
 dummy variants, the column's ground-switch slice `assist5ta`, and the well-tap
 strap `strap5ta` with its variants. Every leaf is drawn in klayout.db code
-(`snetile/layout/`) from the device sizes in `snetile/sizing.py`, so a pitch
+(`snetile/layout/`) from the device sizes in `snetile/sizes.py`, so a pitch
 follows the sizes and the rules rather than a fixed number. The tiler
 (`snetile/tiler.py`) places them on one grid, mirroring neighbours so that
 they share diffusion, contacts and wells, and the netlister writes the SPICE

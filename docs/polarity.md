@@ -43,7 +43,7 @@ Two coupling effects show in the waveforms. When W0 or W1 falls, the gate overla
 
 ## Evidence
 
-Each case compiles sram5ta_1x1 (the live cell, its frame dummies and the column's assist slice) and drives its ports from `snetile/stimulus.py` with the reading under test. The block is the netlister's SPICE at the sizes of snetile/sizing.py, not an extraction; its devices carry the leaf's own junction areas. The stored state is set by `.ic` on Q_0_0 and QB_0_0, which fixes only the initial solution, and the cell then stands by 2.00 ns. The state is checked at the end of that standby, just before W0/W1 move. After the write cycle the cell stands by 3.00 ns, and Q and QB are read 5.75 ns after WLB has risen. A value has landed when Q and QB differ by more than VDD/2. The write time runs from the falling WLB edge to Q = QB, and the ground peaks are the highest GND1 and GND2 in the write cycle.
+Each case compiles sram5ta_1x1 (the live cell, its frame dummies and the column's assist slice) and drives its ports from `snetile/stimulus.py` with the reading under test. The block is the netlister's SPICE at the sizes of snetile/sizes.py, not an extraction; its devices carry the leaf's own junction areas. The stored state is set by `.ic` on Q_0_0 and QB_0_0, which fixes only the initial solution, and the cell then stands by 2.00 ns. The state is checked at the end of that standby, just before W0/W1 move. After the write cycle the cell stands by 3.00 ns, and Q and QB are read 5.75 ns after WLB has risen. A value has landed when Q and QB differ by more than VDD/2. The write time runs from the falling WLB edge to Q = QB, and the ground peaks are the highest GND1 and GND2 in the write cycle.
 
 The runs use gmin = 1e-20 S, because the '1' node is held only by leakage, abstol = 1e-15 A, backward Euler integration and a 20 ps step limit. At abstol = 1e-18 A the sf, 1.62 V, -40 C runs stopped with 'timestep too small' on the branch currents that charge the switch gates: with the trapezoidal rule at the thesis's sizes, and with backward Euler as well at PG 0.50/0.19 and PD 1.00/0.18 um, a size set that the sizing study once chose. An error of 1e-15 A held for the 2.00 ns of standby moves a storage node of about 2 fF by about 1 mV.
 

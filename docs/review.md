@@ -33,3 +33,21 @@ start sizes, not the extracted blocks.
 |---|---|---|---|
 | 1 hold measured on one cell, but 16 rows of equal data lower the margin | held in sign, smaller than estimated: at tt, 1.8 V, 25 C the 16-row column holding Q=0 gave 96.0 mV against 124.9 mV for one cell on its own slice (125 C: 136.5 against 205.5 mV); grounds held at VSS in standby gave 138.8 mV; no picture reaches 150 mV at the start sizes; sf, 1.62 V, -40 C gave no trusted figure (the methods disagree) | the hold bench runs on the one-cell block and on the 16-row column with the other rows holding the victim's value, both values, lesser reported; the standby bias is a variable of the sizing study, which keeps both grounds at VSS in standby (idle W0 = W1 = VDD): with floating grounds its hand model gives the chosen cell 16.0 mV in a 16-row column of equal data at sf, 1.62 V, -40 C, against 103.2 mV (docs/attempts/hold_snm.md, attempt 5); written into row sram5ta:spec:hold_snm of signoff/pending | not built yet; listed |
 | 2 repeated writes to one row drain the other rows, and the bench stops at 15 writes | held in part: no victim flipped (1000 writes at tt, 25 C; 200 at ss, 125 C and sf, -40 C), but the loss is front-loaded and never restored between writes: the victim's '1' node, the gate of its read transistor, fell from 1.797 V to 0.418 V after 1000 writes at tt, 25 C, and the other rows' '1' nodes to 0.41-0.49 V | the disturb bench writes one row until the level settles, by a stated count, reports both values and reads the victim after the burst; the write polarity is settled (docs/polarity.md), and the chosen signal table holds both grounds at VSS between writes; the sizing study's 15-write hand transient at the chosen sizes gives a least victim margin of 452.1 mV, which the ngspice comparison shows to be pessimistic (R1 above); written into row plan:stretch:column_disturb of signoff/pending | not built yet; listed |
+
+## Mutation draw
+
+A review after the 16-row column and the 16x16 macro drew 20 random edits
+with a fixed seed (10 in the layout code, 10 in other sources) and ran the
+tests and sign-off on each. The draw caught 16. Three of the four that got
+through change nothing electrical. The figures here are the review's own; the
+draw was not run again in this project, and as a random draw it is a score,
+never a gate of CI.
+
+| edit | caught by | answer |
+|---|---|---|
+| the strap's licon row pitch | pytest only | nothing to mend |
+| the strap count at one block size | pytest only | nothing to mend |
+| the strap's contact count | pytest only | nothing to mend |
+| the Q-gate poly and its pad removed from the corner dummy (corner5ta) of sram5ta_16x1, leaving four licon squares on field | neither pytest nor `signoff run --only drc,lvs` | the kit's KLayout deck checks only licon-to-npc spacing under licon.4, Magic did not flag it, and LVS drops the dummy because every terminal of it is at VSS; `scripts/licon_check.py` now checks every block that `make blocks` builds in pytest (`tests/test_licon.py`: every licon overlaps poly, diffusion or tap and lies inside li), and row plan:tool:licon_on_field of signoff/pending stays until sign-off reports such a contact |
+
+No other edit escaped both pytest and sign-off.
