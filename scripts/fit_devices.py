@@ -21,7 +21,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from snetile import spice  # noqa: E402
-
 from snetile.model import devices  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "snetile", "model", "data", "device_fits.json")

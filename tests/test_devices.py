@@ -1,29 +1,18 @@
 """Device fits: the committed file, its loader, the model's shape and a second simulation."""
 
 import copy
-import importlib.util
 import json
 import math
-import os
 
 import numpy as np
 import pytest
 
 from snetile import spice
-
 from snetile.model import devices
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WIDTHS = {"nfet": (420, 500, 550, 600, 700, 800, 900, 1000, 1200, 1500, 2000, 2500, 3000, 4000, 4500, 5000, 6000, 20000),
           "pfet": (420, 450, 500, 600, 800, 1000, 1500, 2000)}
 LENGTHS = {"nfet": (150, 180, 200, 250, 350, 500), "pfet": (150, 160, 170, 180, 190, 200, 250)}
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("fit_devices", os.path.join(ROOT, "scripts", "fit_devices.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
@@ -213,8 +202,8 @@ def test_model_against_a_second_simulation(fits, tmp_path):
 
 # Generator checks
 
-def test_gmin_limit_and_worst_device():
-    generator = load_generator()
+def test_gmin_limit_and_worst_device(load_script):
+    generator = load_script("fit_devices")
     generator.require_gmin({"largest_change": 0.0099, "probe_change": 1e-6})
     for change in (0.0101, float("inf"), float("nan")):
         with pytest.raises(SystemExit, match="divided"):
@@ -230,8 +219,8 @@ def test_gmin_limit_and_worst_device():
         == float("inf")
 
 
-def test_summary_names_the_worst_record():
-    generator = load_generator()
+def test_summary_names_the_worst_record(load_script):
+    generator = load_script("fit_devices")
 
     def record(w, weak_max):
         figs = {"weak_rms": 0.1, "weak_max": weak_max, "strong_rms": 0.05, "strong_max": 0.1, "gidl_max_ratio": None}
@@ -244,8 +233,8 @@ def test_summary_names_the_worst_record():
     assert generator.meets(record(420, 0.5)["fit"]) and not generator.meets(record(420, 0.5001)["fit"])
 
 
-def test_broken_tables_fail(tmp_path):
-    generator = load_generator()
+def test_broken_tables_fail(tmp_path, load_script):
+    generator = load_script("fit_devices")
     with pytest.raises(spice.SpiceError):
         generator.read_channel("nfet", str(tmp_path))
     columns = len(generator.geometries("nfet")) + 1

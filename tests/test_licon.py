@@ -109,30 +109,22 @@ def test_licon_without_li_fails_on_li_only(tmp_path):
 
 
 # One grid step either side of each limit
-def test_licon_one_step_onto_diff_passes(tmp_path):
-    gds = write_layout(tmp_path / "a.gds", {"diff": [(0, 0, 1000, 1000)], "li": [(0, 0, 2000, 1000)],
-                                            "licon": [(995, 400, 1165, 570)]})
-    assert licon_errors(gds) == []
+STEPS = {
+    "one step onto diff": ({"diff": [(0, 0, 1000, 1000)], "li": [(0, 0, 2000, 1000)],
+                            "licon": [(995, 400, 1165, 570)]}, []),
+    "abutting diff": ({"diff": [(0, 0, 1000, 1000)], "li": [(0, 0, 2000, 1000)],
+                       "licon": [(1000, 400, 1170, 570)]}, [f"licon (1,0.4;1.17,0.57) um {OFF_BASE}"]),
+    "exactly inside li": ({"diff": [(0, 0, 2000, 2000)], "li": [(0, 0, 1000, 1000)],
+                           "licon": [(830, 830, 1000, 1000)]}, []),
+    "one step past li": ({"diff": [(0, 0, 2000, 2000)], "li": [(0, 0, 1000, 1000)],
+                          "licon": [(835, 830, 1005, 1000)]}, [f"licon (0.835,0.83;1.005,1) um {OFF_LI}"]),
+}
 
 
-def test_licon_abutting_diff_fails(tmp_path):
-    gds = write_layout(tmp_path / "a.gds", {"diff": [(0, 0, 1000, 1000)], "li": [(0, 0, 2000, 1000)],
-                                            "licon": [(1000, 400, 1170, 570)]})
-    errors = licon_errors(gds)
-    assert errors == [f"licon (1,0.4;1.17,0.57) um {OFF_BASE}"], errors
-
-
-def test_licon_exactly_inside_li_passes(tmp_path):
-    gds = write_layout(tmp_path / "a.gds", {"diff": [(0, 0, 2000, 2000)], "li": [(0, 0, 1000, 1000)],
-                                            "licon": [(830, 830, 1000, 1000)]})
-    assert licon_errors(gds) == []
-
-
-def test_licon_one_step_past_li_fails(tmp_path):
-    gds = write_layout(tmp_path / "a.gds", {"diff": [(0, 0, 2000, 2000)], "li": [(0, 0, 1000, 1000)],
-                                            "licon": [(835, 830, 1005, 1000)]})
-    errors = licon_errors(gds)
-    assert errors == [f"licon (0.835,0.83;1.005,1) um {OFF_LI}"], errors
+@pytest.mark.parametrize("case", STEPS)
+def test_one_step_either_side_of_each_limit(tmp_path, case):
+    shapes, expected = STEPS[case]
+    assert licon_errors(write_layout(tmp_path / "a.gds", shapes)) == expected
 
 
 def test_abutting_squares_are_judged_alone(tmp_path):

@@ -1,6 +1,5 @@
 """The hand model's figures for the chosen design against those stored before the model left snetile/sizing.py."""
 
-import importlib.util
 import json
 import os
 
@@ -12,13 +11,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STORED = os.path.join(ROOT, "tests", "cases", "model_figures.json")
 
 
-def load_figures():
-    spec = importlib.util.spec_from_file_location("model_figures", os.path.join(ROOT, "scripts", "model_figures.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def stored():
     with open(STORED) as f:
@@ -26,8 +18,8 @@ def stored():
 
 
 @pytest.fixture(scope="module")
-def now():
-    return load_figures().figures()
+def now(load_script):
+    return load_script("model_figures").figures()
 
 
 def test_every_stored_figure_is_computed_again(stored, now):

@@ -4,7 +4,6 @@ import numpy as np
 import pytest
 
 from snetile import crosscheck, sizes
-
 from snetile.model import conditions, devices, halfcell, leakage, transient, write
 from snetile.model.conditions import Point
 
