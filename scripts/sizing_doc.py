@@ -47,8 +47,8 @@ def binding_rows(e, lim):
     rows = [
         ("hold_snm", limit_text(lim, "hold_snm", "mV"), f1(h), hw, met(lim, "hold_snm", h)),
         ("hold_snm_mid, the project's own row", ">= 150 mV", f1(m), mw, "met" if m >= 150 else "not met"),
-        ("write_margin", limit_text(lim, "write_margin", "mV"), f1(e["write_margin"]), conditions.WRITE_MARGIN_POINT.label,
-         met(lim, "write_margin", e["write_margin"])),
+        ("write_margin", limit_text(lim, "write_margin", "mV"), f1(e["write_margin"]),
+         conditions.WRITE_MARGIN_POINT.label, met(lim, "write_margin", e["write_margin"])),
         ("read_current", limit_text(lim, "read_current", "uA"), f1(e["read_current"]), conditions.READ_POINT.label,
          met(lim, "read_current", e["read_current"])),
         ("write_time", limit_text(lim, "write_time", "ns"), f"{e['write_time']:.2f}", conditions.WRITE_TIME_POINT.label,

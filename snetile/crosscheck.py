@@ -6,7 +6,6 @@ from dataclasses import replace
 import numpy as np
 
 from . import netlist, spice
-
 from .model import conditions, junctions, transient, write
 from .char import butterfly
 from .layout import assist, bit5ta

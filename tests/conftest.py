@@ -1,8 +1,5 @@
 """Shared test helpers."""
 
-import importlib.util
-import os
-
 import pytest
 
 from snetile.model import conditions
@@ -20,16 +17,3 @@ def rejects_missing_and_garbled(tmp_path):
             load(str(bad))
     return check
 
-
-@pytest.fixture(scope="session")
-def load_script():
-    """load_script(name): the module scripts/NAME.py, for its functions."""
-    return _load_script
-
-
-def _load_script(name):
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    spec = importlib.util.spec_from_file_location(name, os.path.join(root, "scripts", f"{name}.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module

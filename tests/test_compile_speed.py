@@ -1,14 +1,10 @@
 """The compile-speed script's reading of GNU time -v."""
 
-import importlib.util
-import os
-
 import pytest
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-spec = importlib.util.spec_from_file_location("compile_speed", os.path.join(HERE, "..", "scripts", "compile_speed.py"))
-cs = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(cs)
+from loader import load
+
+cs = load("scripts/compile_speed.py")
 
 REPORT = """\tCommand being timed: "python -m snetile compile"
 \tElapsed (wall clock) time (h:mm:ss or m:ss): {wall}

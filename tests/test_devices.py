@@ -10,6 +10,8 @@ import pytest
 from snetile import spice
 from snetile.model import devices
 
+from loader import load
+
 WIDTHS = {"nfet": (420, 500, 550, 600, 700, 800, 900, 1000, 1200, 1500, 2000, 2500, 3000, 4000, 4500, 5000, 6000, 20000),
           "pfet": (420, 450, 500, 600, 800, 1000, 1500, 2000)}
 LENGTHS = {"nfet": (150, 180, 200, 250, 350, 500), "pfet": (150, 160, 170, 180, 190, 200, 250)}
@@ -202,8 +204,8 @@ def test_model_against_a_second_simulation(fits, tmp_path):
 
 # Generator checks
 
-def test_gmin_limit_and_worst_device(load_script):
-    generator = load_script("fit_devices")
+def test_gmin_limit_and_worst_device():
+    generator = load("scripts/fit_devices.py")
     generator.require_gmin({"largest_change": 0.0099, "probe_change": 1e-6})
     for change in (0.0101, float("inf"), float("nan")):
         with pytest.raises(SystemExit, match="divided"):
@@ -219,8 +221,8 @@ def test_gmin_limit_and_worst_device(load_script):
         == float("inf")
 
 
-def test_summary_names_the_worst_record(load_script):
-    generator = load_script("fit_devices")
+def test_summary_names_the_worst_record():
+    generator = load("scripts/fit_devices.py")
 
     def record(w, weak_max):
         figs = {"weak_rms": 0.1, "weak_max": weak_max, "strong_rms": 0.05, "strong_max": 0.1, "gidl_max_ratio": None}
@@ -233,8 +235,8 @@ def test_summary_names_the_worst_record(load_script):
     assert generator.meets(record(420, 0.5)["fit"]) and not generator.meets(record(420, 0.5001)["fit"])
 
 
-def test_broken_tables_fail(tmp_path, load_script):
-    generator = load_script("fit_devices")
+def test_broken_tables_fail(tmp_path):
+    generator = load("scripts/fit_devices.py")
     with pytest.raises(spice.SpiceError):
         generator.read_channel("nfet", str(tmp_path))
     columns = len(generator.geometries("nfet")) + 1

@@ -10,11 +10,14 @@ import pytest
 
 from snetile.tech import LAYERS
 
+from loader import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "licon_check.py")
 BUILD = os.path.join(ROOT, "build")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from licon_check import OFF_BASE, OFF_LI, LiconError, licon_errors  # noqa: E402
+licon_check = load("scripts/licon_check.py")
+OFF_BASE, OFF_LI, LiconError = licon_check.OFF_BASE, licon_check.OFF_LI, licon_check.LiconError
+licon_errors = licon_check.licon_errors
 
 
 def makefile_blocks():

@@ -7,6 +7,8 @@ import pytest
 
 from snetile.model import conditions
 
+from loader import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STORED = os.path.join(ROOT, "tests", "cases", "model_figures.json")
 
@@ -18,8 +20,8 @@ def stored():
 
 
 @pytest.fixture(scope="module")
-def now(load_script):
-    return load_script("model_figures").figures()
+def now():
+    return load("scripts/model_figures.py").figures()
 
 
 def test_every_stored_figure_is_computed_again(stored, now):

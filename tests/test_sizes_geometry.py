@@ -1,6 +1,5 @@
 """Leaf geometry at every size set of tests/cases/size_sets.toml: pitches, spacings and the drawn shapes."""
 
-import importlib.util
 import os
 from dataclasses import replace
 
@@ -11,21 +10,17 @@ from snetile import compiler, sizes, tech, tiler
 from snetile.layout import assist, bit5ta, strap
 from snetile.layout.route import Canvas, new_layout
 
+from loader import load
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 START = sizes.START_5TA
 HC = tech.LICON // 2
 
 
-def _probe():
-    spec = importlib.util.spec_from_file_location("size_probe", os.path.join(ROOT, "docs", "probes", "sizes",
-                                                                             "probe.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-PROBE = _probe()
+PROBE = load("docs/probes/sizes/probe.py")
 SETS = PROBE.load_sets(os.path.join(CASES, "size_sets.toml"))
 ALL = dict({name: s for name, (_, s) in SETS.items()}, start=START)
 

@@ -1,4 +1,4 @@
-"""The loadless half-cell, its butterfly and the hold margin in standby."""
+"""The loadless half-cell, its butterfly, the hold margin in standby and the read current."""
 
 import numpy as np
 

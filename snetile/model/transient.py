@@ -114,7 +114,8 @@ def column_transient(fits, s, point, writes=1, reading=None, op="write1", timing
 
 def column_disturb(fits, s, point, op, bias=Bias(), caps=None, m1_w=None, writes=15):
     """Least signed margin (mV) of a victim row while `writes` other rows are written with `op`."""
-    return column_transient(fits, s, point, writes=writes, op=op, caps=caps, bias=bias, m1_w=m1_w)["victim_margin"] * 1000
+    r = column_transient(fits, s, point, writes=writes, op=op, caps=caps, bias=bias, m1_w=m1_w)
+    return r["victim_margin"] * 1000
 
 
 def worst_disturb(results):

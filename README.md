@@ -143,7 +143,8 @@ snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe)
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
-                     pictures.py (`make pictures`), compile_speed.py (`make speed`)
+                     pictures.py (`make pictures`), compile_speed.py (`make speed`), model_figures.py (the hand
+                     model's stored figures), licon_check.py (every licon on poly, diff or tap and inside li, run by pytest)
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
 docs/cells.md        the leaves and the block outline, with pictures/ (made by `make pictures`)
