@@ -11,7 +11,7 @@ BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2 sram5ta_16x1:5ta:16:1 sram5ta_
 # cell:size in pixels of every picture, all taken from sram5ta_2x2
 PICTURES := bit5ta:1200x360 assist5ta:600x760 sram5ta_2x2:1000x680
 
-.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures clean
+.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures levels hold-pvt mc1000 clean
 
 all: blocks
 
@@ -52,6 +52,28 @@ fits: $(PY)
 # joint sizing study into docs/sizing.md and docs/attempts/ (about 30 min)
 sizing: $(PY)
 	$(PY) scripts/sizing_study.py
+
+# standby levels of the signal table for the benches
+levels: $(PY)
+	$(PY) scripts/bench_levels.py
+
+# Cores for the runs below; signoff sim exits 1 on a missed row, so the report alone judges the runs.
+JOBS ?= 2
+
+# hold at every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures into docs/hold_pvt.md
+# (240 runs, about 8 min on 7 cores)
+HOLD_PVT := signoff sim signoff/sram5ta.toml hold holdcol --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 \
+	--at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j $(JOBS) --out $(BUILD)/sim-hold-pvt
+hold-pvt: blocks
+	-$(HOLD_PVT)
+	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --out docs/hold_pvt.md
+
+# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 50 min on 7 cores)
+MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
+	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
+mc1000: blocks
+	-$(MC1000)
+	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --out docs/mc.md
 
 # write-polarity study into docs/polarity.md (about a minute)
 polarity: $(PY)

@@ -1,0 +1,78 @@
+"""The hold reports from run folders: tables, the least point, damaged runs."""
+
+import pytest
+
+from loader import load
+
+report = load("scripts/hold_report.py")
+
+
+def run(base, bench, name, snm, fallback=False, extra=""):
+    folder = base / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"lobe0_mv = {snm + 1:.4f}\nlobe1_mv = {snm:.4f}\nsnm_mv = {snm:.4f}\n{extra}")
+    (folder / "run.log").write_text("Note: Transient op started\n" if fallback else "No. of Data Rows : 51\n")
+
+
+@pytest.fixture
+def pvt_runs(tmp_path):
+    values = {("tt", 1.8, 25): (190.0, 190.1), ("sf", 1.62, -40): (102.2, 102.0), ("sf", 1.62, 0): (59.1, 59.2)}
+    for (process, vdd, temp), (cell, col) in values.items():
+        run(tmp_path, "hold", f"{process}_temp_{temp}_vdd_{vdd}", cell)
+        run(tmp_path, "holdcol", f"{process}_temp_{temp}_vdd_{vdd}", col, fallback=process == "tt")
+    return tmp_path
+
+
+def test_pvt_names_the_least_point_and_the_column_gap(pvt_runs):
+    text = report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol"), "make hold-pvt")
+    assert "the least is 59.1 mV at sf, 1.62 V, 0 C" in text
+    assert "between -0.200 mV (sf, 1.62 V, -40 C) and +0.100 mV" in text
+    assert "| sf | **102.2** | **59.1** |" in text
+    assert "190.0*" in text
+
+
+def test_pvt_fails_when_a_point_ran_on_one_bench_only(pvt_runs):
+    run(pvt_runs, "hold", "ff_temp_25_vdd_1.8", 230.0)
+    with pytest.raises(report.ReportError, match="one bench only"):
+        report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol"), "make hold-pvt")
+
+
+@pytest.mark.parametrize("damage", ["missing post", "unread line", "no snm", "stray folder"])
+def test_damaged_runs_fail(tmp_path, damage):
+    run(tmp_path, "hold", "tt_temp_25_vdd_1.8", 190.0)
+    folder = tmp_path / "spec" / "hold" / "tt_temp_25_vdd_1.8"
+    if damage == "missing post":
+        (folder / "post.log").unlink()
+    elif damage == "unread line":
+        (folder / "post.log").write_text("snm_mv = 190.0\nhold: error: garbled\n")
+    elif damage == "no snm":
+        (folder / "post.log").write_text("lobe0_mv = 190.0\n")
+    else:
+        (tmp_path / "spec" / "hold" / "notes").mkdir()
+    with pytest.raises(report.ReportError):
+        report.runs(tmp_path)
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(report.ReportError, match="no runs of bench hold"):
+        report.runs(tmp_path)
+
+
+def test_mc_statistics_against_a_hand_sum(tmp_path):
+    # three samples of 100, 110 and 120 mV: mean 110, sample sigma 10, worst 100 at seed 2
+    for seed, snm in ((1, 110.0), (2, 100.0), (3, 120.0)):
+        run(tmp_path, "hold", f"tt_temp_25.0_vdd_1.8_sample_{seed}", snm)
+    text = report.mc(report.runs(tmp_path), "make mc1000")
+    assert "| mean (mu) | 110.00 mV |" in text
+    assert "| sigma | 10.00 mV |" in text
+    assert "| mu / sigma | 11.00 |" in text
+    assert "| worst sample | 100.00 mV (seed 2) |" in text
+
+
+def test_mc_needs_two_samples_at_one_point(tmp_path):
+    run(tmp_path, "hold", "tt_temp_25.0_vdd_1.8_sample_1", 110.0)
+    with pytest.raises(report.ReportError, match="1 mismatch samples"):
+        report.mc(report.runs(tmp_path), "make mc1000")
+    run(tmp_path, "hold", "ss_temp_25.0_vdd_1.8_sample_2", 100.0)
+    with pytest.raises(report.ReportError, match="2 different points"):
+        report.mc(report.runs(tmp_path), "make mc1000")

@@ -128,6 +128,25 @@ the second simulation in pytest, and `tests/test_model_figures.py` compares the
 hand model's figures for the chosen design with those stored in
 `tests/cases/model_figures.json` (`scripts/model_figures.py`).
 
+## Benches
+
+Each bench is a `[[bench]]` of signoff/sram5ta.toml, run by `signoff run` on the
+extracted blocks at every point of the rows that name its figures, and by
+`signoff sim signoff/sram5ta.toml BENCH` while working.  docs/benches.md gives
+each method and its figures.
+
+| bench | blocks | figures | rows |
+|---|---|---|---|
+| hold | sram5ta_1x1 | snm_mv (the lesser lobe of the butterfly), lobe0_mv, lobe1_mv | hold_snm, hold_snm_mid, crossing_hold_snm_*, hold_snm_mu_sigma |
+| holdcol | sram5ta_16x1 | the same for row 15, the other rows holding each value in turn | hold_snm_col (stretch) |
+| ncurve | sram5ta_1x1 | svnm_mv, sinm_ua, wtv_mv, wti_ua | ncurve_svnm, ncurve_sinm |
+| retention | sram5ta_1x1 | drv_mv, steps | retention_voltage |
+| settle | sram5ta_1x1 | the '1' and '0' levels of released cells after 10000 s | none (the second method for hold) |
+
+Outside CI, `make hold-pvt JOBS=N` runs hold and holdcol at all 120 crossings of five
+processes, three supplies and eight temperatures into docs/hold_pvt.md, and
+`make mc1000 JOBS=N` runs 1000 mismatch samples at tt into docs/mc.md.
+
 ## Layout
 
 ```
@@ -141,8 +160,12 @@ snetile/compiler.py  GDS, SPICE and pin map; CLI in snetile/__main__.py
 snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01v8, data/device_fits.json),
                      conditions, junctions, halfcell (hold), leakage, write, transient, peer6t, search
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
-snetile/char/        butterfly.py (largest square of each lobe)
+snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdata tables, post-script driver), and the
+                     post scripts and commands of the benches: hold.py, ncurve.py, retention.py
+benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcol.sp, ncurve.sp, settle.sp;
+                     levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py)
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
+                     bench_levels.py, hold_report.py (`make hold-pvt`, `make mc1000`),
                      pictures.py (`make pictures`), compile_speed.py (`make speed`), model_figures.py (the hand
                      model's stored figures), licon_check.py (every licon on poly, diff or tap and inside li, run by pytest)
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending

@@ -1,0 +1,67 @@
+# Benches
+
+The benches simulate the extracted blocks under signoff, with the models, corner and cells that it supplies. Every deck biases the cell at the standby levels of the signal table in `snetile/signals.py`. Because the '1' node of the 5TA cell is held only by leakage of femtoamperes to picoamperes, every deck sets `gmin=1e-20 abstol=1e-18 klu` and prints the gmin it used as `gmin_s`. The storage nodes are forced on their labelled nets (`xcell.q_0_0`, `xcell.qb_0_0`). In the extracted netlist the other pieces of each net hang off the labelled piece through small resistors, so forcing the labelled piece forces the whole net.
+
+## Hold
+
+Two benches draw the butterfly of the live cell in standby. `benches/hold.sp` works on the one-cell block sram5ta_1x1, and its figure hold.snm_mv is the one that the locked row hold_snm, the project's rows hold_snm_mid and crossing_hold_snm_*, the mismatch row hold_snm_mu_sigma and the fault pd_min_hold judge. `benches/holdcol.sp` works on the 16-row column sram5ta_16x1, where row 15 is the victim. It is the row farthest from the assist slice, so its GND1 and GND2 reach the switches through the longest run of wire. The other 15 rows start in the victim's state through nodesets and are left free, so the deck runs twice over: with the other rows holding 0, and again after `alterparam others = 1` and `reset` with them holding 1. Its figure holdcol.snm_mv is the lesser of the victim's lobe around Q low with the others holding 0 and its lobe around Q high with the others holding 1.
+
+Two forced sweeps make each butterfly, and the loop is never cut, so both curves come from the same devices and the same mismatch draw. First Q is forced from 0 to VDD and QB is recorded, then QB is forced and Q is recorded. The forcing source reaches the labelled piece of the net (`xcell.q_0_0`, `xcol.qb_15_0`) through a 1 mOhm resistor, which is raised to 1e24 ohm to release the node. The other pieces of the extracted net hang off that piece through the extraction's resistors, which carry only leakage in standby. The sweep steps VDD/50. The post script `snetile.char.hold` resamples each curve on 3601 points by monotone cubic interpolation and takes the largest square of each lobe by the 45-degree rotation (`snetile.char.butterfly`). Straight lines between the sweep points would cut the lobe's corner. Against sweeps of VDD/400 (direct ngspice runs of the deck on the extracted netlists of commit 27edc8d at tt, 1.8 V, 25 C and at sf, 1.62 V, 25 C and -40 C) the resampled lobe at VDD/50 was within 0.5 mV, where straight lines read up to 1.4 mV high.
+
+| figure | meaning |
+|---|---|
+| `lobe0_mv`, `lobe1_mv` | the lobes around Q low and Q high (for holdcol, each with the other rows in that state) |
+| `snm_mv` | the lesser of the two |
+| `gmin_s` | the gmin of the run, 1e-20 S |
+
+The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points). At some cold points of tt and ss an operating point of a sweep converges only through ngspice's transient fallback, and signoff notes it. The margin does not rest on that point: at tt, 1.62 V, -40 C a sweep from VDD down to 0 gave 143.17 mV, as the upward sweep did.
+
+### The column
+
+The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure and the one cell's agree within 0.2 mV at every one of the 120 points of docs/hold_pvt.md.
+
+The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold: a cold point takes one to four minutes against five seconds for the cell. A figure of the least of both blocks on every hold row would cost CI most of its hour, and the fault pd_min_hold alone, which signoff runs on one core, about half an hour. So the locked rows and the fault read the cell, and the column is measured in CI at the locked row's 20 points by the project's row hold_snm_col. That row is a stretch row, because the locked open list has no place for another unmet row, and it gates nothing. What gates the column in CI is tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C.
+
+### One answer at sf, 1.62 V, -40 C
+
+The second review's probes disagreed at this point. An operating point from nodesets found no held state, the butterfly showed lobes, and a transient aborted. The extracted cell repeats the first finding for a plain reason. From nodesets at either state the operating point converges to Q = QB = 0.163 V, the butterfly's metastable crossing, because Newton's method finds any equilibrium, stable or not.
+
+The second method is `benches/settle.sp`, which no row uses. It releases four copies of sram5ta_1x1 in standby, two in the stored states and two started near the trip point (Q = 0.25 V and QB = 0.10 V, and the reverse), and follows them for 10000 s with backward differentiation. It runs at abstol = 1e-15 A, because a lower abstol stops the run on the supply branches. Every copy settled in the state it started nearest. At sf, 1.62 V, -40 C the '1' node read 0.627 V after 1000 s and 0.631 V after 10000 s, with the '0' node at 5 nV. At tt, 1.62 V, -40 C the '1' node read 1.622 V. The cell therefore holds both states there, and the butterfly's lesser lobe is its margin: 102.2 mV. The butterfly's own '1' level at that point (QB with Q forced to 0) is 0.615 V, within the transient's error at its abstol. The run was `signoff sim signoff/sram5ta.toml settle --corner sf,tt --at vdd=1.62 --at temp=-40 --out build/sim-settle` on commit 27edc8d with the benches not yet committed.
+
+### Figures
+
+Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt`. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. The crossings below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
+
+| row | points | least (mV) | where |
+|---|---|---|---|
+| hold_snm | 20 | 102.2 | sf, 1.62 V, -40 C |
+| hold_snm_col (stretch) | 20 | 102.2 | sf, 1.62 V, -40 C |
+| hold_snm_mid | 30 | 59.1 | sf, 1.62 V, 0 C |
+| crossing_hold_snm_temp_sf | 9 | 74.8 | sf, 1.62 V, -20 C |
+| crossing_hold_snm_temp_ss | 3 | 118.4 | ss, 1.62 V, -20 C |
+| crossing_hold_snm_vdd_sf | 5 | 67.1 | sf, 1.7 V, 0 C |
+| crossing_hold_snm_vdd_ss | 3 | 131.1 | ss, 1.7 V, 0 C |
+
+The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.4 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt the CI run prints sigma over mean for hold_snm_mu_sigma, and `make mc1000` writes 1000 samples into docs/mc.md.
+
+## N-curve
+
+`benches/ncurve.sp` holds the one-cell block `sram5ta_1x1` in standby and forces Q from 0 to VDD in steps of 1.8 mV (0.001 of VDD) with QB free. The current that the source pushes into Q is written with wrdata, and the post script `snetile.char.ncurve` finds the three zero crossings of the curve by linear interpolation between sweep points: A (stable 0), B (trip) and C (stable 1). We use the definitions of Grossar et al., "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies": SVNM = V(B) - V(A), SINM is the largest current between A and B, WTV = V(C) - V(B), and WTI is the magnitude of the most negative current between B and C. A curve without exactly three crossings (rising, falling, rising) is an error and gives no figure. Between B and C only the leakage of the access device opposes the source, so WTI is in picoamperes and is printed with six significant digits.
+
+| figure | tt, 1.8 V, 25 C |
+| --- | --- |
+| `ncurve.svnm_mv` | 219.69 mV (A at 0.00 mV, B at 219.69 mV) |
+| `ncurve.sinm_ua` | 59.38 uA (at Q = 113 mV) |
+| `ncurve.wtv_mv` | 1578.68 mV (C at 1798.37 mV) |
+| `ncurve.wti_ua` | 2.044e-6 uA, that is 2.04 pA (at Q = 238 mV) |
+
+## Retention
+
+The command bench `snetile.char.retention` finds the lowest supply at which the hold butterfly of `sram5ta_1x1` still has both lobes of at least 10 mV. Each step writes its own deck in the run folder, which includes the signoff header and netlist, sets the supply and the standby levels that follow it, and runs the two forced sweeps of the hold bench (0.01 of VDD a point) in `ngspice -b`. The lobes come from `snetile.char.butterfly`. The search is a bisection between 0.1 V and the corner's VDD with 10 steps, one run at the top bound first, so the answer is the lowest passing supply found, within (1.8 - 0.1) / 1024 = 1.66 mV above the true one. A failed run, a bad sweep file, a top bound that fails or a margin that passes at every step ends the bench with one error line and a non-zero exit. At tt the lobes fall from 190.9 mV at 1.8 V to 10.7 mV at 169.7 mV, and are 9.4 mV at 168.1 mV.
+
+| figure | tt, 1.8 V, 25 C |
+| --- | --- |
+| `retention.drv_mv` | 169.73 mV |
+| `retention.steps` | 10 |
+
+Both tables were measured on commit 27edc8d with the working tree not committed (the benches were new files), by `signoff sim signoff/sram5ta.toml ncurve --corner tt -j 2` and `signoff sim signoff/sram5ta.toml retention --corner tt -j 2`, each with `--out build/signoff-ncurve` or `--out build/signoff-retention`. The runs took 8 s and 15 s including the extraction.
