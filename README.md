@@ -138,7 +138,7 @@ each method and its figures.
 | bench | blocks | figures | rows |
 |---|---|---|---|
 | hold | sram5ta_1x1 | snm_mv (the lesser lobe of the butterfly), lobe0_mv, lobe1_mv | hold_snm, hold_snm_mid, crossing_hold_snm_*, hold_snm_mu_sigma |
-| holdcol | sram5ta_16x1 | the same for row 15, the other rows holding each value in turn | hold_snm_col (stretch) |
+| holdcol | sram5ta_16x1 | the same for row 15, the other rows holding each value in turn | none (make hold-pvt, tests/test_hold_sim.py) |
 | ncurve | sram5ta_1x1 | svnm_mv, sinm_ua, wtv_mv, wti_ua | ncurve_svnm, ncurve_sinm |
 | retention | sram5ta_1x1 | drv_mv, steps | retention_voltage |
 | settle | sram5ta_1x1 | the '1' and '0' levels of released cells after 10000 s | none (the second method for hold) |

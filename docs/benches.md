@@ -20,7 +20,7 @@ The '1' node is held only by leakage, which is femtoamperes at -40 C, so the dec
 
 The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure and the one cell's agree within 0.2 mV at every one of the 120 points of docs/hold_pvt.md.
 
-The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold: a cold point takes one to four minutes against five seconds for the cell. A figure of the least of both blocks on every hold row would cost CI most of its hour, and the fault pd_min_hold alone, which signoff runs on one core, about half an hour. So the locked rows and the fault read the cell, and the column is measured in CI at the locked row's 20 points by the project's row hold_snm_col. That row is a stretch row, because the locked open list has no place for another unmet row, and it gates nothing. What gates the column in CI is tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C.
+The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold. Most cold points take one to four minutes against five seconds for the cell, and ss, 1.8 V, -40 C took over a quarter of an hour in the run of `make hold-pvt`. A figure of the least of both blocks on every hold row would cost CI more than its hour, and the fault pd_min_hold, which signoff runs on one core, about half an hour. So every row and the fault read the cell. The column is run at all 120 crossings by `make hold-pvt`, outside CI, and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
 
 ### One answer at sf, 1.62 V, -40 C
 
@@ -35,7 +35,6 @@ Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures
 | row | points | least (mV) | where |
 |---|---|---|---|
 | hold_snm | 20 | 102.2 | sf, 1.62 V, -40 C |
-| hold_snm_col (stretch) | 20 | 102.2 | sf, 1.62 V, -40 C |
 | hold_snm_mid | 30 | 59.1 | sf, 1.62 V, 0 C |
 | crossing_hold_snm_temp_sf | 9 | 74.8 | sf, 1.62 V, -20 C |
 | crossing_hold_snm_temp_ss | 3 | 118.4 | ss, 1.62 V, -20 C |
