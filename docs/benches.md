@@ -63,4 +63,4 @@ The command bench `snetile.char.retention` finds the lowest supply at which the 
 | `retention.drv_mv` | 169.73 mV |
 | `retention.steps` | 10 |
 
-Both tables were measured on commit 27edc8d with the working tree not committed (the benches were new files), by `signoff sim signoff/sram5ta.toml ncurve --corner tt -j 2` and `signoff sim signoff/sram5ta.toml retention --corner tt -j 2`, each with `--out build/signoff-ncurve` or `--out build/signoff-retention`. The runs took 8 s and 15 s including the extraction.
+Both tables were measured by `signoff sim signoff/sram5ta.toml ncurve retention --corner tt -j 2 --out build/sim-ncurve-retention` on commit 8ddd7fd, in 16 s including the extraction.
