@@ -19,8 +19,12 @@ class ReportError(ValueError):
     """A run folder that is missing, failed or unread."""
 
 
-def runs(folder, bench="hold"):
-    """[{process, vdd, temp, seed, figures, fallback}] of every run folder of `bench` under `folder`."""
+def runs(folder, bench="hold", failures=False):
+    """[{process, vdd, temp, seed, figures, fallback, failed}] of every run folder of `bench` under `folder`.
+
+    A run with no post.log raises, unless `failures`: then it comes back with no figures and the
+    first error line of its log as `failed`.
+    """
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         raise ReportError(f"{base}: no runs of bench {bench}")
@@ -30,8 +34,15 @@ def runs(folder, bench="hold"):
         if not match:
             raise ReportError(f"{run.name}: not a run folder of bench {bench}")
         post = run / "post.log"
+        log = (run / "run.log").read_text(errors="replace") if (run / "run.log").exists() else ""
         if not post.exists():
-            raise ReportError(f"{run.name}: no post.log, so the run did not finish")
+            if not failures:
+                raise ReportError(f"{run.name}: no post.log, so the run did not finish")
+            errors = [line.strip() for line in log.splitlines() if line.startswith("Error")]
+            found.append({"process": match["process"], "vdd": float(match["vdd"]), "temp": float(match["temp"]),
+                          "seed": None, "figures": {}, "fallback": False,
+                          "failed": errors[0] if errors else "ngspice did not finish"})
+            continue
         figures = {}
         for line in post.read_text().splitlines():
             figure = FIGURE.match(line)
@@ -40,10 +51,9 @@ def runs(folder, bench="hold"):
             figures[figure[1]] = float(figure[2])
         if not math.isfinite(figures.get("snm_mv", math.nan)):
             raise ReportError(f"{run.name}: no snm_mv")
-        log = (run / "run.log").read_text(errors="replace")
         found.append({"process": match["process"], "vdd": float(match["vdd"]), "temp": float(match["temp"]),
                       "seed": int(match["seed"]) if match["seed"] else None, "figures": figures,
-                      "fallback": "Transient op started" in log})
+                      "fallback": "Transient op started" in log, "failed": ""})
     if not found:
         raise ReportError(f"{base}: empty")
     return found
@@ -64,7 +74,8 @@ def pvt(cells, columns, command):
     if missing := sorted(set(table) ^ set(column)):
         raise ReportError(f"{len(missing)} points run on one bench only, first {missing[0]}")
     worst = min(points, key=lambda run: run["figures"]["snm_mv"])
-    gaps = {key: column[key]["figures"]["snm_mv"] - table[key]["figures"]["snm_mv"] for key in table}
+    failed = sorted(key for key in table if column[key]["failed"])
+    gaps = {key: column[key]["figures"]["snm_mv"] - table[key]["figures"]["snm_mv"] for key in table if key not in failed}
     lowest = min(gaps, key=gaps.get)
     highest = max(gaps, key=gaps.get)
     lines = [
@@ -75,11 +86,14 @@ def pvt(cells, columns, command):
         f"Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x1) from {provenance(command)}. "
         f"Each entry is hold.snm_mv in mV, the lesser lobe of the one cell. {len(points)} points; the least is "
         f"{worst['figures']['snm_mv']:.1f} mV at {worst['process']}, {worst['vdd']:g} V, {worst['temp']:g} C. "
-        f"The column's figure holdcol.snm_mv less the cell's lies between {gaps[lowest]:+.3f} mV "
-        f"({lowest[0]}, {lowest[1]:g} V, {lowest[2]:g} C) and {gaps[highest]:+.3f} mV "
+        f"At the {len(gaps)} points where the column's run finished, its figure holdcol.snm_mv less the cell's lies "
+        f"between {gaps[lowest]:+.3f} mV ({lowest[0]}, {lowest[1]:g} V, {lowest[2]:g} C) and {gaps[highest]:+.3f} mV "
         f"({highest[0]}, {highest[1]:g} V, {highest[2]:g} C). Entries below 150 mV are in bold.",
         "",
     ]
+    if failed:
+        lines += [f"The column's run gave no figure at {len(failed)} points, marked c: "
+                  + "; ".join(f"{key[0]}, {key[1]:g} V, {key[2]:g} C ({column[key]['failed']})" for key in failed) + ".", ""]
     for vdd in supplies:
         lines += [f"## {vdd:g} V", "", "| process | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
                   "|---" * (len(temps) + 1) + "|"]
@@ -92,7 +106,7 @@ def pvt(cells, columns, command):
                     continue
                 value = run["figures"]["snm_mv"]
                 fallback = run["fallback"] or column[(process, vdd, temp)]["fallback"]
-                text = f"{value:.1f}" + ("*" if fallback else "")
+                text = f"{value:.1f}" + ("*" if fallback else "") + (" c" if (process, vdd, temp) in failed else "")
                 cells_text.append(f"**{text}**" if value < 150 else text)
             lines.append(f"| {process} | " + " | ".join(cells_text) + " |")
         lines.append("")
@@ -119,8 +133,8 @@ def mc(found, command):
         "# Hold margin over mismatch",
         "",
         f"Bench hold on the extracted one-cell block at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
-        f"mismatch samples, from {provenance(command)}. Each sample's figure is hold.snm_mv, the least of the one "
-        "cell's two lobes on the one-cell block.",
+        f"mismatch samples, from {provenance(command)}. Each sample's figure is hold.snm_mv, the lesser of the "
+        "cell's two lobes.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -144,7 +158,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.kind == "pvt":
-            text = pvt(runs(args.folder), runs(args.folder, "holdcol"), args.command)
+            text = pvt(runs(args.folder), runs(args.folder, "holdcol", failures=True), args.command)
         else:
             text = mc(runs(args.folder), args.command)
     except (ReportError, OSError) as error:

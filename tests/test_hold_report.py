@@ -31,6 +31,18 @@ def test_pvt_names_the_least_point_and_the_column_gap(pvt_runs):
     assert "190.0*" in text
 
 
+def test_pvt_lists_a_column_run_that_failed(pvt_runs):
+    folder = pvt_runs / "spec" / "holdcol" / "sf_temp_0_vdd_1.62"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
+    with pytest.raises(report.ReportError, match="no post.log"):
+        report.runs(pvt_runs, "holdcol")
+    text = report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol", failures=True), "make hold-pvt")
+    assert "gave no figure at 1 points, marked c: sf, 1.62 V, 0 C (Error: Transient op failed" in text
+    assert "**59.1 c**" in text
+    assert "At the 2 points where the column's run finished" in text
+
+
 def test_pvt_fails_when_a_point_ran_on_one_bench_only(pvt_runs):
     run(pvt_runs, "hold", "ff_temp_25_vdd_1.8", 230.0)
     with pytest.raises(report.ReportError, match="one bench only"):
@@ -62,11 +74,10 @@ def test_mc_statistics_against_a_hand_sum(tmp_path):
     # three samples of 100, 110 and 120 mV: mean 110, sample sigma 10, worst 100 at seed 2
     for seed, snm in ((1, 110.0), (2, 100.0), (3, 120.0)):
         run(tmp_path, "hold", f"tt_temp_25.0_vdd_1.8_sample_{seed}", snm)
-    text = report.mc(report.runs(tmp_path), "make mc1000")
-    assert "| mean (mu) | 110.00 mV |" in text
-    assert "| sigma | 10.00 mV |" in text
-    assert "| mu / sigma | 11.00 |" in text
-    assert "| worst sample | 100.00 mV (seed 2) |" in text
+    table = report.mc(report.runs(tmp_path), "make mc1000").splitlines()
+    for row in ("| mean (mu) | 110.00 mV |", "| sigma | 10.00 mV |", "| mu / sigma | 11.00 |",
+                "| worst sample | 100.00 mV (seed 2) |"):
+        assert row in table
 
 
 def test_mc_needs_two_samples_at_one_point(tmp_path):
