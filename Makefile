@@ -58,7 +58,9 @@ levels: $(PY)
 	$(PY) scripts/bench_levels.py
 
 # Cores for the runs below; signoff sim exits 1 on a missed row, so the report alone judges the runs.
+# The commit is taken when make starts, before any run.
 JOBS ?= 2
+COMMIT := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo ' with local changes')
 
 # hold at every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures into docs/hold_pvt.md
 # (240 runs, about 8 min on 7 cores)
@@ -66,14 +68,14 @@ HOLD_PVT := signoff sim signoff/sram5ta.toml hold holdcol --corner tt,ss,ff,sf,f
 	--at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j $(JOBS) --out $(BUILD)/sim-hold-pvt
 hold-pvt: blocks
 	-$(HOLD_PVT)
-	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --out docs/hold_pvt.md
+	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --commit "$(COMMIT)" --out docs/hold_pvt.md
 
 # hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 50 min on 7 cores)
 MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
 	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
 mc1000: blocks
 	-$(MC1000)
-	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --out docs/mc.md
+	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --commit "$(COMMIT)" --out docs/mc.md
 
 # write-polarity study into docs/polarity.md (about a minute)
 polarity: $(PY)

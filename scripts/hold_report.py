@@ -5,7 +5,6 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
@@ -59,13 +58,7 @@ def runs(folder, bench="hold", failures=False):
     return found
 
 
-def provenance(command):
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return f"`{command}` on commit {commit or 'unknown'}" + (" with local changes" if dirty else "")
-
-
-def pvt(cells, columns, command):
+def pvt(cells, columns, source):
     points = [run for run in cells if run["seed"] is None]
     supplies = sorted({run["vdd"] for run in points})
     temps = sorted({run["temp"] for run in points})
@@ -83,7 +76,7 @@ def pvt(cells, columns, command):
         "",
         "# Hold margin at every crossing of process, supply and temperature",
         "",
-        f"Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x1) from {provenance(command)}. "
+        f"Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x1) from {source}. "
         f"Each entry is hold.snm_mv in mV, the lesser lobe of the one cell. {len(points)} points; the least is "
         f"{worst['figures']['snm_mv']:.1f} mV at {worst['process']}, {worst['vdd']:g} V, {worst['temp']:g} C. "
         f"At the {len(gaps)} points where the column's run finished, its figure holdcol.snm_mv less the cell's lies "
@@ -116,7 +109,7 @@ def pvt(cells, columns, command):
     return "\n".join(lines)
 
 
-def mc(found, command):
+def mc(found, source):
     samples = [run for run in found if run["seed"] is not None]
     if len(samples) < 2:
         raise ReportError(f"{len(samples)} mismatch samples; 2 or more are needed")
@@ -133,7 +126,7 @@ def mc(found, command):
         "# Hold margin over mismatch",
         "",
         f"Bench hold on the extracted one-cell block at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
-        f"mismatch samples, from {provenance(command)}. Each sample's figure is hold.snm_mv, the lesser of the "
+        f"mismatch samples, from {source}. Each sample's figure is hold.snm_mv, the lesser of the "
         "cell's two lobes.",
         "",
         "| figure | value |",
@@ -154,13 +147,15 @@ def main(argv=None):
     parser.add_argument("kind", choices=("pvt", "mc"))
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    parser.add_argument("--commit", required=True, help="the commit that the runs were made on, taken before they started")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+    source = f"`{args.command}` on commit {args.commit}"
     try:
         if args.kind == "pvt":
-            text = pvt(runs(args.folder), runs(args.folder, "holdcol", failures=True), args.command)
+            text = pvt(runs(args.folder), runs(args.folder, "holdcol", failures=True), source)
         else:
-            text = mc(runs(args.folder), args.command)
+            text = mc(runs(args.folder), source)
     except (ReportError, OSError) as error:
         sys.stderr.write(f"hold_report: error: {error}\n")
         return 1
