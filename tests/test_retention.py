@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from snetile import signals
-from snetile.char import retention, sweep
+from snetile.char import hold, retention, sweep
 
 LOW, HIGH, STEPS, LEAST = 0.1, 1.8, 10, 0.010
 FINAL_STEP = (HIGH - LOW) / 2 ** STEPS
@@ -82,8 +82,8 @@ def test_bad_bracket_fails(low, high, steps):
 
 
 def test_deck_follows_the_supply():
-    text = retention.deck(0.5, "/h/header.spice", "/h/cells.spice")
-    assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
+    text = retention.deck(0.5, "run/header.spice", "run/cells.spice")
+    assert ".include run/header.spice" in text and ".include run/cells.spice" in text
     assert ".param vdd = 0.5" in text
     assert "Vdd vdd 0 0.5\n" in text and "Vbl bl 0 0.5\n" in text
     assert f"Vwlb wlb 0 {signals.volts(signals.WLB_STANDBY, 0.5):.9g}\n" in text
@@ -125,7 +125,7 @@ def test_bad_sweep_files_fail(tmp_path, damage):
         path.write_text("\n".join(lines[:60]))
     else:
         sweeps(tmp_path, 0.6)
-    with pytest.raises((retention.RetentionError, sweep.SweepError)):
+    with pytest.raises((hold.HoldError, sweep.SweepError)):
         retention.lobes(tmp_path, 0.5)
 
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .. import signals
-from . import butterfly, sweep
+from . import butterfly, hold, sweep
 
 LOW_VDD = 0.1
 STEPS = 10
@@ -15,13 +15,6 @@ LEAST_LOBE = 0.010
 GMIN = 1e-20
 SWEEP_STEP = 0.01
 RUN_SECONDS = 600
-
-# file stem -> (forced node, recorded node)
-FORCED = {
-    "q_forced": ("v(force)", "v(xcell.qb_0_0)"),
-    "qb_forced": ("v(force)", "v(xcell.q_0_0)"),
-}
-
 
 class RetentionError(ValueError):
     """A supply range, simulation or sweep that cannot give a retention voltage."""
@@ -100,17 +93,8 @@ wrdata qb_forced.txt v(force) v(xcell.q_0_0)
 
 
 def lobes(folder, vdd):
-    """(lobe_q0, lobe_q1) in V from the two sweep files in `folder`."""
-    found = {}
-    for stem, columns in FORCED.items():
-        table = sweep.read(Path(folder) / f"{stem}.txt", columns)
-        forced = table[columns[0]]
-        if len(forced) < 3 or abs(forced[0]) > 1e-6 or abs(forced[-1] - vdd) > 1e-6:
-            raise RetentionError(
-                f"{stem}: the forced node runs from {forced[0]:g} to {forced[-1]:g} V, not 0 to {vdd:g} V")
-        found[stem] = (forced, table[columns[1]])
-    q, qb = found["q_forced"], found["qb_forced"]
-    return butterfly.lobes(q[0], q[1], qb[0], qb[1])
+    """(lobe_q0, lobe_q1) in V from the two sweep files in `folder`, which are those of bench hold."""
+    return hold.lobes(folder, "cell", vdd)
 
 
 def simulate(vdd, folder, header, netlist, index):
@@ -157,7 +141,7 @@ def main():
 
     try:
         drv = bisect(margin, LOW_VDD, top, STEPS, LEAST_LOBE)
-    except (RetentionError, butterfly.CurveError, sweep.SweepError, signals.SignalError) as error:
+    except (RetentionError, hold.HoldError, butterfly.CurveError, sweep.SweepError, signals.SignalError) as error:
         sys.stderr.write(f"retention: error: {error}\n")
         return 1
 

@@ -56,7 +56,7 @@ The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 m
 
 ## Retention
 
-The command bench `snetile.char.retention` finds the lowest supply at which the hold butterfly of `sram5ta_1x1` still has both lobes of at least 10 mV. Each step writes its own deck in the run folder, which includes the signoff header and netlist, sets the supply and the standby levels that follow it, and runs the two forced sweeps of the hold bench (0.01 of VDD a point) in `ngspice -b`. The lobes come from `snetile.char.butterfly`. The search is a bisection between 0.1 V and the corner's VDD with 10 steps, one run at the top bound first, so the answer is the lowest passing supply found, within (1.8 - 0.1) / 1024 = 1.66 mV above the true one. A failed run, a bad sweep file, a top bound that fails or a margin that passes at every step ends the bench with one error line and a non-zero exit. At tt the lobes fall from 190.9 mV at 1.8 V to 10.7 mV at 169.7 mV, and are 9.4 mV at 168.1 mV.
+The command bench `snetile.char.retention` finds the lowest supply at which the hold butterfly of `sram5ta_1x1` still has both lobes of at least 10 mV. Each step writes its own deck in the run folder, which includes the signoff header and netlist, sets the supply and the standby levels that follow it, and runs the two forced sweeps of the hold bench (0.01 of VDD a point) in `ngspice -b`. The lobes are computed as in the hold bench, by monotone cubic resampling and the 45-degree rotation. The search is a bisection between 0.1 V and the corner's VDD with 10 steps, one run at the top bound first, so the answer is the lowest passing supply found, within (1.8 - 0.1) / 1024 = 1.66 mV above the true one. A failed run, a bad sweep file, a top bound that fails or a margin that passes at every step ends the bench with one error line and a non-zero exit. At tt the lobes fall from 190.8 mV at 1.8 V to 10.7 mV at 169.7 mV, and are 9.4 mV at 168.1 mV.
 
 | figure | tt, 1.8 V, 25 C |
 | --- | --- |
