@@ -70,7 +70,7 @@ hold-pvt: blocks
 	-$(HOLD_PVT)
 	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --commit "$(COMMIT)" --out docs/hold_pvt.md
 
-# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 50 min on 7 cores)
+# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 6 min on 3 cores)
 MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
 	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
 mc1000: blocks
