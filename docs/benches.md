@@ -14,13 +14,13 @@ Two forced sweeps make each butterfly, and the loop is never cut, so both curves
 | `snm_mv` | the lesser of the two |
 | `gmin_s` | the gmin of the run, 1e-20 S |
 
-The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points). At some cold points of tt and ss an operating point of a sweep converges only through ngspice's transient fallback, and signoff notes it. The margin does not rest on that point: at tt, 1.62 V, -40 C a sweep from VDD down to 0 gave 143.17 mV, as the upward sweep did.
+The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points). At some cold points of tt and ss an operating point of a sweep converges only through ngspice's transient fallback, and signoff notes it. The margin does not rest on that point: at tt, 1.62 V, -40 C the deck of `make hold-pvt` on commit f6732c8, run again by ngspice with both sweeps reversed (VDD down to 0, where the fallback falls on other points), gave 142.58 mV against 143.00 mV upward, within the 0.5 mV of the resampling.
 
 ### The column
 
-The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure and the one cell's agree within 0.2 mV at every one of the 120 points of docs/hold_pvt.md.
+The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure less the one cell's lies between -0.016 and +0.055 mV at the 118 points of docs/hold_pvt.md where the column's run finished (`make hold-pvt` on commit f6732c8). At the other two the column gave no figure: at ss, 1.8 V, -40 C ngspice had not finished after the bench's 10 minutes, and at tt, 1.62 V, -40 C its transient fallback stopped with 'timestep too small'. Both are cold points where the cell holds 143.0 and 162.3 mV; the column has no measured figure there.
 
-The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold. Most cold points take one to four minutes against five seconds for the cell, and ss, 1.8 V, -40 C took over a quarter of an hour in the run of `make hold-pvt`. A figure of the least of both blocks on every hold row would cost CI more than its hour, and the fault pd_min_hold, which signoff runs on one core, about half an hour. So every row and the fault read the cell. The column is run at all 120 crossings by `make hold-pvt`, outside CI, and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
+The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold. Most cold points take one to four minutes against five seconds for the cell, and ss, 1.8 V, -40 C took over a quarter of an hour in an earlier run without a time-out, and did not finish within the 10 minutes of the run on commit f6732c8. A figure of the least of both blocks on every hold row would cost CI more than its hour, and the fault pd_min_hold, which signoff runs on one core, about half an hour. So every row and the fault read the cell. The column is run at all 120 crossings by `make hold-pvt`, outside CI (118 gave a figure on commit f6732c8), and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
 
 ### One answer at sf, 1.62 V, -40 C
 
@@ -30,7 +30,7 @@ The second method is `benches/settle.sp`, which no row uses. It releases four co
 
 ### Figures
 
-Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt`. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. The crossings below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
+Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt` on commit f6732c8, which made the figures below. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. Of the crossings that neither hold_snm nor hold_snm_mid samples, those below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
 
 | row | points | least (mV) | where |
 |---|---|---|---|
