@@ -4,8 +4,9 @@ hold: butterfly of the 5TA cell in standby, the one-cell block
 .include levels.inc
 
 * The '1' node is held by femtoampere leakage at -40 C: gmin must stay far below it.
+* rshunt puts the same conductance from every node to ground, so that no node floats.
 .param gmin_hold = 1e-20
-.options gmin={gmin_hold} abstol=1e-18 klu
+.options gmin={gmin_hold} rshunt={1 / gmin_hold} abstol=1e-18 klu
 .csparam gmin_used = {gmin_hold}
 
 Vdd vdd 0 {vdd}
