@@ -14,13 +14,23 @@ Two forced sweeps make each butterfly, and the loop is never cut, so both curves
 | `snm_mv` | the lesser of the two |
 | `gmin_s` | the gmin of the run, 1e-20 S |
 
-The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points). At some cold points of tt and ss an operating point of a sweep converges only through ngspice's transient fallback, and signoff notes it. The margin does not rest on that point: at tt, 1.62 V, -40 C the deck of `make hold-pvt` on commit f6732c8, run again by ngspice with both sweeps reversed (VDD down to 0, where the fallback falls on other points), gave 142.58 mV against 143.00 mV upward, within the 0.5 mV of the resampling.
+The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A, and rshunt puts the same 1e-20 S from every node to ground so that no node floats in the matrix. Without rshunt the column's run at ss, 1.8 V, -40 C had not finished after 10 minutes (`make hold-pvt` on commit f6732c8); with it, it took 114 s. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points; rshunt follows gmin_hold).
+
+### Cold points
+
+At seven of the 120 crossings, all at -20 or -40 C (one at sf, six at tt or ss), an operating point of a sweep converges only through ngspice's transient fallback, which signoff notes and docs/hold_pvt.md marks with an asterisk. There the recorded node sits at currents of 1e-17 A and less, near the rounding of the extracted netlist: the voltages on either side of an extraction resistor are known to about 2e-16 of their value, so at 1.6 V the current through R ohms is known only to about 4e-16 A / R, and the netlist's resistors run from 0.4 ohm up. docs/probes/hold-tolerance/report.md reruns the cell's deck at seven points with reltol 1e-3 and 1e-4 and abstol 1e-18 and 1e-16 (run on commit 55107d0):
+
+- the lesser lobe, which every row reads, moved by at most 0.53 mV (tt, 1.62 V, -40 C: 142.47 to 143.34 mV), and at sf, 1.62 V, -40, -20 and 0 C, the least points of hold_snm, crossing_hold_snm_temp_sf and hold_snm_mid, by at most 0.02 mV;
+- the other lobe moved by up to 10.7 mV (ss, 1.7 V, -40 C: lobe0 from 144.53 to 155.26 mV), at the points where the fallback ran;
+- the '1' level that the bench reads at ss, 1.7 V, -40 C, 1.228 V, is not the node's balance: with Q held at 0, the current into QB is lost in rounding from 1.07 to 1.64 V on the extracted netlist, and on a copy with every extraction resistor raised to 100 kOhm it crosses zero once, at 1.693 V. At sf, 1.62 V, -40 C the same copy gives 0.626 V against the bench's 0.615 V and the settling run's 0.631 V.
+
+So the cold figures of tt and ss carry about half a millivolt of numerical doubt in the lesser lobe, and the '1' level of the butterfly at ss, -40 C is not a measurement of the stored level.
 
 ### The column
 
-The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure less the one cell's lies between -0.016 and +0.055 mV at the 118 points of docs/hold_pvt.md where the column's run finished (`make hold-pvt` on commit f6732c8). At the other two the column gave no figure: at ss, 1.8 V, -40 C ngspice had not finished after the bench's 10 minutes, and at tt, 1.62 V, -40 C its transient fallback stopped with 'timestep too small'. Both are cold points where the cell holds 143.0 and 162.3 mV; the column has no measured figure there.
+The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure less the one cell's lies between -0.043 and +4.347 mV at all 120 points of docs/hold_pvt.md (`make hold-pvt` on commit 55107d0), and within 0.1 mV at 118. The two larger gaps, +4.35 mV at ss, 1.62 V, -20 C and +0.24 mV at ss, 1.7 V, -40 C, are at points where the transient fallback ran: at ss, 1.62 V, -20 C one sweep point in the steep part of the curve, Q forced to 97 mV, read QB at 1.06 V in the column against 0.62 V in the cell. Since the column is never lower than the cell by more than 0.043 mV, the least of both blocks differs from the cell's figure by no more than that at any crossing.
 
-The column costs far more to simulate than the cell. It has 16 times the devices, and its 15 free neighbours hold femtoampere nodes that need gmin stepping at many sweep points when cold. Most cold points take one to four minutes against five seconds for the cell, and ss, 1.8 V, -40 C took over a quarter of an hour in an earlier run without a time-out, and did not finish within the 10 minutes of the run on commit f6732c8. A figure of the least of both blocks on every hold row would cost CI more than its hour, and the fault pd_min_hold, which signoff runs on one core, about half an hour. So every row and the fault read the cell. The column is run at all 120 crossings by `make hold-pvt`, outside CI (118 gave a figure on commit f6732c8), and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
+The column costs more to simulate than the cell. It has 16 times the devices and 15 free neighbours whose nodes hold femtoamperes. In the run on commit 55107d0 its points took 10 s at the median and up to 114 s (ss, 1.8 V, -40 C), 1649 s in all, against 121 s for the cell's 120 points. Every row reads the cell, and so does the fault pd_min_hold, which signoff runs on one core. A project row on the column would fail as hold_snm does, and the open list takes only the specification's rows and rows on signoff itself, so it would fail CI. The column is run at all 120 crossings by `make hold-pvt`, outside CI, and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
 
 ### One answer at sf, 1.62 V, -40 C
 
@@ -30,18 +40,18 @@ The second method is `benches/settle.sp`, which no row uses. It releases four co
 
 ### Figures
 
-Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt` on commit f6732c8, which made the figures below. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. Of the crossings that neither hold_snm nor hold_snm_mid samples, those below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
+Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt` on commit 55107d0, which made the figures below. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. Of the crossings that neither hold_snm nor hold_snm_mid samples, those below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
 
 | row | points | least (mV) | where |
 |---|---|---|---|
 | hold_snm | 20 | 102.2 | sf, 1.62 V, -40 C |
 | hold_snm_mid | 30 | 59.1 | sf, 1.62 V, 0 C |
 | crossing_hold_snm_temp_sf | 9 | 74.8 | sf, 1.62 V, -20 C |
-| crossing_hold_snm_temp_ss | 3 | 118.4 | ss, 1.62 V, -20 C |
+| crossing_hold_snm_temp_ss | 3 | 118.6 | ss, 1.62 V, -20 C |
 | crossing_hold_snm_vdd_sf | 5 | 67.1 | sf, 1.7 V, 0 C |
 | crossing_hold_snm_vdd_ss | 3 | 131.1 | ss, 1.7 V, 0 C |
 
-The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.4 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0766 in the CI run on commit 7cf5bbe). `make mc1000` runs 1000 samples at the same point into docs/mc.md: on commit f6732c8 the mean is 178.75 mV and sigma 15.24 mV, so mu over sigma is 11.73 (sigma over mean 0.0852, within the row's 1/6), and the worst sample is 119.63 mV (seed 232). The mean lies 11.6 mV under the nominal cell's 190.35 mV, because each sample's figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. Mu - 6 sigma is 87.33 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
+The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0766 in the CI run on commit 7cf5bbe). `make mc1000` runs 1000 samples at the same point into docs/mc.md: on commit f6732c8 the mean is 178.75 mV and sigma 15.24 mV, so mu over sigma is 11.73 (sigma over mean 0.0852, within the row's 1/6), and the worst sample is 119.63 mV (seed 232). The mean lies 11.6 mV under the nominal cell's 190.35 mV, because each sample's figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. Mu - 6 sigma is 87.33 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
 
 ## N-curve
 
