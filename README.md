@@ -174,5 +174,6 @@ docs/cells.md        the leaves and the block outline, with pictures/ (made by `
 docs/review.md       how each design-review finding and second-review case is answered
 docs/polarity.md     the write polarity and signal table; docs/sizing.md and docs/attempts/, the sizing study
 docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
-                     sizes/ (the leaves at the sizing study's candidate sizes; report.md)
+                     sizes/ (the leaves at the sizing study's candidate sizes; report.md),
+                     hold-tolerance/ (the hold figures of the cold points against ngspice's tolerances; report.md)
 ```
