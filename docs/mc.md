@@ -2,7 +2,7 @@
 
 # Hold margin over mismatch
 
-Bench hold on the extracted one-cell block at tt, 1.8 V, 25 C with 1000 fixed-seed mismatch samples, from `signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 -j 3 --out build/sim-hold-mc1000` on commit f6732c8be00b. Each sample's figure is hold.snm_mv, the lesser of the cell's two lobes.
+Bench hold on the extracted one-cell block at tt, 1.8 V, 25 C with 1000 fixed-seed mismatch samples, from `signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 -j 5 --out build/sim-hold-mc1000` on commit bbc9cfe2122d. Each sample's figure is hold.snm_mv, the lesser of the cell's two lobes.
 
 | figure | value |
 |---|---|
