@@ -1,4 +1,4 @@
-"""Writes docs/hold_pvt.md or docs/mc.md from the run folders of a signoff sim of benches hold and holdcol."""
+"""Writes docs/hold_pvt.md or docs/mc.md from the run folders of a signoff sim of bench hold."""
 
 import argparse
 import math
@@ -58,17 +58,18 @@ def runs(folder, bench="hold", failures=False):
     return found
 
 
-def pvt(cells, columns, source):
-    points = [run for run in cells if run["seed"] is None]
+def pvt(found, source):
+    points = [run for run in found if run["seed"] is None]
     supplies = sorted({run["vdd"] for run in points})
     temps = sorted({run["temp"] for run in points})
     table = {(run["process"], run["vdd"], run["temp"]): run for run in points}
-    column = {(run["process"], run["vdd"], run["temp"]): run for run in columns if run["seed"] is None}
-    if missing := sorted(set(table) ^ set(column)):
-        raise ReportError(f"{len(missing)} points run on one bench only, first {missing[0]}")
-    worst = min(points, key=lambda run: run["figures"]["snm_mv"])
-    failed = sorted(key for key in table if column[key]["failed"])
-    gaps = {key: column[key]["figures"]["snm_mv"] - table[key]["figures"]["snm_mv"] for key in table if key not in failed}
+    failed = sorted(key for key, run in table.items() if run["failed"])
+    done = [key for key in table if key not in failed]
+    if not done:
+        raise ReportError("no run gave a figure")
+    snm = {key: table[key]["figures"]["snm_mv"] for key in done}
+    worst = min(snm, key=snm.get)
+    gaps = {key: table[key]["figures"]["snm_col_mv"] - table[key]["figures"]["snm_1x1_mv"] for key in done}
     lowest = min(gaps, key=gaps.get)
     highest = max(gaps, key=gaps.get)
     lines = [
@@ -76,36 +77,36 @@ def pvt(cells, columns, source):
         "",
         "# Hold margin at every crossing of process, supply and temperature",
         "",
-        f"Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x1) from {source}. "
-        f"Each entry is hold.snm_mv in mV, the lesser lobe of the one cell. {len(points)} points; the least is "
-        f"{worst['figures']['snm_mv']:.1f} mV at {worst['process']}, {worst['vdd']:g} V, {worst['temp']:g} C. "
-        f"At the {len(gaps)} points where the column's run finished, its figure holdcol.snm_mv less the cell's lies "
+        f"Bench hold (the one-cell block sram5ta_1x1 and row 15 of the column sram5ta_16x1) from {source}. "
+        f"Each entry is hold.snm_mv in mV, the least lobe of the cell and the column. {len(points)} points; the least is "
+        f"{snm[worst]:.1f} mV at {worst[0]}, {worst[1]:g} V, {worst[2]:g} C. "
+        f"At the {len(done)} points with a figure, the column's lesser lobe less the cell's lies "
         f"between {gaps[lowest]:+.3f} mV ({lowest[0]}, {lowest[1]:g} V, {lowest[2]:g} C) and {gaps[highest]:+.3f} mV "
         f"({highest[0]}, {highest[1]:g} V, {highest[2]:g} C). Entries below 150 mV are in bold.",
         "",
     ]
     if failed:
-        lines += [f"The column's run gave no figure at {len(failed)} points, marked c: "
-                  + "; ".join(f"{key[0]}, {key[1]:g} V, {key[2]:g} C ({column[key]['failed']})" for key in failed) + ".", ""]
+        lines += [f"The run gave no figure at {len(failed)} points: "
+                  + "; ".join(f"{key[0]}, {key[1]:g} V, {key[2]:g} C ({table[key]['failed']})" for key in failed) + ".", ""]
     for vdd in supplies:
         lines += [f"## {vdd:g} V", "", "| process | " + " | ".join(f"{temp:g} C" for temp in temps) + " |",
                   "|---" * (len(temps) + 1) + "|"]
         for process in PROCESSES:
             cells_text = []
             for temp in temps:
-                run = table.get((process, vdd, temp))
-                if run is None:
+                key = (process, vdd, temp)
+                if key not in table:
                     cells_text.append("")
-                    continue
-                value = run["figures"]["snm_mv"]
-                fallback = run["fallback"] or column[(process, vdd, temp)]["fallback"]
-                text = f"{value:.1f}" + ("*" if fallback else "") + (" c" if (process, vdd, temp) in failed else "")
-                cells_text.append(f"**{text}**" if value < 150 else text)
+                elif key in failed:
+                    cells_text.append("no figure")
+                else:
+                    text = f"{snm[key]:.1f}" + ("*" if table[key]["fallback"] else "")
+                    cells_text.append(f"**{text}**" if snm[key] < 150 else text)
             lines.append(f"| {process} | " + " | ".join(cells_text) + " |")
         lines.append("")
-    if any(run["fallback"] for run in [*points, *column.values()]):
-        lines += ["An asterisk marks a point where an operating point of the cell's or the column's sweeps converged "
-                  "only by ngspice's transient fallback (docs/benches.md says why the margin does not rest on it).", ""]
+    if any(run["fallback"] for run in points):
+        lines += ["An asterisk marks a point where an operating point of the sweeps converged only by ngspice's "
+                  "transient fallback (docs/benches.md, Cold points).", ""]
     return "\n".join(lines)
 
 
@@ -125,9 +126,9 @@ def mc(found, source):
         "",
         "# Hold margin over mismatch",
         "",
-        f"Bench hold on the extracted one-cell block at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
-        f"mismatch samples, from {source}. Each sample's figure is hold.snm_mv, the lesser of the "
-        "cell's two lobes.",
+        f"Bench hold on the extracted one-cell block and 16-row column at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
+        f"mismatch samples, from {source}. Each sample's figure is hold.snm_mv, the least lobe of the "
+        "cell and the column, which each have their own mismatch draw.",
         "",
         "| figure | value |",
         "|---|---|",
@@ -153,7 +154,7 @@ def main(argv=None):
     source = f"`{args.command}` on commit {args.commit}"
     try:
         if args.kind == "pvt":
-            text = pvt(runs(args.folder), runs(args.folder, "holdcol", failures=True), source)
+            text = pvt(runs(args.folder, failures=True), source)
         else:
             text = mc(runs(args.folder), source)
     except (ReportError, OSError) as error:

@@ -56,6 +56,18 @@ def test_column_takes_each_lobe_from_its_own_state_in_both_orders(tmp_path, zero
     assert found["snm_mv"] == pytest.approx(least, abs=1)
 
 
+@pytest.mark.parametrize("cell_trip, col_trip", [(0.5, 0.6), (0.6, 0.5)])
+def test_both_blocks_give_the_least_of_four_lobes_in_both_orders(tmp_path, cell_trip, col_trip):
+    # the cell's lobes are cell_trip and VDD - cell_trip; the column's lobe0 is col_trip and its lobe1 0.7 V
+    write(tmp_path, "cell", (step(cell_trip), step(VDD - cell_trip)))
+    column(tmp_path, (step(col_trip), step(0.05)), (step(0.05), step(0.7)))
+    found = hold.both(tmp_path, VDD)
+    assert found["snm_1x1_mv"] == pytest.approx(cell_trip * 1e3, abs=1)
+    assert found["snm_col_mv"] == pytest.approx(col_trip * 1e3, abs=1)
+    assert found["lobe1_col_mv"] == pytest.approx(700, abs=1)
+    assert found["snm_mv"] == pytest.approx(500, abs=1)
+
+
 @pytest.mark.parametrize("trip", [0.149, 0.151])
 def test_lobes_either_side_of_the_limit(tmp_path, trip):
     # one steep half pins the lesser lobe at its trip, 1 mV either side of 150 mV
@@ -126,6 +138,7 @@ def test_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["snm_mv"]) == pytest.approx(900, abs=1)
     assert hold.main(["column", str(tmp_path), "1.8"]) == 1       # the column's files are not there
+    assert hold.main(["both", str(tmp_path), "1.8"]) == 1
     assert hold.main(["cell", str(tmp_path / "none"), "1.8"]) == 1
     assert "hold: error" in capsys.readouterr().err
     assert hold.main(["row", str(tmp_path), "1.8"]) == 2

@@ -7,46 +7,50 @@ from loader import load
 report = load("scripts/hold_report.py")
 
 
-def run(base, bench, name, snm, fallback=False, extra=""):
+def run(base, bench, name, snm, fallback=False, extra="", col=None):
     folder = base / "spec" / bench / name
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text(f"lobe0_mv = {snm + 1:.4f}\nlobe1_mv = {snm:.4f}\nsnm_mv = {snm:.4f}\n{extra}")
+    col = snm if col is None else col
+    (folder / "post.log").write_text(f"lobe0_1x1_mv = {snm + 1:.4f}\nlobe1_1x1_mv = {snm:.4f}\nsnm_1x1_mv = {snm:.4f}\n"
+                                     f"snm_col_mv = {col:.4f}\nsnm_mv = {min(snm, col):.4f}\n{extra}")
     (folder / "run.log").write_text("Note: Transient op started\n" if fallback else "No. of Data Rows : 51\n")
 
 
 @pytest.fixture
 def pvt_runs(tmp_path):
+    # the cell and the column's lesser lobes; the column is the lower at sf, 1.62 V, -40 C
     values = {("tt", 1.8, 25): (190.0, 190.1), ("sf", 1.62, -40): (102.2, 102.0), ("sf", 1.62, 0): (59.1, 59.2)}
     for (process, vdd, temp), (cell, col) in values.items():
-        run(tmp_path, "hold", f"{process}_temp_{temp}_vdd_{vdd}", cell)
-        run(tmp_path, "holdcol", f"{process}_temp_{temp}_vdd_{vdd}", col, fallback=process == "tt")
+        run(tmp_path, "hold", f"{process}_temp_{temp}_vdd_{vdd}", cell, fallback=process == "tt", col=col)
     return tmp_path
 
 
 def test_pvt_names_the_least_point_and_the_column_gap(pvt_runs):
-    text = report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol"), "make hold-pvt")
+    text = report.pvt(report.runs(pvt_runs), "make hold-pvt")
     assert "the least is 59.1 mV at sf, 1.62 V, 0 C" in text
     assert "between -0.200 mV (sf, 1.62 V, -40 C) and +0.100 mV" in text
-    assert "| sf | **102.2** | **59.1** |" in text
+    assert "| sf | **102.0** | **59.1** |" in text
     assert "190.0*" in text
 
 
-def test_pvt_lists_a_column_run_that_failed(pvt_runs):
-    folder = pvt_runs / "spec" / "holdcol" / "sf_temp_0_vdd_1.62"
+def test_pvt_lists_a_run_that_failed(pvt_runs):
+    folder = pvt_runs / "spec" / "hold" / "sf_temp_0_vdd_1.62"
     (folder / "post.log").unlink()
     (folder / "run.log").write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
     with pytest.raises(report.ReportError, match="no post.log"):
-        report.runs(pvt_runs, "holdcol")
-    text = report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol", failures=True), "make hold-pvt")
-    assert "gave no figure at 1 points, marked c: sf, 1.62 V, 0 C (Error: Transient op failed" in text
-    assert "**59.1 c**" in text
-    assert "At the 2 points where the column's run finished" in text
+        report.runs(pvt_runs)
+    text = report.pvt(report.runs(pvt_runs, failures=True), "make hold-pvt")
+    assert "no figure at 1 points: sf, 1.62 V, 0 C (Error: Transient op failed" in text
+    assert "| sf | **102.0** | no figure |" in text
+    assert "the least is 102.0 mV at sf, 1.62 V, -40 C" in text
+    assert "At the 2 points with a figure" in text
 
 
-def test_pvt_fails_when_a_point_ran_on_one_bench_only(pvt_runs):
-    run(pvt_runs, "hold", "ff_temp_25_vdd_1.8", 230.0)
-    with pytest.raises(report.ReportError, match="one bench only"):
-        report.pvt(report.runs(pvt_runs), report.runs(pvt_runs, "holdcol"), "make hold-pvt")
+def test_pvt_fails_when_no_run_gave_a_figure(tmp_path):
+    run(tmp_path, "hold", "ff_temp_25_vdd_1.8", 230.0)
+    (tmp_path / "spec" / "hold" / "ff_temp_25_vdd_1.8" / "post.log").unlink()
+    with pytest.raises(report.ReportError, match="no run gave a figure"):
+        report.pvt(report.runs(tmp_path, failures=True), "make hold-pvt")
 
 
 @pytest.mark.parametrize("damage", ["missing post", "unread line", "no snm", "stray folder"])

@@ -1,4 +1,4 @@
-"""Hold margins from the curves that benches/hold.sp and benches/holdcol.sp write; their post script."""
+"""Hold margins from the curves that benches/hold.sp writes for the one cell and the column; its post script."""
 
 import sys
 from pathlib import Path
@@ -64,14 +64,24 @@ def margins(folder, bench, vdd):
     return {"lobe0_mv": low * 1e3, "lobe1_mv": high * 1e3, "snm_mv": min(low, high) * 1e3}
 
 
+def both(folder, vdd):
+    """The cell's and the column's figures from one run, and snm_mv, the least of their four lobes."""
+    cell, col = margins(folder, "cell", vdd), margins(folder, "column", vdd)
+    found = {f"{name[:-3]}_1x1_mv": value for name, value in cell.items()}
+    found |= {f"{name[:-3]}_col_mv": value for name, value in col.items()}
+    found["snm_mv"] = min(cell["snm_mv"], col["snm_mv"])
+    return found
+
+
 def main(argv=None):
-    """python -m snetile.char.hold cell|column [FOLDER VDD]"""
+    """python -m snetile.char.hold cell|column|both [FOLDER VDD]"""
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in RECORDED:
-        sys.stderr.write("usage: python -m snetile.char.hold cell|column [FOLDER VDD]\n")
+    if not argv or argv[0] not in (*RECORDED, "both"):
+        sys.stderr.write("usage: python -m snetile.char.hold cell|column|both [FOLDER VDD]\n")
         return 2
     bench = argv[0]
-    return sweep.post("hold", lambda folder, vdd: [f"{name} = {value:.4f}" for name, value in margins(folder, bench, vdd).items()],
+    figures = both if bench == "both" else lambda folder, vdd: margins(folder, bench, vdd)
+    return sweep.post("hold", lambda folder, vdd: [f"{name} = {value:.4f}" for name, value in figures(folder, vdd).items()],
                       (HoldError, butterfly.CurveError), argv[1:])
 
 
