@@ -4,7 +4,8 @@ Run from the project's root after `make hold-pvt`, which leaves the decks and ne
 
     .venv/bin/python docs/probes/hold-tolerance/probe.py [-j N]
 
-It reruns the deck of bench hold at each point below at other reltol and abstol, and
+It reruns the deck of bench hold at each point below at other reltol and abstol and
+reads the one cell's lobes (the deck holds the column too), and
 sweeps QB by a source with Q held at 0 by another, on the bench's netlist and on a copy
 with every extraction resistor raised to at least 100 kOhm, where the current of the
 '1' node is not lost in rounding.  It writes docs/probes/hold-tolerance/report.md.

@@ -4,33 +4,36 @@ The benches simulate the extracted blocks under signoff, with the models, corner
 
 ## Hold
 
-Two benches draw the butterfly of the live cell in standby. `benches/hold.sp` works on the one-cell block sram5ta_1x1, and its figure hold.snm_mv is the one that the locked row hold_snm, the project's rows hold_snm_mid and crossing_hold_snm_*, the mismatch row hold_snm_mu_sigma and the fault pd_min_hold judge. `benches/holdcol.sp` works on the 16-row column sram5ta_16x1, where row 15 is the victim. It is the row farthest from the assist slice, so its GND1 and GND2 reach the switches through the longest run of wire. The other 15 rows start in the victim's state through nodesets and are left free, so the deck runs twice over: with the other rows holding 0, and again after `alterparam others = 1` and `reset` with them holding 1. Its figure holdcol.snm_mv is the lesser of the victim's lobe around Q low with the others holding 0 and its lobe around Q high with the others holding 1.
+Bench hold draws the butterfly of the live cell in standby on two blocks in one deck, `benches/hold.sp`. One is the one-cell block sram5ta_1x1. The other is the 16-row column sram5ta_16x1, where row 15 is the victim. It is the row farthest from the assist slice, so its GND1 and GND2 reach the switches through the longest run of wire. The column's other 15 rows start in the victim's state through nodesets and are left free, so the deck runs twice over: with the other rows holding 0, and again after `alterparam others = 1` and `reset` with them holding 1. The column's lesser lobe is the lesser of the victim's lobe around Q low with the others holding 0 and its lobe around Q high with the others holding 1. The figure hold.snm_mv is the least of the cell's two lobes and these two. The locked row hold_snm, the project's rows hold_snm_mid and crossing_hold_snm_*, the mismatch row hold_snm_mu_sigma and the fault pd_min_hold judge it. The bench also prints snm_1x1_mv and snm_col_mv, so the column's part is seen apart. Under mismatch the cell and the column's victim each have their own draw.
 
 Two forced sweeps make each butterfly, and the loop is never cut, so both curves come from the same devices and the same mismatch draw. First Q is forced from 0 to VDD and QB is recorded, then QB is forced and Q is recorded. The forcing source reaches the labelled piece of the net (`xcell.q_0_0`, `xcol.qb_15_0`) through a 1 mOhm resistor, which is raised to 1e24 ohm to release the node. The other pieces of the extracted net hang off that piece through the extraction's resistors, which carry only leakage in standby. The sweep steps VDD/50. The post script `snetile.char.hold` resamples each curve on 3601 points by monotone cubic interpolation and takes the largest square of each lobe by the 45-degree rotation (`snetile.char.butterfly`). Straight lines between the sweep points would cut the lobe's corner. Against sweeps of VDD/400 (direct ngspice runs of the deck on the extracted netlists of commit 27edc8d at tt, 1.8 V, 25 C and at sf, 1.62 V, 25 C and -40 C) the resampled lobe at VDD/50 was within 0.5 mV, where straight lines read up to 1.4 mV high.
 
 | figure | meaning |
 |---|---|
-| `lobe0_mv`, `lobe1_mv` | the lobes around Q low and Q high (for holdcol, each with the other rows in that state) |
-| `snm_mv` | the lesser of the two |
+| `lobe0_1x1_mv`, `lobe1_1x1_mv` | the one cell's lobes around Q low and Q high |
+| `lobe0_col_mv`, `lobe1_col_mv` | the column victim's lobes, each with the other rows in that state |
+| `snm_1x1_mv`, `snm_col_mv` | the lesser lobe of each block |
+| `snm_mv` | the least of the four |
 | `gmin_s` | the gmin of the run, 1e-20 S |
 
-The '1' node is held only by leakage, which is femtoamperes at -40 C, so the decks set gmin to 1e-20 S and abstol to 1e-18 A, and rshunt puts the same 1e-20 S from every node to ground so that no node floats in the matrix. Without rshunt the column's run at ss, 1.8 V, -40 C had not finished after 10 minutes (`make hold-pvt` on commit f6732c8); with it, it took 114 s. Dividing gmin by 100 moved no lobe of either bench by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold holdcol --at gmin_hold=1e-20,1e-22` at both points; rshunt follows gmin_hold).
+The '1' node is held only by leakage, which is femtoamperes at -40 C, so the deck sets gmin to 1e-20 S and abstol to 1e-18 A, and rshunt puts the same 1e-20 S from every node to ground so that no node floats in the matrix. Without rshunt the column's run at ss, 1.8 V, -40 C, then a bench of its own, had not finished after 10 minutes (`make hold-pvt` on commit f6732c8); with it, it took 114 s (on commit 55107d0). Dividing gmin by 100 moved no lobe of either block by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold --at gmin_hold=1e-20,1e-22` at both points; rshunt follows gmin_hold).
 
 ### Cold points
 
-At seven of the 120 crossings, all at -20 or -40 C (one at sf, six at tt or ss), an operating point of a sweep converges only through ngspice's transient fallback, which signoff notes and docs/hold_pvt.md marks with an asterisk. There the recorded node sits at currents of 1e-17 A and less, near the rounding of the extracted netlist: the voltages on either side of an extraction resistor are known to about 2e-16 of their value, so at 1.6 V the current through R ohms is known only to about 4e-16 A / R, and the netlist's resistors run from 0.4 ohm up. docs/probes/hold-tolerance/report.md reruns the cell's deck at seven points with reltol 1e-3 and 1e-4 and abstol 1e-18 and 1e-16 (run on commit 55107d0):
+At seven of the 120 crossings, all at -20 or -40 C (one at sf, six at tt or ss; `make hold-pvt` on commit 6ca438a), an operating point of a sweep converges only through ngspice's transient fallback, which signoff notes and docs/hold_pvt.md marks with an asterisk. There the recorded node sits at currents of 1e-17 A and less, near the rounding of the extracted netlist: the voltages on either side of an extraction resistor are known to about 2e-16 of their value, so at 1.6 V the current through R ohms is known only to about 4e-16 A / R, and the netlist's resistors run from 0.4 ohm up. docs/probes/hold-tolerance/report.md reruns the deck, which then held the cell alone, at seven points with reltol 1e-3 and 1e-4 and abstol 1e-18 and 1e-16 (run on commit 55107d0):
 
 - the lesser lobe, which every row reads, moved by at most 0.53 mV (tt, 1.62 V, -40 C: 142.47 to 143.34 mV), and at sf, 1.62 V, -40, -20 and 0 C, the least points of hold_snm, crossing_hold_snm_temp_sf and hold_snm_mid, by at most 0.02 mV;
 - the other lobe moved by up to 10.7 mV (ss, 1.7 V, -40 C: lobe0 from 144.53 to 155.26 mV), at the points where the fallback ran;
-- the '1' level that the bench reads at ss, 1.7 V, -40 C, 1.228 V, is not the node's balance: with Q held at 0, the current into QB is lost in rounding from 1.07 to 1.64 V on the extracted netlist, and on a copy with every extraction resistor raised to 100 kOhm it crosses zero once, at 1.693 V. At sf, 1.62 V, -40 C the same copy gives 0.626 V against the bench's 0.615 V and the settling run's 0.631 V.
+- the '1' level that the bench reads at ss, 1.7 V, -40 C, 1.228 V, is not the node's balance: with Q held at 0, the current into QB is lost in rounding from 1.07 to 1.64 V on the extracted netlist, and on a copy with every extraction resistor raised to 100 kOhm it crosses zero once, at 1.693 V. At sf, 1.62 V, -40 C the same copy gives 0.626 V against the bench's 0.615 V and the settling run's 0.631 V;
+- solved in one deck with the column (commit 6ca438a), the one cell's lesser lobe read 145.65 mV at tt, 1.62 V, -40 C against 143.00 mV alone (commit 55107d0), and 1.0 mV more at tt, 1.7 V, -40 C. The other 118 crossings moved by 0.3 mV or less, and no sf point by more than 0.1 mV (docs/hold_pvt.md of both commits).
 
-So the cold figures of tt and ss carry about half a millivolt of numerical doubt in the lesser lobe, and the '1' level of the butterfly at ss, -40 C is not a measurement of the stored level.
+So the cold figures of tt and ss carry up to about 3 mV of numerical doubt in the lesser lobe. The figures of sf, which hold every row's least point, carry less than 0.1 mV. The '1' level of the butterfly at ss, -40 C is not a measurement of the stored level.
 
 ### The column
 
-The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's figure less the one cell's lies between -0.043 and +4.347 mV at all 120 points of docs/hold_pvt.md (`make hold-pvt` on commit 55107d0), and within 0.1 mV at 118. The two larger gaps, +4.35 mV at ss, 1.62 V, -20 C and +0.24 mV at ss, 1.7 V, -40 C, are at points where the transient fallback ran: at ss, 1.62 V, -20 C one sweep point in the steep part of the curve, Q forced to 97 mV, read QB at 1.06 V in the column against 0.62 V in the cell. Since the column is never lower than the cell by more than 0.043 mV, the least of both blocks differs from the cell's figure by no more than that at any crossing.
+The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell, with floating grounds at the start sizes. In the chosen signal table W0 and W1 are at VDD in standby, so M1 and M4 hold both grounds at VSS and the other rows' leakage lifts them by microvolts. On the extracted blocks the column's lesser lobe less the one cell's lies between -0.081 mV (tt, 1.7 V, -40 C) and +0.056 mV (tt, 1.8 V, 25 C) at all 120 points of docs/hold_pvt.md (`make hold-pvt` on commit 6ca438a), so hold.snm_mv is the cell's figure or within 0.081 mV of it. When the column had a deck of its own (commit 55107d0) the gap reached +4.35 mV at ss, 1.62 V, -20 C, where the transient fallback ran. There one sweep point in the steep part of the curve, Q forced to 97 mV, read QB at 1.06 V in the column against 0.62 V in the cell. Solved in one deck, the two blocks pass through the same operating points and agree.
 
-The column costs more to simulate than the cell. It has 16 times the devices and 15 free neighbours whose nodes hold femtoamperes. In the run on commit 55107d0 its points took 10 s at the median and up to 114 s (ss, 1.8 V, -40 C), 1649 s in all, against 121 s for the cell's 120 points. Every row reads the cell, and so does the fault pd_min_hold, which signoff runs on one core. A project row on the column would fail as hold_snm does, and the open list takes only the specification's rows and rows on signoff itself, so it would fail CI. The column is run at all 120 crossings by `make hold-pvt`, outside CI, and in CI by tests/test_hold_sim.py, which fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C. No row of signoff/sram5ta.toml reads holdcol, so a `signoff run` notes it among the benches that no row uses.
+The column costs more to simulate than the cell. It has 16 times the devices and 15 free neighbours whose nodes hold femtoamperes. In the run on commit 6ca438a, with 8 runs sharing 8 cores, a point of bench hold took 21 s at the median and up to 158 s, 3268 s in all for 120 points. The cell alone took 121 s for the 120 points on commit 55107d0. tests/test_hold_sim.py fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C.
 
 ### One answer at sf, 1.62 V, -40 C
 
@@ -40,15 +43,15 @@ The second method is `benches/settle.sp`, which no row uses. It releases four co
 
 ### Figures
 
-Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt` on commit 55107d0, which made the figures below. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. Of the crossings that neither hold_snm nor hold_snm_mid samples, those below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
+Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures from -40 to 125 C is in docs/hold_pvt.md, written by `make hold-pvt` on commit 6ca438a, which made the figures below. The least margin is 59.1 mV at sf, 1.62 V, 0 C, which the mid-temperature row samples. No crossing is lower than the least point of hold_snm and hold_snm_mid together. Of the crossings that neither hold_snm nor hold_snm_mid samples, those below 150 mV are every one at sf, and those at ss at -20 C or at 1.7 V from -40 to 25 C. They are the project's rows crossing_hold_snm_temp_sf, crossing_hold_snm_temp_ss, crossing_hold_snm_vdd_sf and crossing_hold_snm_vdd_ss, so CI measures them.
 
 | row | points | least (mV) | where |
 |---|---|---|---|
 | hold_snm | 20 | 102.2 | sf, 1.62 V, -40 C |
 | hold_snm_mid | 30 | 59.1 | sf, 1.62 V, 0 C |
 | crossing_hold_snm_temp_sf | 9 | 74.8 | sf, 1.62 V, -20 C |
-| crossing_hold_snm_temp_ss | 3 | 118.6 | ss, 1.62 V, -20 C |
-| crossing_hold_snm_vdd_sf | 5 | 67.1 | sf, 1.7 V, 0 C |
+| crossing_hold_snm_temp_ss | 3 | 118.4 | ss, 1.62 V, -20 C |
+| crossing_hold_snm_vdd_sf | 5 | 67.2 | sf, 1.7 V, 0 C |
 | crossing_hold_snm_vdd_ss | 3 | 131.1 | ss, 1.7 V, 0 C |
 
 The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0766 in the CI run on commit 7cf5bbe). `make mc1000` runs 1000 samples at the same point into docs/mc.md: on commit bbc9cfe, as on f6732c8 before rshunt, the mean is 178.75 mV and sigma 15.24 mV, so mu over sigma is 11.73 (sigma over mean 0.0852, within the row's 1/6), and the worst sample is 119.63 mV (seed 232). The mean lies 11.6 mV under the nominal cell's 190.35 mV, because each sample's figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. Mu - 6 sigma is 87.33 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.

@@ -2,26 +2,26 @@
 
 # Hold margin at every crossing of process, supply and temperature
 
-Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x1) from `signoff sim signoff/sram5ta.toml hold holdcol --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 --at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j 5 --out build/sim-hold-pvt` on commit 55107d0c7531. Each entry is hold.snm_mv in mV, the lesser lobe of the one cell. 120 points; the least is 59.1 mV at sf, 1.62 V, 0 C. At the 120 points where the column's run finished, its figure holdcol.snm_mv less the cell's lies between -0.043 mV (ss, 1.7 V, 25 C) and +4.347 mV (ss, 1.62 V, -20 C). Entries below 150 mV are in bold.
+Bench hold (the one-cell block sram5ta_1x1 and row 15 of the column sram5ta_16x1) from `signoff sim signoff/sram5ta.toml hold --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 --at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j 3 --out build/sim-hold-pvt` on commit 6ca438a370a9. Each entry is hold.snm_mv in mV, the least lobe of the cell and the column. 120 points; the least is 59.1 mV at sf, 1.62 V, 0 C. At the 120 points with a figure, the column's lesser lobe less the cell's lies between -0.081 mV (tt, 1.7 V, -40 C) and +0.056 mV (tt, 1.8 V, 25 C). Entries below 150 mV are in bold.
 
 ## 1.62 V
 
 | process | -40 C | -20 C | 0 C | 25 C | 50 C | 75 C | 100 C | 125 C |
 |---|---|---|---|---|---|---|---|---|
-| tt | **143.0*** | 151.1 | 166.1 | 183.4 | 199.9 | 215.7 | 230.1 | 243.4 |
-| ss | **130.1*** | **118.6*** | **128.6** | **146.6** | 165.7 | 183.6 | 200.8 | 217.6 |
+| tt | **145.6*** | 151.1 | 166.1 | 183.4 | 199.9 | 215.7 | 230.1 | 243.4 |
+| ss | **130.1*** | **118.4** | **128.6** | **146.6** | 165.7 | 183.6 | 200.8 | 217.6 |
 | ff | 187.4 | 200.6 | 212.4 | 226.0 | 238.2 | 248.8 | 258.3 | 266.6 |
-| sf | **102.2** | **74.8*** | **59.1** | **67.1** | **82.6** | **100.5** | **116.3** | **132.3** |
+| sf | **102.2** | **74.8** | **59.1** | **67.1** | **82.6** | **100.5** | **116.3** | **132.3** |
 | fs | 257.2 | 271.9 | 285.4 | 300.9 | 315.1 | 327.8 | 339.3 | 349.3 |
 
 ## 1.7 V
 
 | process | -40 C | -20 C | 0 C | 25 C | 50 C | 75 C | 100 C | 125 C |
 |---|---|---|---|---|---|---|---|---|
-| tt | 152.9 | 155.4 | 169.3 | 186.4 | 203.3 | 218.7 | 233.2 | 246.3 |
-| ss | **144.5*** | **125.9** | **131.1** | **149.1** | 168.4 | 185.5 | 203.5 | 219.6 |
+| tt | 153.9* | 155.4 | 169.3 | 186.4 | 203.3 | 218.7 | 233.2 | 246.3 |
+| ss | **144.8*** | **125.9** | **131.1** | **149.0** | 168.3 | 185.5 | 203.5 | 219.6 |
 | ff | 192.4 | 205.5 | 217.0 | 230.6 | 242.5 | 253.0 | 262.1 | 270.3 |
-| sf | **115.6** | **87.0** | **67.1** | **70.8** | **85.7** | **103.8** | **119.2** | **135.6** |
+| sf | **115.6** | **87.0*** | **67.2** | **70.8** | **85.7** | **103.8** | **119.2** | **135.6** |
 | fs | 259.8 | 275.2 | 288.6 | 304.0 | 318.2 | 330.7 | 342.0 | 352.2 |
 
 ## 1.8 V
@@ -34,4 +34,4 @@ Benches hold (the one-cell block sram5ta_1x1) and holdcol (row 15 of sram5ta_16x
 | sf | **132.0** | **101.9** | **78.5** | **75.8** | **89.7** | **107.9** | **122.9** | **139.4** |
 | fs | 264.1 | 279.1 | 292.5 | 308.0 | 321.8 | 334.4 | 345.4 | 355.3 |
 
-An asterisk marks a point where an operating point of the cell's or the column's sweeps converged only by ngspice's transient fallback (docs/benches.md says why the margin does not rest on it).
+An asterisk marks a point where an operating point of the sweeps converged only by ngspice's transient fallback (docs/benches.md, Cold points).

@@ -31,7 +31,7 @@ start sizes, not the extracted blocks.
 
 | case | what held | answer | status |
 |---|---|---|---|
-| 1 hold measured on one cell, but 16 rows of equal data lower the margin | held in sign, smaller than estimated: at tt, 1.8 V, 25 C the 16-row column holding Q=0 gave 96.0 mV against 124.9 mV for one cell on its own slice (125 C: 136.5 against 205.5 mV); grounds held at VSS in standby gave 138.8 mV; no picture reaches 150 mV at the start sizes; sf, 1.62 V, -40 C gave no trusted figure (the methods disagree) | the hold bench runs on the one-cell block and on the 16-row column with the other rows holding the victim's value, both values, lesser reported; the standby bias is a variable of the sizing study, which keeps both grounds at VSS in standby (idle W0 = W1 = VDD): with floating grounds its hand model gives the chosen cell 16.0 mV in a 16-row column of equal data at sf, 1.62 V, -40 C, against 103.2 mV (docs/attempts/hold_snm.md, attempt 5); written into row sram5ta:spec:hold_snm of signoff/pending | built: benches hold and holdcol (docs/benches.md); on the extracted blocks the column less the cell lies within -0.043..+4.347 mV at the 120 points of docs/hold_pvt.md, within 0.1 mV at 118 (the two larger gaps are at cold ss points where ngspice's transient fallback ran), because the grounds are held at VSS in standby; sf, 1.62 V, -40 C settled by a 10000 s transient of released cells (both states held, margin 102.2 mV) | measured; row unmet |
+| 1 hold measured on one cell, but 16 rows of equal data lower the margin | held in sign, smaller than estimated: at tt, 1.8 V, 25 C the 16-row column holding Q=0 gave 96.0 mV against 124.9 mV for one cell on its own slice (125 C: 136.5 against 205.5 mV); grounds held at VSS in standby gave 138.8 mV; no picture reaches 150 mV at the start sizes; sf, 1.62 V, -40 C gave no trusted figure (the methods disagree) | the hold bench runs on the one-cell block and on the 16-row column with the other rows holding the victim's value, both values, lesser reported; the standby bias is a variable of the sizing study, which keeps both grounds at VSS in standby (idle W0 = W1 = VDD): with floating grounds its hand model gives the chosen cell 16.0 mV in a 16-row column of equal data at sf, 1.62 V, -40 C, against 103.2 mV (docs/attempts/hold_snm.md, attempt 5); written into row sram5ta:spec:hold_snm of signoff/pending | built: bench hold on the cell and the column (docs/benches.md); one bench on both blocks, hold.snm_mv the least of the four lesser lobes: on the extracted blocks the column less the cell lies within -0.081..+0.056 mV at all 120 points of docs/hold_pvt.md, because the grounds are held at VSS in standby; sf, 1.62 V, -40 C settled by a 10000 s transient of released cells (both states held, margin 102.2 mV) | measured; row unmet |
 | 2 repeated writes to one row drain the other rows, and the bench stops at 15 writes | held in part: no victim flipped (1000 writes at tt, 25 C; 200 at ss, 125 C and sf, -40 C), but the loss is front-loaded and never restored between writes: the victim's '1' node, the gate of its read transistor, fell from 1.797 V to 0.418 V after 1000 writes at tt, 25 C, and the other rows' '1' nodes to 0.41-0.49 V | the disturb bench writes one row until the level settles, by a stated count, reports both values and reads the victim after the burst; the write polarity is settled (docs/polarity.md), and the chosen signal table holds both grounds at VSS between writes; the sizing study's 15-write hand transient at the chosen sizes gives a least victim margin of 452.1 mV, which the ngspice comparison shows to be pessimistic (R1 above); written into row plan:stretch:column_disturb of signoff/pending | not built yet; listed |
 
 ## Mutation draw
