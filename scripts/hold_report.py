@@ -67,6 +67,9 @@ def pvt(found, source):
     done = [key for key in table if key not in failed]
     if not done:
         raise ReportError("no run gave a figure")
+    for key in done:
+        if missing := {"snm_1x1_mv", "snm_col_mv"} - set(table[key]["figures"]):
+            raise ReportError(f"{key[0]}, {key[1]:g} V, {key[2]:g} C: no {', '.join(sorted(missing))}")
     snm = {key: table[key]["figures"]["snm_mv"] for key in done}
     worst = min(snm, key=snm.get)
     gaps = {key: table[key]["figures"]["snm_col_mv"] - table[key]["figures"]["snm_1x1_mv"] for key in done}

@@ -53,6 +53,13 @@ def test_pvt_fails_when_no_run_gave_a_figure(tmp_path):
         report.pvt(report.runs(tmp_path, failures=True), "make hold-pvt")
 
 
+def test_pvt_fails_on_a_run_without_the_column(tmp_path):
+    run(tmp_path, "hold", "ff_temp_25_vdd_1.8", 230.0)
+    (tmp_path / "spec" / "hold" / "ff_temp_25_vdd_1.8" / "post.log").write_text("snm_mv = 230.0\n")
+    with pytest.raises(report.ReportError, match="no snm_1x1_mv, snm_col_mv"):
+        report.pvt(report.runs(tmp_path), "make hold-pvt")
+
+
 @pytest.mark.parametrize("damage", ["missing post", "unread line", "no snm", "stray folder"])
 def test_damaged_runs_fail(tmp_path, damage):
     run(tmp_path, "hold", "tt_temp_25_vdd_1.8", 190.0)
