@@ -63,14 +63,14 @@ JOBS ?= 2
 COMMIT := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell git status --porcelain --untracked-files=no 2>/dev/null | grep -q . && echo ' with local changes')
 
 # hold at every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures into docs/hold_pvt.md
-# (120 runs, each of the cell and the column; about 6 min with JOBS=5)
+# (120 runs, each of the cell and the column; about 20 min with JOBS=3)
 HOLD_PVT := signoff sim signoff/sram5ta.toml hold --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 \
 	--at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j $(JOBS) --out $(BUILD)/sim-hold-pvt
 hold-pvt: blocks
 	-$(HOLD_PVT)
 	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --commit "$(COMMIT)" --out docs/hold_pvt.md
 
-# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 6 min on 3 cores)
+# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 80 min with JOBS=5)
 MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
 	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
 mc1000: blocks

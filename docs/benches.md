@@ -54,7 +54,7 @@ Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures
 | crossing_hold_snm_vdd_sf | 5 | 67.2 | sf, 1.7 V, 0 C |
 | crossing_hold_snm_vdd_ss | 3 | 131.1 | ss, 1.7 V, 0 C |
 
-The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0766 in the CI run on commit 7cf5bbe). `make mc1000` runs 1000 samples at the same point into docs/mc.md: on commit bbc9cfe, as on f6732c8 before rshunt, the mean is 178.75 mV and sigma 15.24 mV, so mu over sigma is 11.73 (sigma over mean 0.0852, within the row's 1/6), and the worst sample is 119.63 mV (seed 232). The mean lies 11.6 mV under the nominal cell's 190.35 mV, because each sample's figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. Mu - 6 sigma is 87.33 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
+The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0742 in the CI run on commit 6725f1f). `make mc1000` runs 1000 samples at the same point into docs/mc.md. On commit 6ca438a the mean is 170.14 mV and sigma 12.87 mV, so mu over sigma is 13.22 (sigma over mean 0.0757, within the row's 1/6), and the worst sample is 117.59 mV (seed 922, the column's victim). Apart, the one cell gives 178.75 mV and 15.24 mV over the same 1000 samples, as it did alone on commits f6732c8 and bbc9cfe, and the column's victim 178.71 mV and 14.98 mV. Each block's mean lies 11.6 mV under the nominal cell's 190.35 mV, because its figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. The least of the two blocks, each with its own draw, lies lower again. Mu - 6 sigma is 92.89 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
 
 ## N-curve
 

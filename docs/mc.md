@@ -2,14 +2,14 @@
 
 # Hold margin over mismatch
 
-Bench hold on the extracted one-cell block at tt, 1.8 V, 25 C with 1000 fixed-seed mismatch samples, from `signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 -j 5 --out build/sim-hold-mc1000` on commit bbc9cfe2122d. Each sample's figure is hold.snm_mv, the lesser of the cell's two lobes.
+Bench hold on the extracted one-cell block and 16-row column at tt, 1.8 V, 25 C with 1000 fixed-seed mismatch samples, from `signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 -j 5 --out build/sim-hold-mc1000` on commit 6ca438a370a9. Each sample's figure is hold.snm_mv, the least lobe of the cell and the column, which each have their own mismatch draw.
 
 | figure | value |
 |---|---|
 | samples | 1000 |
-| mean (mu) | 178.75 mV |
-| sigma | 15.24 mV |
-| mu / sigma | 11.73 |
-| sigma / mu | 0.0852 |
-| worst sample | 119.63 mV (seed 232) |
-| mu - 6 sigma | 87.33 mV |
+| mean (mu) | 170.14 mV |
+| sigma | 12.87 mV |
+| mu / sigma | 13.22 |
+| sigma / mu | 0.0757 |
+| worst sample | 117.59 mV (seed 922) |
+| mu - 6 sigma | 92.89 mV |
