@@ -11,7 +11,13 @@ BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2 sram5ta_16x1:5ta:16:1 sram5ta_
 # cell:size in pixels of every picture, all taken from sram5ta_2x2
 PICTURES := bit5ta:1200x360 assist5ta:600x760 sram5ta_2x2:1000x680
 
-.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures levels hold-pvt mc1000 clean
+.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures levels hold-pvt mc1000 paths clean
+
+# A generator that fails, or exits 0 having written nothing, fails its target: $(stamp) is
+# taken before the run, and $(call written,FILES) fails unless every file is newer.
+STAMP = $(BUILD)/stamps/$@
+stamp = @mkdir -p $(BUILD)/stamps && touch $(STAMP)
+written = @for f in $(1); do test "$$f" -nt $(STAMP) || { echo "make $@: $$f was not written" >&2; exit 1; }; done
 
 all: blocks
 
@@ -46,16 +52,22 @@ pending:
 # Studies and figures that CI does not rerun.
 # device fits and capacitance densities into snetile/model/data/ (about 20 min on 3 cores)
 fits: $(PY)
+	$(stamp)
 	$(PY) scripts/fit_devices.py --jobs 3
 	$(PY) scripts/fit_caps.py
+	$(call written,snetile/model/data/device_fits.json snetile/model/data/caps.json)
 
 # joint sizing study into docs/sizing.md and docs/attempts/ (about 30 min)
 sizing: $(PY)
+	$(stamp)
 	$(PY) scripts/sizing_study.py
+	$(call written,docs/sizing.md docs/attempts/hold_snm.md)
 
 # standby levels of the signal table for the benches
 levels: $(PY)
+	$(stamp)
 	$(PY) scripts/bench_levels.py
+	$(call written,benches/levels.inc)
 
 # Cores for the runs below; signoff sim exits 1 on a missed row, so the report alone judges the runs.
 # The commit is taken when make starts, before any run.
@@ -67,31 +79,52 @@ COMMIT := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell git status -
 HOLD_PVT := signoff sim signoff/sram5ta.toml hold --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 \
 	--at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j $(JOBS) --out $(BUILD)/sim-hold-pvt
 hold-pvt: blocks
+	$(stamp)
 	-$(HOLD_PVT)
 	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --commit "$(COMMIT)" --out docs/hold_pvt.md
+	$(call written,docs/hold_pvt.md)
 
 # hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 80 min with JOBS=5)
 MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
 	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
 mc1000: blocks
+	$(stamp)
 	-$(MC1000)
 	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --commit "$(COMMIT)" --out docs/mc.md
+	$(call written,docs/mc.md)
+
+# series resistance of the live cell's current paths into docs/path_resistance.md, from the
+# N-curve run at tt, 1.8 V, 25 C (about a minute); the schematic's run is for the SINM probe
+PATHS_SIM := signoff sim signoff/sram5ta.toml ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 1
+paths: blocks
+	$(stamp)
+	$(PATHS_SIM) --out $(BUILD)/sim-ncurve
+	$(PATHS_SIM) --schematic --out $(BUILD)/sim-ncurve-sch
+	$(PY) scripts/path_resistance.py $(BUILD)/sim-ncurve/spec/ncurve/tt_temp_25.0_vdd_1.8/cells.spice \
+	  --source "\`$(PATHS_SIM) --out $(BUILD)/sim-ncurve\` on commit $(COMMIT)" --out docs/path_resistance.md
+	$(call written,docs/path_resistance.md)
 
 # write-polarity study into docs/polarity.md (about a minute)
 polarity: $(PY)
+	$(stamp)
 	$(PY) scripts/polarity_study.py
+	$(call written,docs/polarity.md)
 
-# compile time from 16x16 to 256x256 into docs/performance.md
+# compile time from 16x16 to 256x256 into docs/compile_speed.md
 speed: $(PY)
+	$(stamp)
 	$(PY) scripts/compile_speed.py
+	$(call written,docs/compile_speed.md)
 
 # leaf and block pictures into docs/pictures/
 pictures: blocks
+	$(stamp)
 	@mkdir -p docs/pictures
 	@set -e; for p in $(PICTURES); do \
 	  set -- $$(echo $$p | tr ':' ' '); \
 	  $(PY) scripts/pictures.py $(BUILD)/sram5ta_2x2.gds $$1 docs/pictures/$$1.png --size $$2; \
 	done
+	$(call written,$(foreach p,$(PICTURES),docs/pictures/$(firstword $(subst :, ,$(p))).png))
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-"""Time `python -m snetile compile` for square arrays and write docs/performance.md."""
+"""Time `python -m snetile compile` for square arrays and write docs/compile_speed.md."""
 
 import argparse
 import os

@@ -417,9 +417,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "polarity"), help="run folders")
     ap.add_argument("--doc", default=os.path.join(ROOT, "docs", "polarity.md"))
+    ap.add_argument("--only", choices=[c.tag for c in CONDITIONS], help="one condition, to try the generator")
     args = ap.parse_args(argv)
 
-    results, checks = run_all(cases(), args.out, checks=check_cases())
+    chosen = [c for c in CONDITIONS if args.only in (None, c.tag)]
+    results, checks = run_all(cases(chosen), args.out, checks=check_cases(chosen))
     text = document(results, checks, git_state(), ngspice_version())
     with open(args.doc, "w") as f:
         f.write(text)

@@ -1,8 +1,11 @@
 """benches/levels.inc against its generator and the signal table."""
 
+import subprocess
+import sys
+
 import pytest
 
-from loader import load
+from loader import ROOT, load
 from snetile import signals
 
 levels = load("scripts/bench_levels.py")
@@ -11,6 +14,16 @@ levels = load("scripts/bench_levels.py")
 def test_committed_file_is_current():
     with open(levels.OUTPUT) as stream:
         assert stream.read() == levels.text(), "run make levels"
+
+
+def test_command_writes_the_committed_file(tmp_path):
+    # as make levels runs it, into a temporary file
+    out = tmp_path / "levels.inc"
+    run = subprocess.run([sys.executable, "scripts/bench_levels.py", "--out", str(out)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    with open(levels.OUTPUT) as stream:
+        assert out.read_text() == stream.read()
 
 
 def test_standby_offset_follows_the_table(monkeypatch):

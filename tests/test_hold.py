@@ -132,6 +132,19 @@ def test_wrong_supply_fails(tmp_path):
         hold.margins(tmp_path, "cell", 1.62)
 
 
+def test_command_prints_every_figure_of_both_blocks(tmp_path, capsys):
+    # the cell's lobes 500 and 800 mV; the column's lobe0 600 mV (others at 0), lobe1 700 mV (others at 1)
+    write(tmp_path, "cell", (step(0.5), step(0.8)))
+    column(tmp_path, (step(0.6), step(0.05)), (step(0.05), step(0.7)))
+    assert hold.main(["both", str(tmp_path), "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    known = {"lobe0_1x1_mv": 500, "lobe1_1x1_mv": 800, "snm_1x1_mv": 500,
+             "lobe0_col_mv": 600, "lobe1_col_mv": 700, "snm_col_mv": 600, "snm_mv": 500}
+    assert set(printed) == set(known)
+    for name, value in known.items():
+        assert float(printed[name]) == pytest.approx(value, abs=1), name
+
+
 def test_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     write(tmp_path, "cell", (step(0.9), step(0.9)))
     assert hold.main(["cell", str(tmp_path), "1.8"]) == 0

@@ -1,8 +1,12 @@
 """The hold reports from run folders: tables, the least point, damaged runs."""
 
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from loader import load
+from loader import ROOT as TOP, load
 
 report = load("scripts/hold_report.py")
 
@@ -98,3 +102,44 @@ def test_mc_needs_two_samples_at_one_point(tmp_path):
     run(tmp_path, "hold", "ss_temp_25.0_vdd_1.8_sample_2", 100.0)
     with pytest.raises(report.ReportError, match="2 different points"):
         report.mc(report.runs(tmp_path), "make mc1000")
+
+
+ROOT = Path(TOP)
+CASES = ROOT / "tests" / "cases" / "hold-runs"
+
+
+def command(kind, folder, out):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "hold_report.py"), kind, str(folder),
+                           "--command", "make test", "--commit", "abc", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def test_command_writes_the_pvt_report(tmp_path):
+    # as make hold-pvt runs it: the least of three points, sf, 1.62 V, 0 C, and the column's gap
+    out = tmp_path / "hold_pvt.md"
+    run = command("pvt", CASES / "pvt", out)
+    assert run.returncode == 0, run.stderr
+    text = out.read_text()
+    assert "the least is 59.1 mV at sf, 1.62 V, 0 C" in text
+    assert "between -0.100 mV (sf, 1.62 V, -40 C) and +0.050 mV (tt, 1.8 V, 25 C)" in text
+    assert "from `make test` on commit abc" in text
+    assert "| sf | **102.1*** | **59.1** |" in text
+
+
+def test_command_writes_the_mc_report(tmp_path):
+    # samples of 110, 100 and 120 mV: mean 110, sigma 10, worst 100 at seed 2
+    out = tmp_path / "mc.md"
+    run = command("mc", CASES / "mc", out)
+    assert run.returncode == 0, run.stderr
+    for row in ("| samples | 3 |", "| mean (mu) | 110.00 mV |", "| sigma | 10.00 mV |", "| mu / sigma | 11.00 |",
+                "| worst sample | 100.00 mV (seed 2) |", "| mu - 6 sigma | 50.00 mV |"):
+        assert row in out.read_text().splitlines()
+
+
+@pytest.mark.parametrize("kind", ["pvt", "mc"])
+def test_command_without_runs_fails_and_writes_nothing(tmp_path, kind):
+    out = tmp_path / "report.md"
+    run = command(kind, tmp_path / "none", out)
+    assert run.returncode == 1
+    assert run.stderr.startswith("hold_report: error:") and len(run.stderr.splitlines()) == 1
+    assert not out.exists()

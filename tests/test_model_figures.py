@@ -2,12 +2,12 @@
 
 import json
 import os
+import subprocess
+import sys
 
 import pytest
 
 from snetile.model import conditions
-
-from loader import load
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STORED = os.path.join(ROOT, "tests", "cases", "model_figures.json")
@@ -20,8 +20,14 @@ def stored():
 
 
 @pytest.fixture(scope="module")
-def now():
-    return load("scripts/model_figures.py").figures()
+def now(tmp_path_factory):
+    # the figures as the command writes them, into a temporary file
+    out = tmp_path_factory.mktemp("figures") / "model_figures.json"
+    run = subprocess.run([sys.executable, "scripts/model_figures.py", "--out", str(out)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    with open(out) as f:
+        return json.load(f)["figures"]
 
 
 def test_every_stored_figure_is_computed_again(stored, now):

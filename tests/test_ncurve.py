@@ -105,13 +105,16 @@ def test_partial_range_and_repeated_voltage_fail():
         ncurve.margins(np.append(volts, 0.9), np.append(amps, 0.0), VDD)
 
 
-def test_file_gives_the_printed_figures(tmp_path, capsys):
+def test_file_gives_every_printed_figure(tmp_path, capsys):
+    # each figure that the bench prints against the curve's known crossings and peaks
     write(tmp_path / ncurve.FILE, *curve())
     assert ncurve.main([str(tmp_path), str(VDD)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["svnm_mv"]) == pytest.approx((B - A) * 1e3, rel=0.01)
-    assert float(printed["sinm_ua"]) == pytest.approx(60, rel=0.01)
-    assert float(printed["wti_ua"]) == pytest.approx(2e-6, rel=0.01)
+    known = {"svnm_mv": (B - A) * 1e3, "sinm_ua": 60.0, "wtv_mv": (C - B) * 1e3, "wti_ua": 2e-6,
+             "va_mv": A * 1e3, "vb_mv": B * 1e3, "vc_mv": C * 1e3}
+    assert set(printed) == set(known)
+    for name, value in known.items():
+        assert float(printed[name]) == pytest.approx(value, rel=0.01), name
 
 
 def good_text(tmp_path):

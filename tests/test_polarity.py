@@ -2,6 +2,8 @@
 
 import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -229,3 +231,17 @@ def test_slowest_write_and_verdict():
     assert study.verdict([fast, slow, wrong]) == {"text": True, "table": False}
     lost = result("text", 1, 0, None, (0.9, 0.9))
     assert study.verdict([lost, fast]) == {"text": False}
+
+
+def test_command_writes_the_study_at_one_condition(tmp_path):
+    # as make polarity runs it, narrowed to tt, 1.8 V, 25 C: 8 cases and one trapezoidal rerun
+    doc = tmp_path / "polarity.md"
+    run = subprocess.run([sys.executable, "scripts/polarity_study.py", "--only", "tt_1p8v_25c",
+                          "--out", str(tmp_path / "runs"), "--doc", str(doc)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stderr
+    text = doc.read_text()
+    rows = [line for line in text.splitlines() if re.match(r"\| (text|table) \| write", line)]
+    assert len(rows) == 8 and all("| tt, 1.8 V, 25 C | yes |" in row for row in rows)
+    assert sum(row.split(" | ")[8] == "yes" for row in rows) == 4
+    assert "The signal table therefore uses the text reading" in text

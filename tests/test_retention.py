@@ -1,5 +1,6 @@
 """Bisection of the retention bench on synthetic margins, and its handling of failed runs."""
 
+import re
 import subprocess
 
 import numpy as np
@@ -178,9 +179,24 @@ def test_main_prints_steps_and_drv(tmp_path, monkeypatch, capsys, worse):
 
     monkeypatch.setattr(retention, "simulate", simulate)
     assert retention.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    capsys_out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in capsys_out.splitlines() if " = " in line)
+    assert set(printed) == {"gmin_s", "steps", "resolution_mv", "drv_mv"}
     assert printed["steps"] == "10"
+    assert float(printed["gmin_s"]) == 1e-20
+    assert float(printed["resolution_mv"]) == pytest.approx((1.8 - 0.1) / 1024 * 1e3, rel=1e-4)
     assert float(printed["drv_mv"]) == pytest.approx((0.437 + LEAST / 0.3) * 1e3, abs=FINAL_STEP * 1e3)
+    # every step line (the top supply, then 10 halvings): the supply tried, both lobes there and the verdict
+    steps = [line for line in capsys_out.splitlines() if line.startswith("step ")]
+    assert len(steps) == 11
+    for index, line in enumerate(steps):
+        found = re.fullmatch(r"step (\d+): ([\d.]+) mV, lobes ([\d.-]+) and ([\d.-]+) mV, (holds|fails)", line)
+        assert found and int(found[1]) == index, line
+        vdd = float(found[2]) / 1e3
+        lobes = simulate(vdd)
+        assert (float(found[3]), float(found[4])) == (pytest.approx(lobes[0] * 1e3, abs=0.01),
+                                                      pytest.approx(lobes[1] * 1e3, abs=0.01))
+        assert (found[5] == "holds") == (min(lobes) >= LEAST - 1e-5)
 
 
 def test_main_fails_with_one_line(tmp_path, monkeypatch, capsys):

@@ -45,7 +45,7 @@ its corner threshold shift with the w it is given, and one line with nf would
 shift every finger as if it were as wide as the whole device.
 
 The compiler takes about half a second up to 128 x 128 cells, mostly
-Python's start; `make speed` times it into `docs/performance.md`.
+Python's start; `make speed` times it into `docs/compile_speed.md`.
 
 Bad input (0 rows or columns, a negative or off-grid size, an unknown
 kind or kit, a size below the rules) gives one error line and exit status 2
