@@ -94,14 +94,16 @@ mc1000: blocks
 	$(call written,docs/mc.md)
 
 # series resistance of the live cell's current paths into docs/path_resistance.md, from the
-# N-curve run at tt, 1.8 V, 25 C (about a minute); the schematic's run is for the SINM probe
-PATHS_SIM := signoff sim signoff/sram5ta.toml ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 1
+# extracted netlists of the hold and N-curve runs at tt, 1.8 V, 25 C (about a minute); the
+# N-curve runs, extracted and schematic, are for docs/probes/sinm-gap/probe.py
+PATHS_SIM := signoff sim signoff/sram5ta.toml hold ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2
 paths: blocks
 	$(stamp)
-	$(PATHS_SIM) --out $(BUILD)/sim-ncurve
-	$(PATHS_SIM) --schematic --out $(BUILD)/sim-ncurve-sch
-	$(PY) scripts/path_resistance.py $(BUILD)/sim-ncurve/spec/ncurve/tt_temp_25.0_vdd_1.8/cells.spice \
-	  --source "\`$(PATHS_SIM) --out $(BUILD)/sim-ncurve\` on commit $(COMMIT)" --out docs/path_resistance.md
+	$(PATHS_SIM) --out $(BUILD)/sim-paths
+	$(PATHS_SIM) --schematic --out $(BUILD)/sim-paths-sch
+	$(PY) scripts/path_resistance.py $(BUILD)/sim-paths/spec/hold/tt_temp_25.0_vdd_1.8/cells.spice \
+	  --cell sram5ta_1x1:0 --cell sram5ta_16x1:0 --cell sram5ta_16x1:15 \
+	  --source "\`$(PATHS_SIM) --out $(BUILD)/sim-paths\` on commit $(COMMIT)" --out docs/path_resistance.md
 	$(call written,docs/path_resistance.md)
 
 # write-polarity study into docs/polarity.md (about a minute)

@@ -38,13 +38,13 @@ def test_hand_built_case_gives_every_piece():
 
 def test_command_writes_the_table(tmp_path):
     out = tmp_path / "paths.md"
-    run = subprocess.run([sys.executable, "scripts/path_resistance.py", str(CASE), "--source", "a hand-built case",
-                          "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    run = subprocess.run([sys.executable, "scripts/path_resistance.py", str(CASE), "--cell", "sram5ta_1x1:0",
+                          "--source", "a hand-built case", "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     text = out.read_text()
     assert "| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 250.0 |" in text
     assert "| RBL through PR1 to RWL | all | | | **650.0** |" in text
-    assert "M1 (2 fingers)" in text
+    assert "## sram5ta_1x1, row 0" in text and "M1 has 2 fingers and M4 1." in text
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -62,10 +62,26 @@ def test_bad_netlist_fails(edit, message):
 
 
 def test_missing_netlist_fails_with_one_line(tmp_path):
-    run = subprocess.run([sys.executable, "scripts/path_resistance.py", str(tmp_path / "none.spice"), "--source", "x",
-                          "--out", str(tmp_path / "out.md")], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    run = subprocess.run([sys.executable, "scripts/path_resistance.py", str(tmp_path / "none.spice"), "--cell",
+                          "sram5ta_1x1:0", "--source", "x", "--out", str(tmp_path / "out.md")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run.returncode == 1 and run.stderr.startswith("path_resistance: error:")
     assert not (tmp_path / "out.md").exists()
+
+
+def test_row_of_a_column_and_a_bad_cell_argument(tmp_path):
+    # the case's nets renamed to row 3 of a column are found by row; row 0 is then missing
+    text = CASE.read_text()
+    for net in ("q_0_0", "qb_0_0", "WLB[0]", "RWL[0]"):
+        text = text.replace(net, net.replace("0", "3", 1))
+    text = text.replace("sram5ta_1x1", "sram5ta_16x1")
+    found, _ = paths.paths(text, "sram5ta_16x1", 3)
+    assert [total for *_, total in found] == pytest.approx([sum(v) for v in KNOWN.values()], rel=1e-9)
+    with pytest.raises(paths.PathError, match="0 devices match PG1"):
+        paths.paths(text, "sram5ta_16x1", 0)
+    run = subprocess.run([sys.executable, "scripts/path_resistance.py", str(CASE), "--cell", "sram5ta_1x1",
+                          "--source", "x", "--out", str(tmp_path / "out.md")], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 2 and not (tmp_path / "out.md").exists()
 
 
 def kit(kind, layer):
