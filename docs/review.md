@@ -1,9 +1,9 @@
 # Review table
 
-How each finding of the design review of the plan (R1 to R11) and each case
-of the second review is answered: the test or run that answers it, or 'open'
-with the part of the plan (architecture section 10, order of work) that will.
-A figure names the run that made it.
+How each finding of the design review of the plan (R1 to R21, over its three
+turns) and each case of the second review is answered: the test or run that
+answers it, or 'open' with the step of the order of work (architecture section
+10) that will. A figure names the run that made it.
 
 ## Design review
 
@@ -20,6 +20,24 @@ A figure names the run that made it.
 | R9 issues too large and out of order | work follows the re-cut order; this first part is step 1 (leaf, frame, assist, tiler and netlister for sram5ta_1x1 and sram5ta_2x2, fault gnd_short) | answered by the order of work |
 | R10 characterisation has no count and erases its results | `make characterise` in chunks with their own output folders (step 8) | open |
 | R11 sixteen cycles cannot hold a full-array pattern | the pattern bench (step 4) | open |
+
+## Second and third turns
+
+The findings that the design review added when it read the next work items
+(second turn, R12 to R16) and the standby bias plan (third turn, R17 to R21).
+
+| finding | answer | status |
+|---|---|---|
+| R12 the frame's leakage removed with a twin block whose live cell is a row dummy turns the difference negative | the leak bench takes the cell's current as the 2x1 block's minus the 1x1 block's, both live cells in the same state (step 5, the 6T peer and the leakage and area benches); row sram5ta:spec:leakage_ratio on signoff/pending | open |
+| R13 the hold figure is the least of the cell and the column, but only a one-cell schematic was compared | bench hold prints snm_1x1_mv and snm_col_mv beside snm_mv (docs/benches.md, Hold); tests/test_hold_sim.py holds only the one cell's figure to the hand model within 20% at tt, 1.8 V, 25 C, and the least of all four lobes within a factor of 2 at sf, 1.62 V, -40 C; on the extracted blocks the column less the cell lies within -0.081..+0.056 mV at all 120 crossings (`make hold-pvt` on commit 6ca438a, docs/hold_pvt.md) | answered |
+| R14 the example crossings were points of the locked rows | `make hold-pvt` runs every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures (docs/hold_pvt.md, commit 6ca438a); the crossings under 150 mV that no other row samples are the project's rows crossing_hold_snm_temp_sf, _temp_ss, _vdd_sf and _vdd_ss in signoff/sram5ta.toml, unmet and listed as sram5ta:spec:crossing_* on signoff/pending | answered; rows unmet |
+| R15 a disturb margin taken after the burst prints 1800 mV for a cell that flipped | the disturb bench's margin is signed against the expected value and taken as the least at any time (step 4, the pattern and disturb benches); row plan:stretch:column_disturb on signoff/pending | open |
+| R16 the disturb item wrote one row 32 times against the locked definition | disturb.margin_mv follows the locked definition (one write into each of the 15 other rows, least over the cells) and the long burst prints as disturb.burst_margin_mv (step 4); row plan:stretch:column_disturb on signoff/pending | open |
+| R17 rbl with the '1' set near VDD by an initial condition passes where the held '1' is 0.628 V | hold and retention are DC butterflies under the standby levels of benches/levels.inc, with no initial condition on the cell (docs/benches.md, Hold); they print no QB level, since no figure of theirs starts from one; read and rbl start from the standby operating point and print QB (step 7, the write and read benches); rows sram5ta:spec:read_current and sram5ta:spec:rbl_develop on signoff/pending | hold and retention answered; read and rbl open |
+| R18 the leakage row with the generator counted only the generator | leakage_ratio_array counts everything on VWLB and the mode pin in standby, with 16 idle drivers loading VWLB (step 6b, the standby WLB bias generator); row plan:block:wlbias on signoff/pending | open |
+| R19 the generator's cold nodes are limited by abstol, not gmin | gmin and abstol both divided by 100 on the generator as drawn, a multiplied copy as the second simulation (step 6b); for bench hold the tolerance probe (docs/probes/hold-tolerance/report.md, commit 55107d0) reran seven cold points at abstol 1e-18 and 1e-16 (docs/benches.md, Cold points) | open for the generator |
+| R20 the mode bench drove WLB from ideal sources | every WLB of the mode bench driven by a transistor driver from the buffered rail, with the row's extracted load (step 6b) | open |
+| R21 one generator biases all 256 cells, so its offset is one draw an array | each design judged at nominal and at the ends of its 40-sample spread, the project's rows wlbias_hold_3sigma and wlbias_leakage_3sigma, and the 1000-sample hold run drawing the generator with the cell (step 6b) | open |
 
 ## Second review
 
