@@ -41,16 +41,6 @@ def half_crossings(points, vdd):
 
 # Simulation
 
-def test_chosen_reading_writes_the_named_value_and_the_other_the_opposite():
-    other = next(r for r in signals.READINGS if r != signals.CHOSEN)
-    todo = [study.Case(reading, bit, 1 - bit, TT) for reading in (signals.CHOSEN, other) for bit in (1, 0)]
-    results, _ = study.run_all(todo, os.path.join(ROOT, "build", "pytest-polarity"))
-    for r in results:
-        assert r.was_held, r
-        want = r.case.bit if r.case.reading == signals.CHOSEN else 1 - r.case.bit
-        assert r.landed == want, r
-
-
 # Stimulus
 
 @pytest.mark.parametrize("word", [0b01, 0b10, [1, 0], [0, 1]])
@@ -234,7 +224,8 @@ def test_slowest_write_and_verdict():
 
 
 def test_command_writes_the_study_at_one_condition(tmp_path):
-    # as make polarity runs it, narrowed to tt, 1.8 V, 25 C: 8 cases and one trapezoidal rerun
+    # as make polarity runs it, narrowed to tt, 1.8 V, 25 C: 8 cases and one trapezoidal rerun; every
+    # case holds its state, and the chosen reading lands the named value where the other lands the opposite
     doc = tmp_path / "polarity.md"
     run = subprocess.run([sys.executable, "scripts/polarity_study.py", "--only", "tt_1p8v_25c",
                           "--out", str(tmp_path / "runs"), "--doc", str(doc)],

@@ -145,6 +145,10 @@ each method and its figures.
 Outside CI, `make hold-pvt JOBS=N` runs hold at all 120 crossings of five
 processes, three supplies and eight temperatures into docs/hold_pvt.md, and
 `make mc1000 JOBS=N` runs 1000 mismatch samples at tt into docs/mc.md.
+`make paths` writes the series resistance of each current path of the live
+cell, from the extracted one-cell block and column, into docs/path_resistance.md.
+A make target whose generator fails or writes nothing fails.  docs/performance.md
+gives CI's time by part on two cores.
 
 ## Layout
 
@@ -164,7 +168,7 @@ snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdat
 benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, ncurve.sp, settle.sp;
                      levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py)
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
-                     bench_levels.py, hold_report.py (`make hold-pvt`, `make mc1000`),
+                     bench_levels.py, hold_report.py (`make hold-pvt`, `make mc1000`), path_resistance.py (`make paths`),
                      pictures.py (`make pictures`), compile_speed.py (`make speed`), model_figures.py (the hand
                      model's stored figures), licon_check.py (every licon on poly, diff or tap and inside li, run by pytest)
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
@@ -174,5 +178,7 @@ docs/review.md       how each design-review finding and second-review case is an
 docs/polarity.md     the write polarity and signal table; docs/sizing.md and docs/attempts/, the sizing study
 docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
                      sizes/ (the leaves at the sizing study's candidate sizes; report.md),
-                     hold-tolerance/ (the hold figures of the cold points against ngspice's tolerances; report.md)
+                     hold-tolerance/ (the hold figures of the cold points against ngspice's tolerances; report.md),
+                     sinm-gap/ (the N-curve's SINM on the extracted and shorted netlists and the schematic; report.md)
+docs/performance.md  CI's time by part on two cores; docs/compile_speed.md, the compiler's time (`make speed`)
 ```
