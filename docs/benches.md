@@ -27,6 +27,8 @@ At seven of the 120 crossings, all at -20 or -40 C (one at sf, six at tt or ss; 
 - the '1' level that the bench reads at ss, 1.7 V, -40 C, 1.228 V, is not the node's balance: with Q held at 0, the current into QB is lost in rounding from 1.07 to 1.64 V on the extracted netlist, and on a copy with every extraction resistor raised to 100 kOhm it crosses zero once, at 1.693 V. At sf, 1.62 V, -40 C the same copy gives 0.626 V against the bench's 0.615 V and the settling run's 0.631 V;
 - solved in one deck with the column (commit 6ca438a), the one cell's lesser lobe read 145.65 mV at tt, 1.62 V, -40 C against 143.00 mV alone (commit 55107d0), and 1.0 mV more at tt, 1.7 V, -40 C. The other 118 crossings moved by 0.3 mV or less, and no sf point by more than 0.1 mV (docs/hold_pvt.md of both commits).
 
+- other solver settings move the same point too: with vntol, ngspice's absolute voltage tolerance, at 10 uV instead of 1 uV, with source stepping left out, or with itl2 at 100, the deck with the column gives 142.995 to 145.980 mV at tt, 1.62 V, -40 C against 145.626 mV at the defaults, and the lesser lobe moves from the column's state with Q high to the cell's with Q low, while at ss, 1.8 V, -40 C every lobe stays within 0.004 mV (the decks of `signoff sim` runs of bench hold on commit 7133ea1, rerun by `ngspice -b` alone; docs/performance.md, Cold points).
+
 So the cold figures of tt and ss carry up to about 3 mV of numerical doubt in the lesser lobe. The figures of sf, which hold every row's least point, carry less than 0.1 mV. The '1' level of the butterfly at ss, -40 C is not a measurement of the stored level.
 
 ### The column

@@ -1,0 +1,125 @@
+# CI's time by part
+
+The compiler's own time is in docs/compile_speed.md (`make speed`).
+
+## One CI run on two cores
+
+`.ci/run` on a clean clone of commit 7133ea1 with an empty HOME, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`) of an 8-core machine on which other
+simulations ran on the other six cores, with each line of its output time-stamped.
+It passed in 3095 s (51.6 min). The same commit took 2541 s on the same
+kind of machine when nothing else ran beside it (stop 21's closing run), so a
+shared machine costs about a fifth more. The times of the parts are those that
+the log prints (pytest and signoff give their own), and a bench's runs are
+timed from the file times of each run folder under build/signoff/sram5ta/spec,
+from its deck to its post.log; signoff runs two at a time, so the runs of a
+bench add up to about twice the wall time that they take.
+
+| part | what runs | time (s) |
+|---|---|---|
+| set-up | .venv and pip | 14 |
+| make blocks | five blocks | 1 |
+| pytest | 501 tests and 2 listed misses | 317 |
+| lvs, drc | five blocks each, side by side | 10 |
+| pex | five blocks | 54 |
+| spec | 112 runs | 1684 |
+| faults | five, side by side | 1078 |
+| the open list | cat signoff/pending | 0 |
+| whole | | 3095 |
+
+Inside spec:
+
+| bench | runs | run time, summed (s) | longest run (s) |
+|---|---|---|---|
+| hold | 110: hold_snm 20, hold_snm_mid 30, the crossing rows 20, 40 mismatch samples at tt | 3266 | 159 (tt, 1.62 V, -40 C) |
+| of which at -40 and -20 C | 18 | 1143 | 159 |
+| of which mismatch samples | 40 | 1045 | 34 |
+| of which the other points | 52 | 1078 | 37 |
+| ncurve | 1 | 7 | 7 |
+| retention | 1 command of 11 ngspice steps | 14 | 14 |
+
+The faults, which signoff runs side by side:
+
+| fault | what runs | time (s) |
+|---|---|---|
+| pd_min_hold | make blocks on the patched copy, extraction, and hold at the 20 points of hold_snm | 1078 |
+| strap_removed | make blocks and drc | 12 |
+| flip_drc | make blocks and drc | 10 |
+| flip_lvs | make blocks and lvs | 6 |
+| gnd_short | make blocks and lvs | 6 |
+
+In pd_min_hold the cold points are slower than on the clean cell: 400 s at ss,
+1.8 and 1.62 V, -40 C, 176 s at sf and 159 s at ff, -40 C, against 150, 116,
+69, 64 and 29 s in spec, while the points at 125 C take about 33 s.
+
+So bench hold is nearly all of CI's simulation: about 27 of spec's 28 minutes and
+all of the faults' 18. Its 18 runs at -40 and -20 C cost as much as its 52
+warmer ones, and its 40 mismatch samples as much again. Against the plan's
+budgets (architecture section 9), pytest is over its 5 minutes by 17 s, spec
+(28 min) over its 25 and the faults (18 min) over their 10, while the whole run
+stays under 60 minutes with about 8 (shared machine) to 17 (alone) to spare.
+The pattern test, the write and read benches, the 6T peer and the bias generator
+are still to come inside that.
+
+## Cold points
+
+The cold runs of bench hold are slow because nearly every point of every sweep
+fails ngspice's direct Newton iteration and is solved by gmin stepping, and the
+first point of each sweep fails gmin and source stepping both and is solved by
+the transient fallback (docs/benches.md, Cold points). The deck of the CI run's
+slowest kind of point, ss, 1.8 V, -40 C (from `signoff sim signoff/sram5ta.toml
+hold --corner ss --at vdd=1.8 --at temp=-40 --samples 0 -j 1` on commit
+7133ea1), was run again by `ngspice -b` alone with each setting below, six at a
+time, each pinned to a core of its own:
+
+| setting | time (s) | against the default | snm_mv (mV) |
+|---|---|---|---|
+| the default | 149.6 | | 162.331 |
+| vntol=1e-5 | 120.5 | -19% | 162.331 |
+| optran 1 1 0 100n 10u 0 (no source stepping) | 139.5 | -7% | 162.331 |
+| itl2=100 | 140.2 | -6% | 162.332 |
+| gminfactor=100 | 164.2 | +10% | 162.330 |
+| gminfactor=3 | 217.8 | +46% | 162.335 |
+
+Earlier runs of the same deck, three or four at a time and not pinned, so
+slower in all:
+
+| setting | time (s) | against the default run beside it | snm_mv (mV) |
+|---|---|---|---|
+| itl2=200, itl1=500 | 309.7 | +95% (159.2) | |
+| itl2=1000, itl1=1000 | stopped after 11 minutes | | |
+| itl2=10 | stopped: its first sweep took 66.8 s against 50.7 s | | |
+| itl2=5 | stopped with itl2=10 | | |
+| optran 1 0 0 100n 10u 0 (no gmin or source stepping) | 432.7 | +187% (151.0, without source stepping) | |
+| optran 0 0 0 100n 10u 0 (the transient fallback at every point) | 138.2 | -8% (151.0, without source stepping) | 123.307 |
+| vntol=1e-4 | 116.2 | -22% (149.2) | 162.331 |
+
+The transient fallback at every point moves the figure by 39 mV, since its 10 us
+of transient do not settle nodes held by femtoamperes. Every other setting keeps
+each lobe at ss, 1.8 V, -40 C within 0.004 mV.
+
+The settings that save time were then run at tt, 1.62 V, -40 C, the CI run's
+slowest point, on the deck of the same kind of run there, five at a time, each
+on a core of its own:
+
+| setting | time (s) | snm_mv (mV) | lesser lobe |
+|---|---|---|---|
+| the default | 139.9 | 145.626 | the column's, Q high |
+| optran 1 1 0 (no source stepping) | 131.3 | 142.995 | the cell's, Q low |
+| itl2=100 | 135.2 | 145.980 | the cell's, Q low |
+| no source stepping and itl2=100 | 122.8 | 142.995 | the cell's, Q low |
+| vntol=1e-5 (run earlier, beside the default at 144.3 s) | 130.6 | 142.996 | the cell's, Q low |
+
+At ss, 1.8 V, -40 C no source stepping and itl2=100 together took 132.0 s and
+gave 162.332 mV.
+
+No setting was found that keeps every figure within 0.1 mV. Each one that saves
+time moves tt, 1.62 V, -40 C by 0.35 to 2.63 mV and changes which lobe is the
+lesser there: the figure at that point depends on the path that the solver takes
+by about the 3 mV of numerical doubt that docs/benches.md (Cold points) gives the
+cold points of tt and ss, so no change of the solver's path can hold it within
+0.1 mV. Since no setting passed at that one point, `make hold-pvt` was not run
+with any of them, and the bench keeps ngspice's defaults. The savings on offer
+were 6 to 19% of a cold run. Larger cuts would change what the bench solves
+(fewer sweep points, or the column's cells not left free), which moves figures by
+design; none was tried.
