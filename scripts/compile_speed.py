@@ -10,7 +10,7 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = (16, 32, 64, 128, 256)
-DOC = os.path.join(ROOT, "docs", "performance.md")
+DOC = os.path.join(ROOT, "docs", "compile_speed.md")
 
 
 class TimeError(ValueError):

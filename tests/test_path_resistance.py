@@ -15,9 +15,9 @@ from snetile import compiler
 paths = load("scripts/path_resistance.py")
 CASE = Path(ROOT) / "tests" / "cases" / "paths" / "cell.spice"
 DOC = Path(ROOT) / "docs" / "path_resistance.md"
-TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+TECH = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 
-# every piece of the hand-built case, worked by hand from its resistors
+# every piece of the hand-built case, its resistors summed in series and in parallel
 KNOWN = {
     "BL through PG1 to Q": [100, 600],
     "BL through PG2 to QB": [150, 500],

@@ -55,7 +55,7 @@ In pd_min_hold the cold points are slower than on the clean cell: 400 s at ss,
 So bench hold is nearly all of CI's simulation: about 27 of spec's 28 minutes and
 all of the faults' 18. Its 18 runs at -40 and -20 C cost as much as its 52
 warmer ones, and its 40 mismatch samples as much again. Against the plan's
-budgets (architecture section 9), pytest is over its 5 minutes by 17 s, spec
+budgets (the plan, section 9, Budgets), pytest is over its 5 minutes by 17 s, spec
 (28 min) over its 25 and the faults (18 min) over their 10, while the whole run
 stays under 60 minutes with about 8 (shared machine) to 17 (alone) to spare.
 The pattern test, the write and read benches, the 6T peer and the bias generator
