@@ -4,63 +4,72 @@ The compiler's own time is in docs/compile_speed.md (`make speed`).
 
 ## One CI run on two cores
 
-`.ci/run` on a clean clone of commit 7133ea1 with an empty HOME, pinned to two
-cores (`taskset -c 0,1 bash .ci/run`) of an 8-core machine on which other
-simulations ran on the other six cores, with each line of its output time-stamped.
-It passed in 3095 s (51.6 min). The same commit took 2541 s on the same
-kind of machine when nothing else ran beside it (stop 21's closing run), so a
-shared machine costs about a fifth more. The times of the parts are those that
-the log prints (pytest and signoff give their own), and a bench's runs are
-timed from the file times of each run folder under build/signoff/sram5ta/spec,
-from its deck to its post.log; signoff runs two at a time, so the runs of a
-bench add up to about twice the wall time that they take.
+`.ci/run` on a clean clone of commit 598481d with an empty HOME, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`) of an 8-core machine with nothing else
+running, each line of its output time-stamped. It passed in 3207 s (53.5 min).
+Beside it, the same run on commit 7133ea1, before this change, with other
+simulations on the machine's other six cores: 3095 s. The closing run of stop 21
+on commit 7133ea1 took 2541 s on another machine of the same kind, so the
+same run differs by a fifth or more between machines. The times of the parts
+are those that the log prints (pytest and signoff give their own), and a bench's
+runs are timed from the file times of each run folder under
+build/signoff/sram5ta/spec, from its deck to its post.log; signoff runs two at a
+time, so the runs of a bench add up to about twice the wall time that they take.
 
-| part | what runs | time (s) |
-|---|---|---|
-| set-up | .venv and pip | 14 |
-| make blocks | five blocks | 1 |
-| pytest | 501 tests and 2 listed misses | 317 |
-| lvs, drc | five blocks each, side by side | 10 |
-| pex | five blocks | 54 |
-| spec | 112 runs | 1684 |
-| faults | five, side by side | 1078 |
-| the open list | cat signoff/pending | 0 |
-| whole | | 3095 |
+| part | what runs | 598481d, alone (s) | 7133ea1, beside other jobs (s) |
+|---|---|---|---|
+| set-up | .venv and pip | 15 | 14 |
+| make blocks | five blocks | 1 | 1 |
+| pytest | 539 tests and 2 listed misses (7133ea1: 501) | 304 | 317 |
+| drc, lvs | five blocks each, side by side | 10 | 10 |
+| pex | five blocks | 50 | 54 |
+| spec | 112 runs | 1752 | 1684 |
+| faults | five, side by side | 1134 | 1078 |
+| the open list | cat signoff/pending | 0 | 0 |
+| whole | | 3207 | 3095 |
 
-Inside spec:
+Inside spec (598481d):
 
 | bench | runs | run time, summed (s) | longest run (s) |
 |---|---|---|---|
-| hold | 110: hold_snm 20, hold_snm_mid 30, the crossing rows 20, 40 mismatch samples at tt | 3266 | 159 (tt, 1.62 V, -40 C) |
-| of which at -40 and -20 C | 18 | 1143 | 159 |
-| of which mismatch samples | 40 | 1045 | 34 |
-| of which the other points | 52 | 1078 | 37 |
-| ncurve | 1 | 7 | 7 |
+| hold | 110: hold_snm 20, hold_snm_mid 30, the crossing rows 20, 40 mismatch samples at tt | 3403 | 154 (ss, 1.8 V, -40 C) |
+| of which at -40 and -20 C | 18 | 1163 | 154 |
+| of which mismatch samples | 40 | 1059 | 32 |
+| of which the other points | 52 | 1181 | 43 |
+| ncurve | 1 | 8 | 8 |
 | retention | 1 command of 11 ngspice steps | 14 | 14 |
 
-The faults, which signoff runs side by side:
+The faults (598481d), which signoff runs side by side:
 
 | fault | what runs | time (s) |
 |---|---|---|
-| pd_min_hold | make blocks on the patched copy, extraction, and hold at the 20 points of hold_snm | 1078 |
-| strap_removed | make blocks and drc | 12 |
+| pd_min_hold | make blocks on the patched copy, extraction, and hold at the 20 points of hold_snm | 1133 |
 | flip_drc | make blocks and drc | 10 |
+| strap_removed | make blocks and drc | 9 |
+| gnd_short | make blocks and lvs | 7 |
 | flip_lvs | make blocks and lvs | 6 |
-| gnd_short | make blocks and lvs | 6 |
 
-In pd_min_hold the cold points are slower than on the clean cell: 400 s at ss,
-1.8 and 1.62 V, -40 C, 176 s at sf and 159 s at ff, -40 C, against 150, 116,
-69, 64 and 29 s in spec, while the points at 125 C take about 33 s.
+The points of hold_snm at -40 C, patched against clean (seconds of one run, 598481d):
 
-So bench hold is nearly all of CI's simulation: about 27 of spec's 28 minutes and
-all of the faults' 18. Its 18 runs at -40 and -20 C cost as much as its 52
+| process | 1.62 V, pd_min_hold | 1.62 V, spec | 1.8 V, pd_min_hold | 1.8 V, spec |
+|---|---|---|---|---|
+| ss | 471 | 122 | 470 | 154 |
+| sf | 178 | 64 | 178 | 63 |
+| ff | 148 | 25 | 148 | 27 |
+| tt | 114 | 153 | 115 | 43 |
+| fs | 41 | 25 | 42 | 24 |
+
+Its points at 125 C take about 33 s each, against 17 to 19 s in spec.
+
+So bench hold is nearly all of CI's simulation: about 28 of spec's 29 minutes and
+all of the faults' 19. Its 18 runs at -40 and -20 C cost as much as its 52
 warmer ones, and its 40 mismatch samples as much again. Against the plan's
-budgets (the plan, section 9, Budgets), pytest is over its 5 minutes by 17 s, spec
-(28 min) over its 25 and the faults (18 min) over their 10, while the whole run
-stays under 60 minutes with about 8 (shared machine) to 17 (alone) to spare.
-The pattern test, the write and read benches, the 6T peer and the bias generator
-are still to come inside that.
-
+budgets (the plan, section 9, Budgets), pytest is at its 5 minutes, spec (29 min)
+over its 25, the faults (19 min) over their 10 and the whole sign-off (49 min)
+over its 45, and the whole run leaves 6.5 of its 60 minutes. The pattern test
+(about 5 minutes on one core for each of three conditions, by the same table),
+the write and read benches, the 6T peer and the bias generator are still to come
+inside CI, so they do not fit until bench hold costs less or runs fewer points.
 ## Cold points
 
 The cold runs of bench hold are slow because nearly every point of every sweep
