@@ -59,7 +59,7 @@ The points of hold_snm at -40 C, patched against clean (seconds of one run, 5984
 | tt | 114 | 153 | 115 | 43 |
 | fs | 41 | 25 | 42 | 24 |
 
-Its points at 125 C take about 33 s each, against 17 to 19 s in spec.
+Its points at 125 C take about 33 s each, against 15 to 19 s in spec.
 
 So bench hold is nearly all of CI's simulation: about 28 of spec's 29 minutes and
 all of the faults' 19. Its 18 runs at -40 and -20 C cost as much as its 52
