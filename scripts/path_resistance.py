@@ -88,7 +88,7 @@ def find(devices, row):
     for name, (model, gate, channel) in DEVICES.items():
         gate, channel = gate.format(r=row), {net.format(r=row) for net in channel}
         hits = [(d, g, s) for _, d, g, s, m in devices
-                if m == model and base(g) == gate and {base(d), base(s)} == channel and base(d) != base(s)]
+                if m == model and base(g) == gate and {base(d), base(s)} == channel]
         if not hits or (len(hits) > 1 and name not in SWITCHES):
             raise PathError(f"{len(hits)} devices match {name}")
         found[name] = hits

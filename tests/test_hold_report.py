@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from loader import ROOT as TOP, load
+from loader import ROOT, load
 
 report = load("scripts/hold_report.py")
 
@@ -104,12 +104,11 @@ def test_mc_needs_two_samples_at_one_point(tmp_path):
         report.mc(report.runs(tmp_path), "make mc1000")
 
 
-ROOT = Path(TOP)
-CASES = ROOT / "tests" / "cases" / "hold-runs"
+CASES = Path(ROOT) / "tests" / "cases" / "hold-runs"
 
 
 def command(kind, folder, out):
-    return subprocess.run([sys.executable, str(ROOT / "scripts" / "hold_report.py"), kind, str(folder),
+    return subprocess.run([sys.executable, "scripts/hold_report.py", kind, str(folder),
                            "--command", "make test", "--commit", "abc", "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 

@@ -5,7 +5,7 @@ Run from the project's root after `make paths`, which leaves the N-curve runs at
 
     .venv/bin/python docs/probes/sinm-gap/probe.py
 
-It reruns the deck of bench ncurve on five netlists of sram5ta_1x1 and reads every figure
+It reruns the deck of bench ncurve on six netlists of sram5ta_1x1 and reads every figure
 with the bench's own post script:
   extracted      the bench's netlist as it is
   shorted        every extracted resistor of the block at 0.1 ohm
@@ -47,7 +47,7 @@ def block(netlist, name="sram5ta_1x1"):
 
 
 def short(netlist, nets=None):
-    """Every resistor of the block, or those whose both ends are on `nets`, at 1 mOhm."""
+    """Every resistor of the block, or those whose both ends are on `nets`, at SHORT ohm."""
     start, end = block(netlist)
 
     def edit(m):
@@ -116,7 +116,7 @@ def read_currents(src, table):
         cases[title] = (piece(section, "RBL through PR1 to RWL", "rbl[0]"), piece(section, "RBL through PR1 to RWL", f"rwl[{row}]"))
     found = {}
     for name, (rd, rs) in cases.items():
-        folder = OUT / ("read_" + name.split(",")[0] + name.split("row ")[-1] if name != "none" else "read_none")
+        folder = OUT / ("read_" + re.sub(r"\W+", "_", name))
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         shutil.copy(src.parent.parent.parent / "spice" / ".spiceinit", folder / ".spiceinit")
@@ -174,7 +174,7 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     lines = ["# SINM of the extracted cell against the schematic's", "",
              f"Made by `.venv/bin/python docs/probes/sinm-gap/probe.py` on commit {commit}, after `make paths`: the deck of bench ncurve at "
-             f"tt, 1.8 V, 25 C rerun on five netlists of sram5ta_1x1, each read by `snetile.char.ncurve`. "
+             f"tt, 1.8 V, 25 C rerun on six netlists of sram5ta_1x1, each read by `snetile.char.ncurve`. "
              "The lumped netlist puts, in series with the schematic's devices, "
              + ", ".join(f"{k} {v:.1f} ohm" for k, v in r.items()) + " (pd1_g and pd2_g include the VSS piece); "
              "lumped_2licon takes half of one licon off each (185 ohm on n-diffusion, 585 ohm on p-diffusion): "

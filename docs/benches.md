@@ -81,7 +81,7 @@ The extracted block's SINM is a third below the schematic's, 59.38 uA against 88
 | schematic | 88.10 |
 | schematic with the path pieces below in series with PG1, PG2, PD1 and PD2 | 59.16 |
 
-The other figures of the curve do not move in any of the five, to 0.1%.
+SVNM, WTV, WTI and the crossings B and C do not move in any of the five, to 0.1%, and A stays within 0.00001 mV of 0.
 
 `make paths` (scripts/path_resistance.py) writes the series resistance of each current path of the live cell, piece by piece, from the extracted netlists of the one-cell block and of rows 0 and 15 of the column into docs/path_resistance.md. Each piece is the resistance between its two ends through the extracted resistors of one net. In the one-cell block:
 
@@ -100,7 +100,7 @@ The pieces are mostly contacts. Every diffusion contact of the cell is one licon
 - two licons in each 1 um wide diffusion contact of PG and PD, which the stripe's width holds: the schematic with the same pieces less half of each contact gives SINM 65.47 uA (docs/probes/sinm-gap/report.md), 6 uA more;
 - Q's li run at twice its width: about 58 ohm off the 617 ohm path, under 10% of it.
 
-SINM has no limit. The hold margins are voltages at picoampere currents, which the resistors do not move: the probe's five netlists give the same SVNM to 0.1%, and a review's schematic butterfly lay within 3% of docs/hold_pvt.md at the 50 points that both have (that comparison is the review's and was not rerun here). The same kind of resistance sits in the read path, in series with PR1: 370 ohm on its RBL side and 240 ohm on its RWL side. PR1 is 0.42 um wide, so its contacts hold one licon each. In the probe, the schematic PR1 alone at the read_current point (ss, 1.62 V, 125 C, gate and drain at VDD) carries 100.01 uA with no series resistance, 95.46 uA with the one cell's pieces and 95.45 uA with those of row 15 of the column, 4.5% less. So the read bench on the extracted cell will read about 4.5% below a schematic figure, and the RBL bench's t200 on the extracted column, which scales as the inverse of PR1's current, about 5% longer, before the held QB level of review R17 is counted. The sizing study's 100.8 uA against the 40 uA limit leaves room for it.
+SINM has no limit. The hold margins are voltages at picoampere currents, which the resistors do not move: the probe's six netlists give the same SVNM to 0.1%, and a review's schematic butterfly lay within 3% of docs/hold_pvt.md at the 50 points that both have (that comparison is the review's and was not rerun here). The same kind of resistance sits in the read path, in series with PR1: 370 ohm on its RBL side and 240 ohm on its RWL side. PR1 is 0.42 um wide, so its contacts hold one licon each. In the probe, the schematic PR1 alone at the read_current point (ss, 1.62 V, 125 C, gate and drain at VDD) carries 100.01 uA with no series resistance, 95.46 uA with the one cell's pieces and 95.45 uA with those of row 15 of the column, 4.5% less. So the read bench on the extracted cell will read about 4.5% below a schematic figure, and the RBL bench's t200 on the extracted column, which scales as the inverse of PR1's current, about 5% longer, before the held QB level of review R17 is counted. The sizing study's 100.8 uA against the 40 uA limit leaves room for it.
 
 ## Retention
 
