@@ -1,6 +1,6 @@
 # SINM of the extracted cell against the schematic's
 
-Made by `.venv/bin/python docs/probes/sinm-gap/probe.py` on commit 3b8f6d3, after `make paths`: the deck of bench ncurve at tt, 1.8 V, 25 C rerun on five netlists of sram5ta_1x1, each read by `snetile.char.ncurve`. The lumped netlist puts, in series with the schematic's devices, pg1_q 612.6 ohm, pg2_qb 612.6 ohm, pg_bl 677.8 ohm, pd1_q 326.0 ohm, pd1_g 290.7 ohm, pd2_qb 357.7 ohm, pd2_g 245.1 ohm (pd1_g and pd2_g include the VSS piece); lumped_2licon takes half of one licon off each (185 ohm on n-diffusion, 585 ohm on p-diffusion): pg1_q 320.1 ohm, pg2_qb 320.1 ohm, pg_bl 385.3 ohm, pd1_q 233.5 ohm, pd1_g 198.2 ohm, pd2_qb 265.2 ohm, pd2_g 152.6 ohm.
+Made by `.venv/bin/python docs/probes/sinm-gap/probe.py` on commit d43fa22, after `make paths`: the deck of bench ncurve at tt, 1.8 V, 25 C rerun on six netlists of sram5ta_1x1, each read by `snetile.char.ncurve`. The lumped netlist puts, in series with the schematic's devices, pg1_q 612.6 ohm, pg2_qb 612.6 ohm, pg_bl 677.8 ohm, pd1_q 326.0 ohm, pd1_g 290.7 ohm, pd2_qb 357.7 ohm, pd2_g 245.1 ohm (pd1_g and pd2_g include the VSS piece); lumped_2licon takes half of one licon off each (185 ohm on n-diffusion, 585 ohm on p-diffusion): pg1_q 320.1 ohm, pg2_qb 320.1 ohm, pg_bl 385.3 ohm, pd1_q 233.5 ohm, pd1_g 198.2 ohm, pd2_qb 265.2 ohm, pd2_g 152.6 ohm.
 
 | netlist | what | svnm_mv | sinm_ua | wtv_mv | wti_ua | va_mv | vb_mv | vc_mv |
 |---|---|---|---|---|---|---|---|---|
