@@ -11,7 +11,7 @@ BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2 sram5ta_16x1:5ta:16:1 sram5ta_
 # cell:size in pixels of every picture, all taken from sram5ta_2x2
 PICTURES := bit5ta:1200x360 assist5ta:600x760 sram5ta_2x2:1000x680
 
-.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures levels hold-pvt mc1000 paths clean
+.PHONY: all blocks test pytest signoff pending fits sizing polarity speed pictures levels hold-pvt mc1000 paths wlbias clean
 
 # A generator that fails, or exits 0 having written nothing, fails its target: $(stamp) is
 # taken before the run, and $(call written,FILES) fails unless every file is newer.
@@ -97,6 +97,13 @@ mc1000: blocks
 # extracted netlists of the hold and N-curve runs at tt, 1.8 V, 25 C (about a minute); the
 # N-curve runs, extracted and schematic, are for docs/probes/sinm-gap/probe.py
 PATHS_SIM := signoff sim signoff/sram5ta.toml hold ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2
+# the standby WLB bias generators at every hold point, and bench hold at design D's levels,
+# into docs/wlbias_runs.md (about 25 min on 2 cores)
+wlbias: blocks
+	$(stamp)
+	$(PY) scripts/wlbias_study.py --hold
+	$(call written,docs/wlbias_runs.md)
+
 paths: blocks
 	$(stamp)
 	$(PATHS_SIM) --out $(BUILD)/sim-paths

@@ -18,9 +18,10 @@ DEVICE = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # Lines of an ngspice log that void a run.  Failed gmin or source stepping is only a
-# warning: ngspice falls back to a transient operating point and says 'Error' if that fails too.
+# warning, as is a singular matrix met on the way: ngspice falls back to a transient
+# operating point and says 'Error' if that fails too.
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"could not find a valid modelname|no such vector|is not available|singular matrix|"
+                   r"could not find a valid modelname|no such vector|is not available|^(?!\s*warning:).*singular matrix|"
                    r"is not a valid|unknown (subckt|model|parameter)",
                    re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -43,14 +44,17 @@ def lib_line(corner):
     return f".lib {models_path()} {corner}"
 
 
-def run(deck, folder, name="run", timeout=900):
-    """Run `deck` in `folder`; returns (log text, {name: value} of every 'name = number' line)."""
+def run(deck, folder, name="run", timeout=900, init=""):
+    """Run `deck` in `folder`; returns (log text, {name: value} of every 'name = number' line).
+
+    `init` adds lines to the .spiceinit, such as the seed of a mismatch run.
+    """
     exe = shutil.which("ngspice")
     if exe is None:
         raise SpiceError("ngspice is not on PATH")
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
+        f.write(SPICEINIT + init)
     cir = os.path.join(folder, f"{name}.cir")
     log = os.path.join(folder, f"{name}.log")
     with open(cir, "w") as f:

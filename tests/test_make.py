@@ -6,7 +6,7 @@ import pytest
 
 from loader import ROOT
 
-TARGETS = ["fits", "sizing", "levels", "hold-pvt", "mc1000", "paths", "polarity", "speed", "pictures"]
+TARGETS = ["fits", "sizing", "levels", "hold-pvt", "mc1000", "paths", "polarity", "speed", "pictures", "wlbias"]
 
 
 def make(target, tmp_path, code):

@@ -68,3 +68,9 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.read_table(str(tmp_path / "none.dat"), 2)
+
+
+def test_singular_matrix_voids_a_run_unless_a_warning():
+    assert spice.FATAL.search("Error: singular matrix\n")
+    assert spice.FATAL.search("doAnalyses: singular matrix\n")
+    assert not spice.FATAL.search("Warning: singular matrix:  check node rail\n")

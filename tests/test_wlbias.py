@@ -1,0 +1,106 @@
+import random
+
+import pytest
+
+from snetile import spice, wlbias
+
+
+def test_offset_table_reads_back():
+    need = wlbias.read_need()
+    assert len(need) == 50
+    assert need[("sf", 1.62, -40)] == 180
+    assert need[("ss", 1.62, 0)] == 40
+    assert need[("sf", 1.8, 125)] == 20
+    assert need[("tt", 1.8, 25)] == 0
+
+
+def copy_table(tmp_path, edit):
+    lines = open(wlbias.NEED).read().splitlines()
+    path = tmp_path / "need.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return str(path)
+
+
+def test_offset_table_missing_point_fails(tmp_path):
+    path = copy_table(tmp_path, lambda lines: [l for l in lines if not l.startswith("sf 1.62 -40 ")])
+    with pytest.raises(wlbias.WlbiasError, match="no offset for sf 1.62 V -40 C"):
+        wlbias.read_need(path)
+
+
+def test_offset_table_garbled_line_fails(tmp_path):
+    path = copy_table(tmp_path, lambda lines: [l.replace("sf 1.62 0 140", "sf 1.62 0 1x0") for l in lines])
+    with pytest.raises(wlbias.WlbiasError, match="expected"):
+        wlbias.read_need(path)
+
+
+def test_offset_table_twice_or_absent_fails(tmp_path):
+    path = copy_table(tmp_path, lambda lines: lines + ["tt 1.8 25 0"])
+    with pytest.raises(wlbias.WlbiasError, match="twice"):
+        wlbias.read_need(path)
+    with pytest.raises(wlbias.WlbiasError, match="no offset table"):
+        wlbias.read_need(str(tmp_path / "none.txt"))
+
+
+def test_ratio_with_standby_total():
+    assert wlbias.ratio_array(12.73, 3.06, 256.0, 256) == pytest.approx(3.1355, abs=1e-4)
+    assert wlbias.ratio_array(12.73, 3.06, 0.0, 256) == pytest.approx(4.160, abs=1e-3)
+    with pytest.raises(wlbias.WlbiasError, match="cell count of 0"):
+        wlbias.ratio_array(12.73, 3.06, 256.0, 0)
+    with pytest.raises(wlbias.WlbiasError, match="not a current"):
+        wlbias.ratio_array(12.73, -1.0, 256.0, 256)
+
+
+def test_three_sigma_ends_in_any_order():
+    samples = [10.0 + 0.5 * i for i in range(40)]
+    ends = wlbias.three_sigma_ends(samples)
+    shuffled = samples[:]
+    random.Random(3).shuffle(shuffled)
+    assert wlbias.three_sigma_ends(shuffled) == pytest.approx(ends)
+    assert wlbias.three_sigma_ends(samples[::-1]) == pytest.approx(ends)
+    mean, sigma, low, high = ends
+    assert mean == pytest.approx(19.75)
+    assert sigma == pytest.approx(5.8452, abs=1e-4)
+    assert (low, high) == pytest.approx((mean - 3 * sigma, mean + 3 * sigma))
+
+
+def test_three_sigma_ends_needs_forty_numbers():
+    with pytest.raises(wlbias.WlbiasError, match="39 samples; 40"):
+        wlbias.three_sigma_ends([1.0] * 39)
+    with pytest.raises(wlbias.WlbiasError, match="not a number"):
+        wlbias.three_sigma_ends([1.0] * 39 + [float("nan")])
+
+
+def test_cell_current_scales_by_offset():
+    assert wlbias.cell_current(3.06, 0.0, 1.67) == pytest.approx(3.06)
+    assert wlbias.cell_current(3.06, 20.0, 1.67) == pytest.approx(5.110, abs=1e-3)
+    assert wlbias.cell_current(3.06, -5.0, 1.67) == pytest.approx(3.06)
+
+
+def test_multiplied_copy_touches_transistors_only():
+    text = wlbias.subckt("wlbias")
+    copy = wlbias.multiplied(text, 1000)
+    fets = [l for l in text.splitlines() if "fet_01v8" in l]
+    assert len(fets) == 46
+    assert copy.count(" m=1000") == len(fets)
+    assert "C1 VWLB VSS 2p\n" in copy
+    with pytest.raises(wlbias.WlbiasError, match="no .subckt nosuch"):
+        wlbias.subckt("nosuch")
+
+
+def test_stack_nodes():
+    nodes, k = wlbias.stack_nodes(wlbias.subckt("wlbias"))
+    assert (nodes[0], nodes[-1], k) == (1, 19, 20)
+    assert wlbias.stack_nodes(wlbias.subckt("wlbias_a")) == ([], 0)
+
+
+def test_drawn_and_multiplied_agree_at_sf_25c(tmp_path):
+    # second simulation of the offset: the netlist as drawn and every device x1000
+    point = ("sf", 1.62, 25)
+    deck = wlbias.point_deck("sf", ["wlbias"], 1e-22, 1e-22, 1, points=[point])
+    multi = wlbias.point_deck("sf", ["wlbias"], 1e-22, 1e-22, 1000, points=[point])
+    tag = wlbias.tag_of(point)
+    _, drawn = spice.run(deck, str(tmp_path / "drawn"))
+    _, copy = spice.run(multi, str(tmp_path / "multi"))
+    a, b = drawn[f"off_wlbias_{tag}"], copy[f"off_wlbias_{tag}"]
+    assert 100 < a < 140
+    assert abs(a - b) < 2.0

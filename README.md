@@ -147,6 +147,9 @@ processes, three supplies and eight temperatures into docs/hold_pvt.md, and
 `make mc1000 JOBS=N` runs 1000 mismatch samples at tt into docs/mc.md.
 `make paths` writes the series resistance of each current path of the live
 cell, from the extracted one-cell block and column, into docs/path_resistance.md.
+`make wlbias` solves the standby WLB bias generators of cells/wlbias.spice at
+every hold point and runs bench hold at design D's levels into docs/wlbias_runs.md
+(the design is in docs/wlbias.md).
 A make target whose generator fails or writes nothing fails.  docs/performance.md
 gives CI's time by part on two cores.
 
@@ -166,7 +169,9 @@ snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study
 snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdata tables, post-script driver), and the
                      post scripts and commands of the benches: hold.py, ncurve.py, retention.py
 benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, ncurve.sp, settle.sp;
-                     levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py)
+                     levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py);
+                     wlbias_need.txt, the standby WLB offset each hold point needs
+cells/wlbias.spice   the standby WLB bias generators (schematic); snetile/wlbias.py and scripts/wlbias_study.py study them
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
                      bench_levels.py, hold_report.py (`make hold-pvt`, `make mc1000`), path_resistance.py (`make paths`),
                      pictures.py (`make pictures`), compile_speed.py (`make speed`), model_figures.py (the hand
