@@ -40,11 +40,21 @@ def commit():
         return "unknown"
 
 
-def points_run(work, process, setting):
+def solve(deck, folder, reuse, init=""):
+    """Run a deck, or with `reuse` read the values of its last complete run."""
+    log = os.path.join(folder, "run.log")
+    cir = os.path.join(folder, "run.cir")
+    if reuse and os.path.isfile(log) and os.path.isfile(cir) and open(cir).read() == deck:
+        text = open(log).read()
+        return {m.group(1): float(m.group(2)) for m in map(spice.VALUE.match, text.splitlines()) if m}
+    return spice.run(deck, folder, init=init)[1]
+
+
+def points_run(work, process, setting, reuse=False):
     name, gmin, abstol, mult = setting
     deck = wlbias.point_deck(process, DESIGNS, gmin, abstol, mult)
     folder = os.path.join(work, f"{process}_{name.replace('/', '_')}")
-    _, values = spice.run(deck, folder)
+    values = solve(deck, folder, reuse)
     out = {}
     for point in wlbias.POINTS:
         if point[0] != process:
@@ -56,10 +66,10 @@ def points_run(work, process, setting):
     return out
 
 
-def mismatch_run(work, point, design):
+def mismatch_run(work, point, design, reuse=False):
     deck = wlbias.mismatch_deck(point, design, wlbias.MIN_SAMPLES, 1e-20, 1e-20)
     folder = os.path.join(work, f"mc_{design}_{wlbias.tag_of(point)}")
-    _, values = spice.run(deck, folder, init=f"set rndseed={SEED}\n")
+    values = solve(deck, folder, reuse, init=f"set rndseed={SEED}\n")
     return (design, point), spice.need(values, *[f"off{i}" for i in range(wlbias.MIN_SAMPLES)])
 
 
@@ -71,8 +81,9 @@ def hold_run(work, point, offset_mv):
     cmd = ["signoff", "sim", "signoff/sram5ta.toml", "hold", "--corner", p, "--at", f"vdd={v:g}", "--at",
            f"temp={t}", "--at", f"wlb_standby={level}", "--samples", "0", "-j", "1", "--out", folder]
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    m = re.search(r"\bsnm_mv=([-+0-9.eE]+)", r.stdout)
-    if r.returncode != 0 or not m:
+    # exit 1 is a row under its limit; the figure is still printed
+    m = re.search(r"^hold .*\bsnm_mv=([-+0-9.eE]+)", r.stdout, re.MULTILINE)
+    if r.returncode not in (0, 1) or not m:
         raise SystemExit(f"wlbias_study: hold at {wlbias.label(point)} gave no snm_mv (exit {r.returncode})")
     return point, level, float(m.group(1))
 
@@ -143,13 +154,14 @@ def main(argv=None):
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "wlbias"))
     ap.add_argument("--hold", action="store_true", help="also run bench hold at design D's levels")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--reuse", action="store_true", help="read the runs already in the work folder that match their decks")
     a = ap.parse_args(argv)
     made = commit()
     need = wlbias.read_need()
     runs, spread = {}, {}
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
-        jobs = [pool.submit(points_run, a.work, p, s) for p in wlbias.PROCESSES for s in SETTINGS]
-        jobs += [pool.submit(mismatch_run, a.work, pt, d) for d in DESIGNS
+        jobs = [pool.submit(points_run, a.work, p, s, a.reuse) for p in wlbias.PROCESSES for s in SETTINGS]
+        jobs += [pool.submit(mismatch_run, a.work, pt, d, a.reuse) for d in DESIGNS
                  for pt in (wlbias.LEAK_POINT, wlbias.HOLD_POINT)]
         for job in jobs:
             result = job.result()
