@@ -180,7 +180,7 @@ XND0 VWLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58
 XND1 VWLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND2 VWLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XND3 VWLB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* supply divider: 20 diode pfets, each in its own well; node Si sits at i VDD / 20
+* supply divider: 18 diode pfets, each in its own well; node Si sits at i VDD / 18
 XST0_ VSS VSS S1 S1 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST1_ S1 S1 S2 S2 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST2_ S2 S2 S3 S3 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,9 +198,7 @@ XST13_ S13 S13 S14 S14 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.5
 XST14_ S14 S14 S15 S15 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST15_ S15 S15 S16 S16 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST16_ S16 S16 S17 S17 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST17_ S17 S17 S18 S18 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST18_ S18 S18 S19 S19 sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XST19_ S19 S19 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST17_ S17 S17 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 C1 VWLB VSS 2p
 .ends wlbias
 

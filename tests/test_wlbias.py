@@ -80,7 +80,7 @@ def test_multiplied_copy_touches_transistors_only():
     text = wlbias.subckt("wlbias")
     copy = wlbias.multiplied(text, 1000)
     fets = [l for l in text.splitlines() if "fet_01v8" in l]
-    assert len(fets) == 46
+    assert len(fets) == 44
     assert copy.count(" m=1000") == len(fets)
     assert "C1 VWLB VSS 2p\n" in copy
     with pytest.raises(wlbias.WlbiasError, match="no .subckt nosuch"):
@@ -89,7 +89,7 @@ def test_multiplied_copy_touches_transistors_only():
 
 def test_stack_nodes():
     nodes, k = wlbias.stack_nodes(wlbias.subckt("wlbias"))
-    assert (nodes[0], nodes[-1], k) == (1, 19, 20)
+    assert (nodes[0], nodes[-1], k) == (1, 17, 18)
     assert wlbias.stack_nodes(wlbias.subckt("wlbias_a")) == ([], 0)
 
 
