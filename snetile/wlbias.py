@@ -132,11 +132,19 @@ def drivers(rail, mult=1):
     return "\n".join(out)
 
 
-def point_deck(process, designs, gmin, abstol, mult=1, points=None, path=CELLS):
-    """One deck of a process section: every design, with its drivers, at every supply and temperature."""
-    points = [p for p in (points or POINTS) if p[0] == process]
+COLD_STEP = 1.0
+HOT_STEP = 5.0
+
+
+def point_deck(process, designs, gmin, abstol, mult=1, supplies=SUPPLIES, path=CELLS, span=(min(TEMPS), max(TEMPS))):
+    """One deck of a process section: every design, with its drivers, swept in temperature at each supply.
+
+    Each supply solves 25 C first and then walks down to -40 C and up to 125 C, every point
+    starting from the last one: at -40 C an operating point found from nodesets alone is
+    not reliable.
+    """
     lines = [f"wlbias {process}", spice.lib_line(process), ".param vdd=1.8",
-             f".options gmin={gmin} abstol={abstol} klu", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
+             f".options gmin={gmin} abstol={abstol} klu itl2=5000", "Vdd VDD 0 {vdd}", "Vss VSS 0 0"]
     # each design from its own supply, so that its current is seen apart
     nodeset = []
     for name in designs:
@@ -150,16 +158,36 @@ def point_deck(process, designs, gmin, abstol, mult=1, points=None, path=CELLS):
         nodeset += [f"v(x{name}.s{i})={{{i}*vdd/{k}}}" for i in inner]
     if nodeset:
         lines.append(".nodeset " + " ".join(nodeset))
-    lines.append(".control")
-    for p, v, t in points:
-        tag = tag_of((p, v, t))
-        lines += [f"alterparam vdd={v}", "reset", f"option temp={t}", "op"]
-        for name in designs:
-            lines.append(f"let off_{name}_{tag} = 1000 * (v(vdd) - v(rail_{name}))")
-            lines.append(f"let idd_{name}_{tag} = -i(vdd_{name}) / {mult}")
-            lines.append(f"print off_{name}_{tag} idd_{name}_{tag}")
+    vectors = " ".join(f"v(rail_{name}) i(vdd_{name})" for name in designs)
+    lines += [".control", "set wr_singlescale"]
+    for v in supplies:
+        tag = int(round(v * 100))
+        lines += [f"alterparam vdd={v}", "reset",
+                  f"dc temp 25 {span[0]} -{COLD_STEP}", f"wrdata cold_{tag}.txt {vectors}",
+                  f"dc temp 25 {span[1]} {HOT_STEP}", f"wrdata hot_{tag}.txt {vectors}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_points(folder, process, designs, mult=1, supplies=SUPPLIES, span=(min(TEMPS), max(TEMPS))):
+    """{(design, point): (offset mV, supply current A)} from the tables of a point deck's run."""
+    out = {}
+    for v in supplies:
+        tag = int(round(v * 100))
+        for half in ("cold", "hot"):
+            table = spice.read_table(os.path.join(folder, f"{half}_{tag}.txt"), 1 + 2 * len(designs))
+            for row in table:
+                t = round(row[0], 3)
+                if t not in TEMPS or (half == "hot" and t == 25 and t != span[1]):
+                    continue
+                for k, name in enumerate(designs):
+                    out[(name, (process, v, int(t)))] = (1000 * (v - row[1 + 2 * k]), -row[2 + 2 * k] / mult)
+    for v in supplies:
+        for t in (t for t in TEMPS if span[0] <= t <= span[1]):
+            for name in designs:
+                if (name, (process, v, t)) not in out:
+                    raise WlbiasError(f"{folder}: no solution of {name} at {label((process, v, t))}")
+    return out
 
 
 def tag_of(point):
@@ -168,11 +196,11 @@ def tag_of(point):
 
 
 def mismatch_deck(point, name, samples, gmin, abstol):
-    """`samples` copies of one design, each its own draw, in one operating point."""
+    """`samples` copies of one design, each its own draw, walked in temperature from 25 C to the point."""
     p, v, t = point
     text = subckt(name)
     lines = [f"wlbias mismatch {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1",
-             f".options gmin={gmin} abstol={abstol} klu", f".temp {t}", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text]
+             f".options gmin={gmin} abstol={abstol} klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text]
     inner, k = stack_nodes(text)
     nodeset = []
     for i in range(samples):
@@ -180,7 +208,59 @@ def mismatch_deck(point, name, samples, gmin, abstol):
         nodeset += [f"v(x{i}.s{j})={j * v / k:.6g}" for j in inner]
     if nodeset:
         lines.append(".nodeset " + " ".join(nodeset))
-    lines += [".control", "op"]
-    lines += [f"let off{i} = 1000 * (v(vdd) - v(rail{i}))\nprint off{i}" for i in range(samples)]
-    lines += [".endc", ".end", ""]
+    step = -COLD_STEP if t < 25 else HOT_STEP
+    lines += [".control", "set wr_singlescale", f"dc temp 25 {t} {step}",
+              "wrdata samples.txt " + " ".join(f"v(rail{i})" for i in range(samples)), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def read_samples(folder, point, samples):
+    """The offsets (mV) of a mismatch deck's copies at the point's temperature."""
+    table = spice.read_table(os.path.join(folder, "samples.txt"), 1 + samples)
+    row = table[-1]
+    if round(row[0], 3) != point[2]:
+        raise WlbiasError(f"{folder}: the walk stopped at {row[0]} C, not {point[2]} C")
+    return [1000 * (point[1] - x) for x in row[1:]]
+
+
+# hand analysis of design D
+
+def count(text, prefix):
+    return len(re.findall(rf"^X{prefix}\d*\s", text, re.MULTILINE))
+
+
+def hand_offset(fits, point, text):
+    """Offset at which the replica PGs carry what the replica PDs carry with their gates at VB.
+
+    X is taken at VDD / 2, where both replicas are past a few vT of drain voltage and the
+    subthreshold currents hardly depend on it.
+    """
+    p, vdd, temp = point
+    _, units = stack_nodes(text)
+    if not units:
+        raise WlbiasError("the design has no supply divider")
+    pg = fits.device("pfet", 1000, 180, p, temp)
+    pd = fits.device("nfet", 1000, 180, p, temp)
+    x = vdd / 2
+    target = count(text, "PDR") * float(pd.ich(vdd / units, x)) / count(text, "PGR")
+    if float(pg.ich(0.0, vdd - x)) >= target:
+        return 0.0
+    low, high = 0.0, vdd / 2
+    for _ in range(60):
+        mid = (low + high) / 2
+        low, high = (mid, high) if float(pg.ich(mid, vdd - x)) < target else (low, mid)
+    return 1000 * (low + high) / 2
+
+
+def hand_standby(fits, point, text):
+    """Standby supply current of design D in its clamp, with the idle drivers: the off-currents summed."""
+    p, vdd, temp = point
+    _, units = stack_nodes(text)
+    pd = fits.device("nfet", 1000, 180, p, temp)
+    divider = fits.device("pfet", 1000, 180, p, temp)
+    driver = fits.device("nfet", 420, 150, p, temp)
+    replica = count(text, "PDR") * float(pd.ich(vdd / units, vdd))
+    stack = float(divider.ich(vdd / units, vdd / units))
+    pulldown = count(text, "ND") * float(pd.ich(0.0, vdd))
+    drivers = DRIVERS * 2 * float(driver.ich(0.0, vdd))
+    return replica + stack + pulldown + drivers

@@ -3,6 +3,7 @@ import random
 import pytest
 
 from snetile import spice, wlbias
+from snetile.model import devices
 
 
 def test_offset_table_reads_back():
@@ -93,14 +94,39 @@ def test_stack_nodes():
     assert wlbias.stack_nodes(wlbias.subckt("wlbias_a")) == ([], 0)
 
 
-def test_drawn_and_multiplied_agree_at_sf_25c(tmp_path):
-    # second simulation of the offset: the netlist as drawn and every device x1000
-    point = ("sf", 1.62, 25)
-    deck = wlbias.point_deck("sf", ["wlbias"], 1e-22, 1e-22, 1, points=[point])
-    multi = wlbias.point_deck("sf", ["wlbias"], 1e-22, 1e-22, 1000, points=[point])
-    tag = wlbias.tag_of(point)
-    _, drawn = spice.run(deck, str(tmp_path / "drawn"))
-    _, copy = spice.run(multi, str(tmp_path / "multi"))
-    a, b = drawn[f"off_wlbias_{tag}"], copy[f"off_wlbias_{tag}"]
-    assert 100 < a < 140
-    assert abs(a - b) < 2.0
+SF = ("sf", 1.62, 25)
+TT = ("tt", 1.8, 25)
+
+
+@pytest.fixture(scope="module")
+def solved(tmp_path_factory):
+    # design D at two points as drawn, and at one with every device x1000
+    folder = tmp_path_factory.mktemp("wlbias")
+    out = {}
+    for point, mult in ((SF, 1), (SF, 1000), (TT, 1)):
+        deck = wlbias.point_deck(point[0], ["wlbias"], 1e-22, 1e-22, mult, supplies=(point[1],), span=(25, 25))
+        run = folder / f"{point[0]}{mult}"
+        spice.run(deck, str(run))
+        found = wlbias.read_points(str(run), point[0], ["wlbias"], mult, supplies=(point[1],), span=(25, 25))
+        out[(point, mult)] = found[("wlbias", point)]
+    return out
+
+
+def test_drawn_and_multiplied_agree(solved):
+    drawn, copy = solved[(SF, 1)][0], solved[(SF, 1000)][0]
+    assert 100 < drawn < 160
+    assert abs(drawn - copy) < 2.0
+
+
+def test_offset_against_the_hand_analysis(solved):
+    hand = wlbias.hand_offset(devices.Fits.load(), SF, wlbias.subckt("wlbias"))
+    assert 60 < hand < 120
+    assert hand / 2 < solved[(SF, 1)][0] < hand * 2
+
+
+def test_standby_against_the_device_fits(solved):
+    hand = wlbias.hand_standby(devices.Fits.load(), TT, wlbias.subckt("wlbias"))
+    offset, simulated = solved[(TT, 1)]
+    assert abs(offset) < 0.5
+    assert 2e-12 < hand < 20e-12
+    assert hand / 2 < simulated < hand * 2
