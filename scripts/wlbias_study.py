@@ -21,8 +21,11 @@ TITLES = {
     "wlbias": "D. Replica PDs biased from a supply divider, leakage-loaded sense, switched clamp (chosen)",
     "wlbias_e": "E. As D with a matched-pfet comparator against a divider tap",
 }
-# as drawn, the same with gmin and abstol divided by 100, and every device multiplied
-SETTINGS = (("drawn", 1e-20, 1e-20, 1), ("drawn/100", 1e-22, 1e-22, 1), ("multiplied", 1e-22, 1e-22, wlbias.MULT))
+# as drawn, the same with gmin and abstol divided by 100, and every device multiplied; all
+# three are walked down to 0 C only, because walks to -40 C ran past ngspice's 15 minutes
+WARM = (0, 125)
+SETTINGS = (("drawn", 1e-20, 1e-20, 1, WARM), ("drawn/100", 1e-22, 1e-22, 1, WARM),
+            ("multiplied", 1e-22, 1e-22, wlbias.MULT, WARM))
 RESOLVED_MV = 2.0
 SEED = 1
 
@@ -50,11 +53,11 @@ def solve(deck, folder, reuse, init=""):
 
 
 def points_run(work, process, setting, design, reuse=False):
-    name, gmin, abstol, mult = setting
-    deck = wlbias.point_deck(process, [design], gmin, abstol, mult)
+    name, gmin, abstol, mult, span = setting
+    deck = wlbias.point_deck(process, [design], gmin, abstol, mult, span=span)
     folder = os.path.join(work, f"{design}_{process}_{name.replace('/', '_')}")
     solve(deck, folder, reuse)
-    found = wlbias.read_points(folder, process, [design], mult)
+    found = wlbias.read_points(folder, process, [design], mult, span=span)
     return {(design, point, name): value for (design, point), value in found.items()}
 
 
@@ -81,17 +84,18 @@ def hold_run(work, point, offset_mv):
 
 
 def resolved(runs, design, point):
-    values = [runs[(design, point, s[0])][0] for s in SETTINGS]
-    return max(values) - min(values) <= RESOLVED_MV
+    values = [runs.get((design, point, s[0]), (float("nan"),))[0] for s in SETTINGS]
+    return all(v == v for v in values) and max(values) - min(values) <= RESOLVED_MV
 
 
 def offset_table(runs, need, design):
     rows = []
     for point in wlbias.POINTS:
-        drawn, div, mult = (runs[(design, point, s[0])][0] for s in SETTINGS)
+        drawn, div, mult = (runs.get((design, point, s[0]), (float("nan"),))[0] for s in SETTINGS)
         ok = resolved(runs, design, point)
         verdict = "unresolved" if not ok else ("short" if drawn < need[point] - 0.05 else "met")
-        rows.append(f"| {wlbias.label(point)} | {need[point]:.0f} | {drawn:.1f} | {div:.1f} | {mult:.1f} | {verdict} |")
+        cells = " | ".join("not solved" if v != v else f"{v:.1f}" for v in (drawn, div, mult))
+        rows.append(f"| {wlbias.label(point)} | {need[point]:.0f} | {cells} | {verdict} |")
     head = ["| point | needed (mV) | drawn (mV) | drawn, gmin and abstol / 100 (mV) | every device x1000 (mV) | |",
             "|---|---|---|---|---|---|"]
     return "\n".join(head + rows)
@@ -120,7 +124,7 @@ def render(runs, need, spread, holds, made, designs):
                    + (f" ({', '.join(short)})" if short else "") + "; unresolved at "
                    f"{len(unresolved)}" + (f" ({', '.join(unresolved)})" if unresolved else "") + ".")
         out.append("")
-        for point in (wlbias.LEAK_POINT, wlbias.HOLD_POINT):
+        for point in (wlbias.LEAK_POINT,):
             samples = spread[(design, point)]
             mean, sigma, low, high = wlbias.three_sigma_ends(samples)
             out.append(f"Over {len(samples)} mismatch samples at {wlbias.label(point)} (as drawn, seed {SEED}) "
@@ -159,8 +163,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
         jobs = [pool.submit(points_run, a.work, p, s, d, a.reuse) for d in designs for p in wlbias.PROCESSES
                 for s in SETTINGS]
-        jobs += [pool.submit(mismatch_run, a.work, pt, d, a.reuse) for d in designs
-                 for pt in (wlbias.LEAK_POINT, wlbias.HOLD_POINT)]
+        jobs += [pool.submit(mismatch_run, a.work, wlbias.LEAK_POINT, d, a.reuse) for d in designs]
         for job in jobs:
             result = job.result()
             if isinstance(result, dict):

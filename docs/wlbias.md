@@ -5,21 +5,22 @@ driver (PD). Where the pfet is slow against the nfet, at the kit's sf section an
 fixed standby WLB level gives 150 mV of hold without raising the standby current at tt, 1.8 V,
 25 C far past the leakage row (docs/sizing.md, docs/attempts/hold_snm.md). The generator lowers
 the idle word-line level VWLB below VDD only where the cell needs it. This page covers the
-schematic study: three designs, their offsets at the 50 hold points against the offset each
+schematic study: five designs, their offsets at the 50 hold points against the offset each
 point needs, and bench hold on the extracted blocks at the chosen design's levels. The
 generator is not drawn yet, and the active-mode buffer and the mode pin are not designed yet.
 
-The SPICE of all three designs is `cells/wlbias.spice` (ports VDD, VSS, VWLB). The figures are
+The SPICE of all five designs is `cells/wlbias.spice` (ports VDD, VSS, VWLB). The figures are
 in docs/wlbias_runs.md, written by `make wlbias` (scripts/wlbias_study.py).
 
-## Design C (`wlbias`)
+## Design D (`wlbias`)
 
 | device | count | W/L (um) | role |
 |---|---|---|---|
 | PGR | 8 | 1/0.18 pfet, gate VWLB | replica PG, source VDD, drain X |
 | PDR | 8 | 1/0.18 nfet, gate VB | replica PD, drain X |
-| ST0 to ST22 | 23 | 1/0.18 pfet, diode, own well | supply divider; VB is the second node from VSS |
-| PI, NI | 1 each | 0.42/0.5 | inverter from X to Z |
+| ST0 to ST17 | 18 | 1/0.18 pfet, diode, own well | supply divider; VB is its lowest node, VDD / 18 |
+| PI | 1 | 0.42/0.5 pfet, gate X | sense, pulls Z up when X falls |
+| NL | 4 | 1/0.18 nfet, gate VSS | leakage load of Z |
 | PU | 1 | 0.42/0.5 pfet, gate Z | pull-up switch of VWLB |
 | ND | 4 | 1/0.18 nfet, gate VSS | leakage pull-down of VWLB |
 | C1 | | 2 pF | VWLB to VSS |
@@ -32,97 +33,168 @@ VWLB until the replica PGs carry what a PD carries at VB. That puts the replica'
 every process and temperature. A ratio of replica widths N instead would put it at n vT ln N,
 which rises with temperature while the need falls with it (designs A and B below).
 
-VB comes from 23 equal diode-connected pfets in series from VDD to VSS, each with its body on
+VB comes from 18 equal diode-connected pfets in series from VDD to VSS, each with its body on
 its own source. Equal devices carrying one current share the supply equally at any process and
-temperature, so VB = 2 VDD / 23: 141 mV at 1.62 V and 157 mV at 1.8 V. The nodes are started
-at their shares by nodesets, because at -40 C the stack's femtoamperes leave Newton's method
-without a useful start.
+temperature, so VB = VDD / 18: 90 mV at 1.62 V and 100 mV at 1.8 V.
 
-While the replica holds (X above the inverter's trip), Z is low, PU is on and VWLB sits at VDD
-within microvolts, which is the clamp that the leakage row needs at tt, 25 C. When the replica
-does not hold, X falls, Z rises, PU starves, and the four leakage pull-downs and the idle
-drivers' off pull-downs lower VWLB until the replica PGs pull X back to the inverter's trip.
+The sense compares X with a level near VDD. While X is high, PI is off, the four NL devices hold
+Z low, PU is on and VWLB sits at VDD within microvolts: that is the clamp that the leakage row
+needs at tt, 25 C. When the replica PDs win, X falls, PI lifts Z, PU starves, and the four
+leakage pull-downs and the idle drivers' off pull-downs lower VWLB until the replica PGs pull X
+back up. The sense trips where PI's current, rising as X falls, overtakes the NL devices'
+leakage, a few n vT below VDD. Requiring the replica's '1' near VDD, and not only above the
+half-way point, is what the cell needs at cold: there the PG's channel leaks so little that the
+'1' node droops until gate-induced drain leakage holds it (docs/sizing.md), and a replica
+sensed at half way (design C) reads that drooped node as held. Every current in the sense is a
+leakage, so a half-way X costs picoamperes, where design C's inverter drew 66 nA.
+
 X, Z and VWLB are all high-impedance nodes, so the loop's gain is the product of three
 leakage-loaded stages, and VWLB's 2 pF with the rail is the slow pole.
 
-## Offsets against the need
+### Hand analysis
 
-The need at each point is `benches/wlbias_need.txt`: the least offset, in 10 mV steps, for
-150 mV of hold on the schematic cell. Design C as drawn, at gmin = abstol = 1e-20, against it,
-from the study's run (docs/wlbias_runs.md gives every point and both second solutions):
+With X at half the supply, both replicas are past a few vT of drain voltage, and the loop
+settles where 8 I_PG(VDD - VWLB) = 8 I_PD(VB). `wlbias.hand_offset` solves that on the device
+fits (snetile/model/data/device_fits.json): 81 mV at sf, 1.62 V, 25 C and 147 mV at sf, 1.62 V,
+-40 C. The hand sum of the off-currents in the clamp, `wlbias.hand_standby`, is 6.0 pA at tt,
+1.8 V, 25 C: replica PDs 1.8 pA, divider 3.1 pA, drivers 1.1 pA. tests/test_wlbias.py holds the
+simulated offset at sf, 1.62 V, 25 C and the simulated standby current at tt, 1.8 V, 25 C each
+within a factor of 2 of these.
 
-| point | needed (mV) | design C (mV) |
-|---|---|---|
-| sf 1.62 V at 0, 25, 50, 125 C | 140, 120, 100, 40 | 144, 120, 97, 28 |
-| sf 1.8 V at 0, 25, 50, 125 C | 140, 120, 100, 20 | 158, 135, 112, 45 |
-| ss 1.62 V at 0, 25 C | 40, 20 | 33, 9 |
-| ss 1.8 V at 0, 25 C | 20, 0 | 48, 25 |
-| tt 1.62 V -40 C | 20 | 24 |
-| tt 1.8 V 25 C | 0 | 0 |
+## Figures
 
-The table's need is coarse and was found on the schematic cell, so the test that counts is bench
-hold on the extracted blocks at the generated level. With WLB at VDD less design C's offset,
-bench hold gives (each row one `signoff sim signoff/sram5ta.toml hold --corner P --at vdd=V
---at temp=T --at wlb_standby=LEVEL --samples 0 -j 1` on the blocks of commit 1dc3f82, the cell
-and the 16-row column):
+From `make wlbias` on commit 11a395a (docs/wlbias_runs.md gives every point and both second
+solutions). At tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle
+drivers, against the hand sum of 6.0 pA. With the sizing study's schematic cell (3.06 pA at no
+offset, 12.73 pA for the 6T peer, docs/sizing.md) the array's ratio is 4.14 against 3. The
+ratio is not yet measured on the extracted block, because the leakage bench is not built.
 
-| point | WLB (V) | hold (mV) | with WLB at VDD (mV, docs/hold_pvt.md) |
-|---|---|---|---|
-| sf 1.62 V 0 C | 1.4760 | 151.74 | 59.1 |
-| sf 1.62 V 25 C | 1.4999 | 151.68 | |
-| sf 1.62 V 50 C | 1.5234 | 151.68 | |
-| sf 1.62 V 125 C | 1.5916 | 151.44 | |
-| sf 1.8 V 0 C | 1.6414 | 169.42 | |
-| sf 1.8 V 25 C | 1.6649 | 169.41 | |
-| sf 1.8 V 50 C | 1.6882 | 169.23 | |
-| sf 1.8 V 125 C | 1.7555 | 168.78 | |
-| ss 1.62 V 0 C | 1.5872 | 153.69 | |
-| ss 1.62 V 25 C | 1.6110 | 154.10 | |
-| tt 1.62 V -40 C | 1.5961 | 152.43 | |
+Offsets at the points that need one, as drawn, against the table's need:
 
-Every one of these points holds 150 mV, including those where design C gives less than the
-table's need (sf 1.62 V 125 C, ss 1.62 V 0 and 25 C). The levels were set from the exploration
-runs of the same netlist without its drivers, which agree with the study's offsets within 1 mV.
+| point | needed (mV) | design D (mV) | bench hold at D's level (mV) | with WLB at VDD (mV) |
+|---|---|---|---|---|
+| sf 1.62 V 0 C | 140 | 150.2 | 156.40 | 59.1 |
+| sf 1.62 V 25 C | 120 | 126.7 | 156.58 | |
+| sf 1.62 V 50 C | 100 | 103.4 | 156.64 | |
+| sf 1.62 V 125 C | 40 | 33.6 | 155.02 | |
+| sf 1.8 V 0 C | 140 | 165.8 | 174.82 | |
+| sf 1.8 V 25 C | 120 | 142.8 | 175.05 | |
+| sf 1.8 V 50 C | 100 | 119.7 | 174.94 | |
+| sf 1.8 V 125 C | 20 | 51.0 | 173.21 | |
+| ss 1.62 V 0 C | 40 | 30.9 | 152.13 | |
+| ss 1.62 V 25 C | 20 | 7.7 | 153.00 | |
+| ss 1.8 V 0 C | 20 | 45.7 | 168.93 | |
+| ss 1.8 V 25 C | 0 | 22.7 | 169.74 | |
+| every -40 C point | 0 to 180 | not solved | | |
 
-## What is not met
+Bench hold runs on the extracted sram5ta_1x1 and sram5ta_16x1 of the same commit with
+`--at wlb_standby=LEVEL`. Every sf and ss point of 0 to 125 C now holds at least 152.1 mV, so the
+nine points of the project's mid-temperature row that missed 150 mV with WLB at VDD
+(docs/hold_pvt.md) meet it at design D's levels, and so do the 125 C points of hold_snm. The
+table's need is coarse (10 mV steps on the schematic cell), which is why D meets 150 mV at
+ss 1.62 V 0 and 25 C and sf 1.62 V 125 C with less than it.
 
-Design C fails on two counts, so hold_snm and the project's generator rows stay open.
+Over 40 mismatch samples at tt, 1.8 V, 25 C (as drawn, seed 1) the offset is 5.1 mV at the mean
+with a sigma of 8.4 mV, so mean + 3 sigma is 30.1 mV. The cell's standby current rises by 1.67
+times per 20 mV of offset (the sizing study's figure), so the array's ratio there is 1.92, under
+3: design D misses the project's wlbias_leakage_3sigma row. With 20 divider units (VB = VDD / 20)
+the spread was 0.8 and 2.4 mV (ratio 3.39 at mean + 3 sigma), but hold then missed 150 mV by 1 to
+6 mV at ss 1.62 V 0 C and along sf 1.62 V (see below). The spread at sf, 1.62 V, -40 C, which
+wlbias_hold_3sigma needs, is not solved, for the reason that follows.
 
-- Cold. At -40 C the study's three solutions (as drawn, gmin and abstol divided by 100, every
-  device multiplied by 1000) disagree or give no offset at sf and ss, where 80 to 180 mV are
-  needed, so those points are unresolved. In the exploration runs, VB there read 180 to 220 mV
-  against its share of 141 or 157 mV and X sat near 0.8 V with Z low. The cause is not settled.
-  The stack carries femtoamperes at -40 C, and the currents into VB from the replica PDs' gates
-  (tunnelling from their drains near X) may then move it.
-- Standby current. At tt, 1.8 V, 25 C design C draws 66.5 nA as drawn (a single operating point,
-  `cells/wlbias.spice` with the kit's tt section and the generator alone), nearly all of it
-  through the inverter's pfet: X sits at 0.96 V, half way, so both inverter devices conduct.
-  The budget on VWLB is about 40 pA (12.73 / (3.06 + 256 / 256) = 3.14 with 256 pA), so the
-  array's ratio falls to about 0.05. The next design starves the inverter and PU (series
-  leakage limiters) so that a half-way X costs picoamperes.
+## The cold points
+
+At -40 C the replica and the divider carry femtoamperes. An operating point found from nodesets
+alone failed there: ngspice's gmin and source stepping gave up, and its fallback, a transient
+operating point, stopped far from the solution (the divider's lowest node at 0.20 V against its
+0.090 V share, and the replica PDs' current a hundred times the replica PGs' at the same node).
+So every point deck solves 25 C first and walks in temperature, 1 C a step down and 5 C a step
+up, each point starting from the last (`itl2=5000`). The study solves each deck three ways, as
+drawn at gmin = abstol = 1e-20, as drawn at 1e-22, and with every transistor multiplied by 1000
+(m=1000, which leaves the voltages and scales every current, and which the kit's mismatch would
+divide by the square root of the multiplier, so it serves the nominal only). A point is
+resolved where the three agree within 2 mV.
+
+The walks below 0 C did not finish within ngspice's 15 minutes in the study, so `make wlbias`
+walks to 0 C only and prints every -40 C point as not solved. Exploration runs of the same
+netlist, outside the study, walked it to -40 C one degree a step in the multiplied copy and
+found the answer to depend on the solver's settings: at sf, 1.62 V, -40 C it gave 182.6 mV with
+extra gmin and source steps (`itl1=5000 gminsteps=1000 srcsteps=1000 noopiter`, and 182.7 and
+182.0 mV as drawn at both gmins) and -0.3 mV without them. At ss, 1.62 V, -40 C the extra
+steps gave 940 to 951 mV, a rail pulled far below any need, and the plain walk -0.9 mV, where
+80 mV is needed. So at -40 C design D either has
+more than one operating point or the solver cannot hold one, and which state the circuit takes
+from power up needs a transient that has not been run. docs/probes/wlbias-cold reruns the walks
+at sf and ss, 1.62 V.
 
 ## Designs tried
 
-| design | offset at tt 1.8 V 25 C | tracks sf | tracks ss | -40 C | standby at tt 1.8 V 25 C |
-|---|---|---|---|---|---|
-| A: 1 replica PG against 20 replica PDs at VSS, diode clamp (the review's probe) | 11.7 mV | too much at 125 C (114 against 40) | 44 at 0 C, 39 at 25 C | unresolved | see docs/wlbias_runs.md |
-| B: 8 replica PGs against 32 replica PDs of 1/0.15 at VSS, switched clamp | 0 | 128, 104, 80, 21 at 1.62 V, 0 to 125 C (short) | 0 (short) | unresolved | see docs/wlbias_runs.md |
-| C: replica PDs at VB = 2 VDD / 23, switched clamp | 0 | yes, hold 151.4 to 169.4 mV | yes, hold 153.7 and 154.1 mV | unresolved | 66.5 nA |
+Every design is in `cells/wlbias.spice`. Designs A, B, C and E, and D with a 20-unit divider,
+were solved point by point from nodesets in the run of `make wlbias` on commit d6d6e81
+(docs/wlbias_runs.md at commit e09c7bf), before the temperature walk: their cold points are
+unresolved or wrong there, so their figures below are for 0 C and up.
+
+| design | offset at tt 1.8 V 25 C | standby at tt 1.8 V 25 C | 40 samples at tt 1.8 V 25 C: mean, sigma | warm points |
+|---|---|---|---|---|
+| A: one replica PG against 20 replica PDs at VSS, diode clamp (the review's probe) | 11.7 mV | 8.0 pA | 14.6, 6.9 mV | meets every warm need; 114 mV at sf 1.62 V 125 C against 40 |
+| B: 8 replica PGs against 32 replica PDs of 1/0.15 at VSS, switched clamp | 0 | 1454 pA | 0, 0 | short at every sf point (128, 104, 80, 21 mV at 1.62 V) and at ss |
+| C: replica PDs at VB = 2 VDD / 23, inverter sense, switched clamp | 0 | 66480 pA | 1.0, 3.0 mV | bench hold 151.4 to 169.4 mV at its levels (below) |
+| D, 20 units: replica PDs at VB = VDD / 20, leakage-loaded sense | 0 | 3.5 pA | 0.8, 2.4 mV | bench hold 144.5 mV at ss 1.62 V 0 C and 147.6 to 149.0 mV at sf 1.62 V |
+| E: as D with a matched-pfet comparator against VDD less 2 VDD / 20 | 0 | 15.9 pA | 1.6, 4.1 mV | short at ss 1.62 V 0 and 25 C and sf 1.62 V 125 C |
 
 A follows the review's six-device form. Its diode clamp leaves 11.7 mV at tt, 1.8 V, 25 C, and
-its offset rises with temperature at sf. B replaces the diode by a switch that clamps VWLB at
-VDD exactly, and takes the replica's extra pull-down from the shorter PD's lower threshold; it
-tracks part of sf and none of ss, because the short device's advantage shrinks at ss. C
-puts a voltage on the replica PDs' gates and tracks both sections within the table's steps.
-Mismatch: docs/wlbias_runs.md gives the 40-sample spread of each design at tt, 1.8 V, 25 C and
-sf, 1.62 V, -40 C, as drawn; the sf points are unresolved at nominal, so their spread is not a
-figure of the design.
+its offset rises with temperature at sf, because a width ratio N sets n vT ln N. B replaces the
+diode by a switch that clamps VWLB at VDD, and takes the replica's extra pull-down from the
+shorter PD's lower threshold; it tracks part of sf and none of ss, because the short device's
+advantage shrinks at ss, and its 32 short PDs leak 1.45 nA. C puts a voltage on the replica PDs'
+gates and tracks both sections, but its sense is a plain inverter whose input sits half way in
+the clamp. D keeps C's replica and senses X near VDD with leakage-only devices. E compares X
+with a divider tap through matched pfets, so that the sense level does not depend on the ratio
+of pfet to nfet leakage, and costs 16 pA.
+
+Bench hold at design C's levels, from the exploration runs of the same netlist without its
+drivers, which agree with the study's offsets within 1 mV (each row one `signoff sim
+signoff/sram5ta.toml hold --corner P --at vdd=V --at temp=T --at wlb_standby=LEVEL --samples 0
+-j 1` on the blocks of commit 1dc3f82, the cell and the 16-row column):
+
+| point | WLB (V) | hold (mV) |
+|---|---|---|
+| sf 1.62 V 0 C | 1.4760 | 151.74 |
+| sf 1.62 V 25 C | 1.4999 | 151.68 |
+| sf 1.62 V 50 C | 1.5234 | 151.68 |
+| sf 1.62 V 125 C | 1.5916 | 151.44 |
+| sf 1.8 V 0 C | 1.6414 | 169.42 |
+| sf 1.8 V 25 C | 1.6649 | 169.41 |
+| sf 1.8 V 50 C | 1.6882 | 169.23 |
+| sf 1.8 V 125 C | 1.7555 | 168.78 |
+| ss 1.62 V 0 C | 1.5872 | 153.69 |
+| ss 1.62 V 25 C | 1.6110 | 154.10 |
+| tt 1.62 V -40 C | 1.5961 | 152.43 |
+
+With WLB at VDD the same bench gives 59.1 mV at sf, 1.62 V, 0 C (docs/hold_pvt.md). These runs
+show that the replica with a voltage on its PDs' gates tracks what the extracted cell needs: C
+meets 150 mV even where it gives less than the offset table's need (sf 1.62 V 125 C, ss 1.62 V
+0 and 25 C), since the table was found on the schematic in 10 mV steps. D with a 20-unit divider
+gave 5 to 12 mV less than C at those points and missed by 1 to 6 mV, which is why D now divides
+by 18.
+
+## What stays open
+
+- hold_snm at its -40 C points, and wlbias_hold_3sigma: design D's cold operating point is not
+  solved (above).
+- wlbias_leakage_3sigma: the array's ratio at the offset's mean + 3 sigma is 1.92 against 3.
+- leakage_ratio_array: 4.14 with the schematic cell's current; the extracted cell's current at
+  the generated level needs the leakage bench.
+- The active-mode buffer, the mode pin and the mode bench (power up, the change to standby, 16
+  writes), the generator's layout, and the benches of the specification's rows in signoff.
 
 ## Runs and time
 
-`make wlbias` runs 15 point decks (5 sections, 3 solver settings, all three designs with their
-16 idle drivers in each deck) and 6 mismatch decks of 40 copies, in about 5 minutes on 4 cores,
-and then bench hold at design C's levels at every resolved point with an offset, about 40 to
-150 s a point. None of this runs in CI. The idle drivers are inverters with a 1.68/0.15 pull-up
-whose source is VWLB and a 0.84/0.15 pull-down that is off; the datasheet will give that size as
-the limit for the drivers outside the macro.
+`make wlbias` runs 15 point decks of design D (5 sections, 3 solver settings, each walked from
+25 C down to 0 C and up to 125 C at both supplies, with the 16 idle drivers), one mismatch deck
+of 40 copies at tt, 1.8 V, 25 C, and bench hold at D's level at every resolved point with an
+offset over 0.5 mV (12 points). On commit 11a395a it took about 5 minutes on 6 cores. `python
+scripts/wlbias_study.py --designs wlbias_a,wlbias_b,wlbias_c,wlbias,wlbias_e` solves every design.
+None of this runs in CI. The idle drivers are inverters with a 1.68/0.15 pull-up whose source is
+VWLB and a 0.84/0.15 pull-down that is off; the datasheet will give that size as the limit for
+the drivers outside the macro.
