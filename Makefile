@@ -93,17 +93,17 @@ mc1000: blocks
 	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --commit "$(COMMIT)" --out docs/mc.md
 	$(call written,docs/mc.md)
 
+# the standby WLB bias generators at every hold point, and bench hold at design D's levels,
+# into docs/wlbias_runs.md (about 5 minutes on 6 cores)
+wlbias: blocks
+	$(stamp)
+	$(PY) scripts/wlbias_study.py --hold --jobs $(JOBS)
+	$(call written,docs/wlbias_runs.md)
+
 # series resistance of the live cell's current paths into docs/path_resistance.md, from the
 # extracted netlists of the hold and N-curve runs at tt, 1.8 V, 25 C (about a minute); the
 # N-curve runs, extracted and schematic, are for docs/probes/sinm-gap/probe.py
 PATHS_SIM := signoff sim signoff/sram5ta.toml hold ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2
-# the standby WLB bias generators at every hold point, and bench hold at design D's levels,
-# into docs/wlbias_runs.md (about 25 min on 2 cores)
-wlbias: blocks
-	$(stamp)
-	$(PY) scripts/wlbias_study.py --hold
-	$(call written,docs/wlbias_runs.md)
-
 paths: blocks
 	$(stamp)
 	$(PATHS_SIM) --out $(BUILD)/sim-paths

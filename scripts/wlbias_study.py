@@ -62,9 +62,9 @@ def points_run(work, process, setting, design, reuse=False):
 
 
 def mismatch_run(work, point, design, reuse=False):
-    deck = wlbias.mismatch_deck(point, design, wlbias.MIN_SAMPLES, 1e-20, 1e-20)
+    deck = wlbias.mismatch_deck(point, design, wlbias.MIN_SAMPLES, 1e-20, 1e-20, SEED)
     folder = os.path.join(work, f"mc_{design}_{wlbias.tag_of(point)}")
-    solve(deck, folder, reuse, init=f"set rndseed={SEED}\n")
+    solve(deck, folder, reuse)
     return (design, point), wlbias.read_samples(folder, point, wlbias.MIN_SAMPLES)
 
 

@@ -195,11 +195,11 @@ def tag_of(point):
     return f"{p}_{int(round(v * 100))}_{'m' if t < 0 else ''}{abs(t)}"
 
 
-def mismatch_deck(point, name, samples, gmin, abstol):
+def mismatch_deck(point, name, samples, gmin, abstol, seed=1):
     """`samples` copies of one design, each its own draw, walked in temperature from 25 C to the point."""
     p, v, t = point
     text = subckt(name)
-    lines = [f"wlbias mismatch {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1",
+    lines = [f"wlbias mismatch {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1", f".option seed={seed}",
              f".options gmin={gmin} abstol={abstol} klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text]
     inner, k = stack_nodes(text)
     nodeset = []

@@ -130,3 +130,37 @@ def test_standby_against_the_device_fits(solved):
     assert abs(offset) < 0.5
     assert 2e-12 < hand < 20e-12
     assert hand / 2 < simulated < hand * 2
+
+
+def write_tables(folder, temps_cold, temps_hot, rail=1.5, current=-2e-12):
+    folder.mkdir()
+    for half, temps in (("cold", temps_cold), ("hot", temps_hot)):
+        rows = [f"{t} {rail} {current}" for t in temps]
+        (folder / f"{half}_162.txt").write_text("\n".join(rows) + "\n")
+    return str(folder)
+
+
+def test_point_tables_read_back(tmp_path):
+    cold = [25 - k for k in range(66)]
+    hot = list(range(25, 130, 5))
+    folder = write_tables(tmp_path / "ok", cold, hot)
+    found = wlbias.read_points(folder, "sf", ["wlbias"], supplies=(1.62,))
+    assert len(found) == 5
+    assert found[("wlbias", ("sf", 1.62, -40))] == pytest.approx((120.0, 2e-12))
+
+
+def test_point_tables_missing_temperature_or_file_fail(tmp_path):
+    folder = write_tables(tmp_path / "short", [25 - k for k in range(30)], list(range(25, 130, 5)))
+    with pytest.raises(wlbias.WlbiasError, match="no solution of wlbias at sf 1.62 V -40 C"):
+        wlbias.read_points(folder, "sf", ["wlbias"], supplies=(1.62,))
+    with pytest.raises(spice.SpiceError, match="no data file"):
+        wlbias.read_points(str(tmp_path / "none"), "sf", ["wlbias"], supplies=(1.62,))
+
+
+def test_samples_must_reach_their_temperature(tmp_path):
+    row = " ".join(["1.5"] * 40)
+    (tmp_path / "samples.txt").write_text(f"25 {row}\n24 {row}\n")
+    with pytest.raises(wlbias.WlbiasError, match="stopped at 24"):
+        wlbias.read_samples(str(tmp_path), ("sf", 1.62, -40), 40)
+    (tmp_path / "samples.txt").write_text(f"25 {row}\n")
+    assert wlbias.read_samples(str(tmp_path), ("tt", 1.8, 25), 40) == pytest.approx([300.0] * 40)

@@ -37,7 +37,7 @@ The findings that the design review added when it read the next work items
 | R18 the leakage row with the generator counted only the generator | leakage_ratio_array counts everything on VWLB and the mode pin in standby, with 16 idle drivers loading VWLB (step 6b, the standby WLB bias generator); the schematic study (docs/wlbias.md, `make wlbias`) loads each design with 16 idle drivers (1.68/0.15 pull-up from VWLB, 0.84/0.15 pull-down off) and measures its supply current with them: design D draws 4.66 pA at tt, 1.8 V, 25 C; the buffer and the mode pin are not designed yet, and rows leakage_ratio_array and plan:block:wlbias stay on signoff/pending | open |
 | R19 the generator's cold nodes are limited by abstol, not gmin | gmin and abstol both divided by 100 on the generator as drawn, a multiplied copy as the second simulation (step 6b); scripts/wlbias_study.py solves every point of 0 C and up three ways and calls it resolved only where they agree within 2 mV; at -40 C the operating point found from nodesets is a transient fallback far from the solution, and temperature walks to -40 C land on different solutions with different solver steps (docs/wlbias.md, The cold points), so the -40 C points are not solved; for bench hold the tolerance probe (docs/probes/hold-tolerance/report.md, commit 55107d0) reran seven cold points at abstol 1e-18 and 1e-16 (docs/benches.md, Cold points) | open for the generator |
 | R20 the mode bench drove WLB from ideal sources | every WLB of the mode bench driven by a transistor driver from the buffered rail, with the row's extracted load (step 6b) | open |
-| R21 one generator biases all 256 cells, so its offset is one draw an array | each design judged at nominal and at the ends of its 40-sample spread, the project's rows wlbias_hold_3sigma and wlbias_leakage_3sigma, and the 1000-sample hold run drawing the generator with the cell (step 6b); the study draws 40 copies of the generator at tt, 1.8 V, 25 C (design D: 5.1 mV mean, 8.4 mV sigma, so a ratio of 1.92 at mean + 3 sigma), and the spread at sf, 1.62 V, -40 C is not solved | open |
+| R21 one generator biases all 256 cells, so its offset is one draw an array | each design judged at nominal and at the ends of its 40-sample spread, the project's rows wlbias_hold_3sigma and wlbias_leakage_3sigma, and the 1000-sample hold run drawing the generator with the cell (step 6b); the study draws 40 copies of the generator at tt, 1.8 V, 25 C (design D: 4.5 mV mean, 7.3 mV sigma, so a ratio of 2.10 at mean + 3 sigma), and the spread at sf, 1.62 V, -40 C is not solved | open |
 
 ## Second review
 

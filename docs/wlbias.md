@@ -63,8 +63,8 @@ within a factor of 2 of these.
 
 ## Figures
 
-From `make wlbias` on commit 11a395a (docs/wlbias_runs.md gives every point and both second
-solutions). At tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle
+From `make wlbias` on commit 92cbe04 (docs/wlbias_runs.md gives every point and both second
+solutions), with the mismatch deck's seed set by `.option seed` as the next commit does. At tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle
 drivers, against the hand sum of 6.0 pA. With the sizing study's schematic cell (3.06 pA at no
 offset, 12.73 pA for the 6T peer, docs/sizing.md) the array's ratio is 4.14 against 3. The
 ratio is not yet measured on the extracted block, because the leakage bench is not built.
@@ -94,11 +94,13 @@ nine points of the project's mid-temperature row that missed 150 mV with WLB at 
 table's need is coarse (10 mV steps on the schematic cell), which is why D meets 150 mV at
 ss 1.62 V 0 and 25 C and sf 1.62 V 125 C with less than it.
 
-Over 40 mismatch samples at tt, 1.8 V, 25 C (as drawn, seed 1) the offset is 5.1 mV at the mean
-with a sigma of 8.4 mV, so mean + 3 sigma is 30.1 mV. The cell's standby current rises by 1.67
-times per 20 mV of offset (the sizing study's figure), so the array's ratio there is 1.92, under
-3: design D misses the project's wlbias_leakage_3sigma row. With 20 divider units (VB = VDD / 20)
-the spread was 0.8 and 2.4 mV (ratio 3.39 at mean + 3 sigma), but hold then missed 150 mV by 1 to
+Over 40 mismatch samples at tt, 1.8 V, 25 C (as drawn, seed 1) the offset is 4.5 mV at the mean
+with a sigma of 7.3 mV, so mean + 3 sigma is 26.5 mV. The cell's standby current rises by 1.67
+times per 20 mV of offset (the sizing study's figure), so the array's ratio there is 2.10, under
+3: design D misses the project's wlbias_leakage_3sigma row. The seed is an `.option seed` line in
+the deck; with `set rndseed` in .spiceinit instead, two runs of the same deck drew differently
+(up to 24.6 mV apart in one copy), so the study's first spreads were not repeatable. With 20 divider units (VB = VDD / 20)
+the spread was 0.8 and 2.4 mV (ratio 3.39 at mean + 3 sigma, in a draw that could not be repeated), but hold then missed 150 mV by 1 to
 6 mV at ss 1.62 V 0 C and along sf 1.62 V (see below). The spread at sf, 1.62 V, -40 C, which
 wlbias_hold_3sigma needs, is not solved, for the reason that follows.
 
@@ -116,23 +118,22 @@ divide by the square root of the multiplier, so it serves the nominal only). A p
 resolved where the three agree within 2 mV.
 
 The walks below 0 C did not finish within ngspice's 15 minutes in the study, so `make wlbias`
-walks to 0 C only and prints every -40 C point as not solved. Exploration runs of the same
-netlist, outside the study, walked it to -40 C one degree a step in the multiplied copy and
-found the answer to depend on the solver's settings: at sf, 1.62 V, -40 C it gave 182.6 mV with
-extra gmin and source steps (`itl1=5000 gminsteps=1000 srcsteps=1000 noopiter`, and 182.7 and
-182.0 mV as drawn at both gmins) and -0.3 mV without them. At ss, 1.62 V, -40 C the extra
-steps gave 940 to 951 mV, a rail pulled far below any need, and the plain walk -0.9 mV, where
-80 mV is needed. So at -40 C design D either has
-more than one operating point or the solver cannot hold one, and which state the circuit takes
-from power up needs a transient that has not been run. docs/probes/wlbias-cold reruns the walks
-at sf and ss, 1.62 V.
+walks to 0 C only and prints every -40 C point as not solved. docs/probes/wlbias-cold walks the
+same netlist to -40 C at sf, 1.62 V, where 180 mV is needed, one degree a step, as drawn and
+multiplied, with and without the extra steps `itl1=5000 gminsteps=1000 srcsteps=1000 noopiter`.
+The four walks agree within 0.1 mV down to 0 C and end at 28.8, -1.1, 222.5 and -1.0 mV. Earlier
+exploration runs of the same netlist, outside the repository, ended at 182.0 to 182.7 mV there
+with the extra steps in all three forms, and at ss, 1.62 V, -40 C at 940 to 951 mV with them
+and -0.9 mV without. So at -40 C design D either has more than one operating point or the
+solver does not hold one, and which state the circuit takes from power up needs a transient
+that has not been run.
 
 ## Designs tried
 
 Every design is in `cells/wlbias.spice`. Designs A, B, C and E, and D with a 20-unit divider,
 were solved point by point from nodesets in the run of `make wlbias` on commit d6d6e81
 (docs/wlbias_runs.md at commit e09c7bf), before the temperature walk: their cold points are
-unresolved or wrong there, so their figures below are for 0 C and up.
+unresolved or wrong there, so their figures below are for 0 C and up. Their 40-sample spreads were drawn with the seed in .spiceinit, which two runs of the same deck did not repeat, so each is one draw that cannot be rerun.
 
 | design | offset at tt 1.8 V 25 C | standby at tt 1.8 V 25 C | 40 samples at tt 1.8 V 25 C: mean, sigma | warm points |
 |---|---|---|---|---|
@@ -182,7 +183,7 @@ by 18.
 
 - hold_snm at its -40 C points, and wlbias_hold_3sigma: design D's cold operating point is not
   solved (above).
-- wlbias_leakage_3sigma: the array's ratio at the offset's mean + 3 sigma is 1.92 against 3.
+- wlbias_leakage_3sigma: the array's ratio at the offset's mean + 3 sigma is 2.10 against 3.
 - leakage_ratio_array: 4.14 with the schematic cell's current; the extracted cell's current at
   the generated level needs the leakage bench.
 - The active-mode buffer, the mode pin and the mode bench (power up, the change to standby, 16
@@ -193,7 +194,7 @@ by 18.
 `make wlbias` runs 15 point decks of design D (5 sections, 3 solver settings, each walked from
 25 C down to 0 C and up to 125 C at both supplies, with the 16 idle drivers), one mismatch deck
 of 40 copies at tt, 1.8 V, 25 C, and bench hold at D's level at every resolved point with an
-offset over 0.5 mV (12 points). On commit 11a395a it took about 5 minutes on 6 cores. `python
+offset over 0.5 mV (12 points). On commit 92cbe04 it took about 5 to 10 minutes on 6 cores (`--jobs 6`; make passes JOBS, 2 by default). `python
 scripts/wlbias_study.py --designs wlbias_a,wlbias_b,wlbias_c,wlbias,wlbias_e` solves every design.
 None of this runs in CI. The idle drivers are inverters with a 1.68/0.15 pull-up whose source is
 VWLB and a 0.84/0.15 pull-down that is off; the datasheet will give that size as the limit for
