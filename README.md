@@ -184,6 +184,8 @@ docs/polarity.md     the write polarity and signal table; docs/sizing.md and doc
 docs/probes/         probes behind review answers: latch-up/ (strap run length), second-review/ (hold in a column, repeated writes; report.md),
                      sizes/ (the leaves at the sizing study's candidate sizes; report.md),
                      hold-tolerance/ (the hold figures of the cold points against ngspice's tolerances; report.md),
-                     sinm-gap/ (the N-curve's SINM on the extracted and shorted netlists and the schematic; report.md)
+                     sinm-gap/ (the N-curve's SINM on the extracted and shorted netlists and the schematic; report.md),
+                     wlbias-cold/ (the bias generator walked to -40 C four ways; report.md)
+docs/wlbias.md       the standby WLB bias generator's design and figures; docs/wlbias_runs.md, every point (`make wlbias`)
 docs/performance.md  CI's time by part on two cores; docs/compile_speed.md, the compiler's time (`make speed`)
 ```
