@@ -42,10 +42,10 @@ Z low, PU is on and VWLB sits at VDD within microvolts: that is the clamp that t
 needs at tt, 25 C. When the replica PDs win, X falls, PI lifts Z, PU starves, and the four
 leakage pull-downs and the idle drivers' off pull-downs lower VWLB until the replica PGs pull X
 back up. The sense trips where PI's current, rising as X falls, overtakes the NL devices'
-leakage, a few n vT below VDD. Requiring the replica's '1' near VDD, and not only above the
+leakage, which puts the trip n vT ln(I_NL / I_PI,off) below VDD. Requiring the replica's '1' near VDD, and not only above the
 half-way point, is what the cell needs at cold: there the PG's channel leaks so little that the
 '1' node droops until gate-induced drain leakage holds it (docs/sizing.md), and a replica
-sensed at half way (design C) reads that drooped node as held. Every current in the sense is a
+sensed at half way (design C) would read that drooped node as held. Every current in the sense is a
 leakage, so a half-way X costs picoamperes, where design C's inverter drew 66 nA.
 
 X, Z and VWLB are all high-impedance nodes, so the loop's gain is the product of three
@@ -64,8 +64,8 @@ within a factor of 2 of these.
 ## Figures
 
 From `make wlbias` on commit 92cbe04 (docs/wlbias_runs.md gives every point and both second
-solutions), with the mismatch deck's seed set by `.option seed` as the next commit does. At tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle
-drivers, against the hand sum of 6.0 pA. With the sizing study's schematic cell (3.06 pA at no
+solutions), with the mismatch deck's seed set by `.option seed` as the next commit does. At
+tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle drivers, against the hand sum of 6.0 pA. With the sizing study's schematic cell (3.06 pA at no
 offset, 12.73 pA for the 6T peer, docs/sizing.md) the array's ratio is 4.14 against 3. The
 ratio is not yet measured on the extracted block, because the leakage bench is not built.
 
