@@ -4,6 +4,8 @@ PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 BUILD  := build
+# two workers, a test file each: CI's machine has two cores
+PYTEST := $(PY) -m pytest -q -n 2 --dist loadfile
 
 # name:kind:rows:cols of every block that signoff/sram5ta.toml signs off
 BLOCKS := sram5ta_1x1:5ta:1:1 sram5ta_2x2:5ta:2:2 sram5ta_16x1:5ta:16:1 sram5ta_16x16:5ta:16:16 sram5ta_25x2:5ta:25:2
@@ -35,12 +37,12 @@ blocks: $(PY)
 
 # blocks, pytest, the whole sign-off, then the open list
 test: blocks
-	$(PY) -m pytest -q
+	$(PYTEST)
 	signoff run signoff/sram5ta.toml
 	@$(MAKE) --no-print-directory pending
 
 pytest: $(PY)
-	$(PY) -m pytest -q
+	$(PYTEST)
 
 signoff: blocks
 	signoff run signoff/sram5ta.toml
@@ -76,7 +78,7 @@ COMMIT := $(shell git rev-parse --short=12 HEAD 2>/dev/null)$(shell git status -
 
 # hold at every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures into docs/hold_pvt.md
 # (120 runs, each of the cell and the column; about 20 min with JOBS=3)
-HOLD_PVT := signoff sim signoff/sram5ta.toml hold --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 \
+HOLD_PVT := signoff sim signoff/sram5ta.toml holdcol --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 \
 	--at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j $(JOBS) --out $(BUILD)/sim-hold-pvt
 hold-pvt: blocks
 	$(stamp)
@@ -84,7 +86,7 @@ hold-pvt: blocks
 	$(PY) scripts/hold_report.py pvt $(BUILD)/sim-hold-pvt --command "$(HOLD_PVT)" --commit "$(COMMIT)" --out docs/hold_pvt.md
 	$(call written,docs/hold_pvt.md)
 
-# hold over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md (about 80 min with JOBS=5)
+# hold of the one cell over 1000 mismatch samples at tt, 1.8 V, 25 C into docs/mc.md
 MC1000 := signoff sim signoff/sram5ta.toml hold --corner tt --at vdd=1.8 --at temp=25 --samples 1000 \
 	-j $(JOBS) --out $(BUILD)/sim-hold-mc1000
 mc1000: blocks
@@ -93,7 +95,7 @@ mc1000: blocks
 	$(PY) scripts/hold_report.py mc $(BUILD)/sim-hold-mc1000 --command "$(MC1000)" --commit "$(COMMIT)" --out docs/mc.md
 	$(call written,docs/mc.md)
 
-# the standby WLB bias generators at every hold point, and bench hold at design D's levels,
+# the standby WLB bias generators at every hold point, and bench hold at the chosen design's levels,
 # into docs/wlbias_runs.md (about 5 minutes on 6 cores)
 wlbias: blocks
 	$(stamp)
@@ -103,12 +105,12 @@ wlbias: blocks
 # series resistance of the live cell's current paths into docs/path_resistance.md, from the
 # extracted netlists of the hold and N-curve runs at tt, 1.8 V, 25 C (about a minute); the
 # N-curve runs, extracted and schematic, are for docs/probes/sinm-gap/probe.py
-PATHS_SIM := signoff sim signoff/sram5ta.toml hold ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2
+PATHS_SIM := signoff sim signoff/sram5ta.toml holdcol ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2
 paths: blocks
 	$(stamp)
 	$(PATHS_SIM) --out $(BUILD)/sim-paths
 	$(PATHS_SIM) --schematic --out $(BUILD)/sim-paths-sch
-	$(PY) scripts/path_resistance.py $(BUILD)/sim-paths/spec/hold/tt_temp_25.0_vdd_1.8/cells.spice \
+	$(PY) scripts/path_resistance.py $(BUILD)/sim-paths/spec/holdcol/tt_temp_25.0_vdd_1.8/cells.spice \
 	  --cell sram5ta_1x1:0 --cell sram5ta_16x1:0 --cell sram5ta_16x1:15 \
 	  --source "\`$(PATHS_SIM) --out $(BUILD)/sim-paths\` on commit $(COMMIT)" --out docs/path_resistance.md
 	$(call written,docs/path_resistance.md)

@@ -1,4 +1,4 @@
-"""Writes docs/hold_pvt.md or docs/mc.md from the run folders of a signoff sim of bench hold."""
+"""Writes docs/hold_pvt.md (bench holdcol) or docs/mc.md (bench hold) from the run folders of a signoff sim."""
 
 import argparse
 import math
@@ -129,9 +129,12 @@ def mc(found, source):
         "",
         "# Hold margin over mismatch",
         "",
-        f"Bench hold on the extracted one-cell block and 16-row column at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
-        f"mismatch samples, from {source}. Each sample's figure is hold.snm_mv, the least lobe of the "
-        "cell and the column, which each have their own mismatch draw.",
+        (f"Bench holdcol on the extracted one-cell block and 16-row column at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
+         f"mismatch samples, from {source}. Each sample's figure is snm_mv, the least lobe of the "
+         "cell and the column, which each have their own mismatch draw."
+         if all("snm_col_mv" in run["figures"] for run in samples) else
+         f"Bench hold on the extracted one-cell block at {process}, {vdd:g} V, {temp:g} C with {len(samples)} fixed-seed "
+         f"mismatch samples, from {source}. Each sample's figure is hold.snm_mv, the cell's lesser lobe."),
         "",
         "| figure | value |",
         "|---|---|",
@@ -157,7 +160,7 @@ def main(argv=None):
     source = f"`{args.command}` on commit {args.commit}"
     try:
         if args.kind == "pvt":
-            text = pvt(runs(args.folder, failures=True), source)
+            text = pvt(runs(args.folder, "holdcol", failures=True), source)
         else:
             text = mc(runs(args.folder), source)
     except (ReportError, OSError) as error:

@@ -13,13 +13,14 @@ sys.path.insert(0, ROOT)
 
 from snetile import spice, wlbias  # noqa: E402
 
-DESIGNS = ("wlbias_a", "wlbias_b", "wlbias_c", "wlbias", "wlbias_e")
+DESIGNS = ("wlbias_a", "wlbias_b", "wlbias_c", "wlbias_d", "wlbias_e", "wlbias")
 TITLES = {
     "wlbias_a": "A. Replica PD ratio, diode clamp",
     "wlbias_b": "B. Short replica PDs, switched clamp",
     "wlbias_c": "C. Replica PDs biased from a supply divider, inverter, switched clamp",
-    "wlbias": "D. Replica PDs biased from a supply divider, leakage-loaded sense, switched clamp (chosen)",
+    "wlbias_d": "D. Replica PDs biased from a supply divider, leakage-loaded sense, switched clamp",
     "wlbias_e": "E. As D with a matched-pfet comparator against a divider tap",
+    "wlbias": "F. As D with divider units of four 2/0.18 fingers and 32 replica pairs (chosen)",
 }
 # as drawn, the same with gmin and abstol divided by 100, and every device multiplied; all
 # three are walked down to 0 C only, because walks to -40 C ran past ngspice's 15 minutes
@@ -27,7 +28,7 @@ WARM = (0, 125)
 SETTINGS = (("drawn", 1e-20, 1e-20, 1, WARM), ("drawn/100", 1e-22, 1e-22, 1, WARM),
             ("multiplied", 1e-22, 1e-22, wlbias.MULT, WARM))
 RESOLVED_MV = 2.0
-SEED = 1
+SEEDS = range(1, wlbias.MIN_SAMPLES + 1)
 
 # the sizing study's schematic figures at tt, 1.8 V, 25 C (docs/sizing.md)
 I6T_PA = 12.73
@@ -61,23 +62,24 @@ def points_run(work, process, setting, design, reuse=False):
     return {(design, point, name): value for (design, point), value in found.items()}
 
 
-def mismatch_run(work, point, design, reuse=False):
-    deck = wlbias.mismatch_deck(point, design, wlbias.MIN_SAMPLES, 1e-20, 1e-20, SEED)
-    folder = os.path.join(work, f"mc_{design}_{wlbias.tag_of(point)}")
+def sample_run(work, point, design, seed, reuse=False):
+    """One mismatch draw, a deck and a folder of its own."""
+    deck = wlbias.sample_deck(point, design, seed, 1e-20, 1e-20)
+    folder = os.path.join(work, f"mc_{design}_{wlbias.tag_of(point)}", str(seed))
     solve(deck, folder, reuse)
-    return (design, point), wlbias.read_samples(folder, point, wlbias.MIN_SAMPLES)
+    return (design, point, seed), wlbias.read_samples(folder, point)[0]
 
 
 def hold_run(work, point, offset_mv):
-    """Bench hold on the extracted blocks with WLB at VDD less the offset."""
+    """Bench holdcell on the extracted one-cell block with WLB at VDD less the offset."""
     p, v, t = point
     level = round(v - offset_mv / 1000, 4)
     folder = os.path.join(work, f"hold_{wlbias.tag_of(point)}")
-    cmd = ["signoff", "sim", "signoff/sram5ta.toml", "hold", "--corner", p, "--at", f"vdd={v:g}", "--at",
+    cmd = ["signoff", "sim", "signoff/sram5ta.toml", "holdcell", "--corner", p, "--at", f"vdd={v:g}", "--at",
            f"temp={t}", "--at", f"wlb_standby={level}", "--samples", "0", "-j", "1", "--out", folder]
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     # exit 1 is a row under its limit; the figure is still printed
-    m = re.search(r"^hold .*\bsnm_mv=([-+0-9.eE]+)", r.stdout, re.MULTILINE)
+    m = re.search(r"^holdcell .*\bsnm_mv=([-+0-9.eE]+)", r.stdout, re.MULTILINE)
     if r.returncode not in (0, 1) or not m:
         raise SystemExit(f"wlbias_study: hold at {wlbias.label(point)} gave no snm_mv (exit {r.returncode})")
     return point, level, float(m.group(1))
@@ -127,7 +129,8 @@ def render(runs, need, spread, holds, made, designs):
         for point in (wlbias.LEAK_POINT,):
             samples = spread[(design, point)]
             mean, sigma, low, high = wlbias.three_sigma_ends(samples)
-            out.append(f"Over {len(samples)} mismatch samples at {wlbias.label(point)} (as drawn, seed {SEED}) "
+            out.append(f"Over {len(samples)} mismatch samples at {wlbias.label(point)} (as drawn, one deck a "
+                       f"sample, seeds {SEEDS[0]} to {SEEDS[-1]}) "
                        f"the offset is {mean:.1f} mV with sigma {sigma:.1f} mV: {low:.1f} mV at mean - 3 sigma, "
                        f"{high:.1f} mV at mean + 3 sigma.")
             out.append("")
@@ -135,9 +138,10 @@ def render(runs, need, spread, holds, made, designs):
         out.append("")
     if holds:
         out += ["## Hold at the generated level", "",
-                "Bench hold on the extracted sram5ta_1x1 and sram5ta_16x1 with WLB at VDD less design D's "
+                "Bench holdcell on the extracted sram5ta_1x1 (within 0.05 mV of bench hold with the column at every "
+                "sf point, docs/benches.md) with WLB at VDD less the chosen design's "
                 "offset as drawn, at every point where that offset exceeds 0.5 mV and is resolved "
-                "(`signoff sim signoff/sram5ta.toml hold --at wlb_standby=LEVEL`):", "",
+                "(`signoff sim signoff/sram5ta.toml holdcell --at wlb_standby=LEVEL`):", "",
                 "| point | WLB (V) | hold (mV) |", "|---|---|---|"]
         out += [f"| {wlbias.label(p)} | {level:.4f} | {snm:.2f} |" for p, level, snm in holds]
         out.append("")
@@ -148,7 +152,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "wlbias_runs.md"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "wlbias"))
-    ap.add_argument("--hold", action="store_true", help="also run bench hold at design D's levels")
+    ap.add_argument("--hold", action="store_true", help="also run bench holdcell at the chosen design's levels")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--designs", default=",".join(DESIGNS), help="the designs to solve, by .subckt name")
     ap.add_argument("--reuse", action="store_true", help="read the runs already in the work folder that match their decks")
@@ -163,13 +167,14 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
         jobs = [pool.submit(points_run, a.work, p, s, d, a.reuse) for d in designs for p in wlbias.PROCESSES
                 for s in SETTINGS]
-        jobs += [pool.submit(mismatch_run, a.work, wlbias.LEAK_POINT, d, a.reuse) for d in designs]
+        jobs += [pool.submit(sample_run, a.work, wlbias.LEAK_POINT, d, seed, a.reuse) for d in designs for seed in SEEDS]
         for job in jobs:
             result = job.result()
             if isinstance(result, dict):
                 runs.update(result)
             else:
-                spread[result[0]] = result[1]
+                (design, point, _), value = result
+                spread.setdefault((design, point), []).append(value)
     holds = []
     if a.hold:
         todo = [p for p in wlbias.POINTS if "wlbias" in designs and resolved(runs, "wlbias", p)

@@ -195,26 +195,23 @@ def tag_of(point):
     return f"{p}_{int(round(v * 100))}_{'m' if t < 0 else ''}{abs(t)}"
 
 
-def mismatch_deck(point, name, samples, gmin, abstol, seed=1):
-    """`samples` copies of one design, each its own draw, walked in temperature from 25 C to the point."""
+def sample_deck(point, name, seed, gmin, abstol):
+    """One mismatch draw of a design, `.option seed` fixed, walked in temperature from 25 C to the point."""
     p, v, t = point
     text = subckt(name)
-    lines = [f"wlbias mismatch {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1", f".option seed={seed}",
-             f".options gmin={gmin} abstol={abstol} klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text]
+    lines = [f"wlbias sample {seed} {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1", f".option seed={seed}",
+             f".options gmin={gmin} abstol={abstol} klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text,
+             f"X0 VDD VSS rail {name}"]
     inner, k = stack_nodes(text)
-    nodeset = []
-    for i in range(samples):
-        lines.append(f"X{i} VDD VSS rail{i} {name}")
-        nodeset += [f"v(x{i}.s{j})={j * v / k:.6g}" for j in inner]
-    if nodeset:
-        lines.append(".nodeset " + " ".join(nodeset))
+    if inner:
+        lines.append(".nodeset " + " ".join(f"v(x0.s{j})={j * v / k:.6g}" for j in inner))
     step = -COLD_STEP if t < 25 else HOT_STEP
-    lines += [".control", "set wr_singlescale", f"dc temp 25 {t} {step}",
-              "wrdata samples.txt " + " ".join(f"v(rail{i})" for i in range(samples)), ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", f"dc temp 25 {t} {step}", "wrdata samples.txt v(rail)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def read_samples(folder, point, samples):
+def read_samples(folder, point, samples=1):
     """The offsets (mV) of a mismatch deck's copies at the point's temperature."""
     table = spice.read_table(os.path.join(folder, "samples.txt"), 1 + samples)
     row = table[-1]
@@ -223,7 +220,7 @@ def read_samples(folder, point, samples):
     return [1000 * (point[1] - x) for x in row[1:]]
 
 
-# hand analysis of design D
+# hand analysis of designs D and F
 
 def count(text, prefix):
     return len(re.findall(rf"^X{prefix}\d*\s", text, re.MULTILINE))
@@ -253,14 +250,20 @@ def hand_offset(fits, point, text):
 
 
 def hand_standby(fits, point, text):
-    """Standby supply current of design D in its clamp, with the idle drivers: the off-currents summed."""
+    """Standby supply current of design D or F in its clamp, with the idle drivers: the off-currents summed.
+
+    The divider's current is that of its first unit: its fingers, each from the fit of its size.
+    """
     p, vdd, temp = point
     _, units = stack_nodes(text)
     pd = fits.device("nfet", 1000, 180, p, temp)
-    divider = fits.device("pfet", 1000, 180, p, temp)
     driver = fits.device("nfet", 420, 150, p, temp)
     replica = count(text, "PDR") * float(pd.ich(vdd / units, vdd))
-    stack = float(divider.ich(vdd / units, vdd / units))
+    widths = re.findall(r"^XST0_\d*\s.*\bw=([\d.]+) l=0\.18\b", text, re.MULTILINE)
+    if not widths or len(set(widths)) != 1:
+        raise WlbiasError("the divider's first unit XST0_ is not one or more equal fingers of L = 0.18 um")
+    divider = fits.device("pfet", round(float(widths[0]) * 1000), 180, p, temp)
+    stack = len(widths) * float(divider.ich(vdd / units, vdd / units))
     pulldown = count(text, "ND") * float(pd.ich(0.0, vdd))
     drivers = DRIVERS * 2 * float(driver.ich(0.0, vdd))
     return replica + stack + pulldown + drivers

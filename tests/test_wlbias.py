@@ -1,4 +1,5 @@
 import random
+import re
 
 import pytest
 
@@ -81,7 +82,7 @@ def test_multiplied_copy_touches_transistors_only():
     text = wlbias.subckt("wlbias")
     copy = wlbias.multiplied(text, 1000)
     fets = [l for l in text.splitlines() if "fet_01v8" in l]
-    assert len(fets) == 44
+    assert len(fets) == 32 + 32 + 1 + 4 + 1 + 4 + 18 * 4
     assert copy.count(" m=1000") == len(fets)
     assert "C1 VWLB VSS 2p\n" in copy
     with pytest.raises(wlbias.WlbiasError, match="no .subckt nosuch"):
@@ -100,7 +101,7 @@ TT = ("tt", 1.8, 25)
 
 @pytest.fixture(scope="module")
 def solved(tmp_path_factory):
-    # design D at two points as drawn, and at one with every device x1000
+    # the chosen design at two points as drawn, and at one with every device x1000
     folder = tmp_path_factory.mktemp("wlbias")
     out = {}
     for point, mult in ((SF, 1), (SF, 1000), (TT, 1)):
@@ -128,7 +129,7 @@ def test_standby_against_the_device_fits(solved):
     hand = wlbias.hand_standby(devices.Fits.load(), TT, wlbias.subckt("wlbias"))
     offset, simulated = solved[(TT, 1)]
     assert abs(offset) < 0.5
-    assert 2e-12 < hand < 20e-12
+    assert 2e-12 < hand < 60e-12
     assert hand / 2 < simulated < hand * 2
 
 
@@ -164,3 +165,25 @@ def test_samples_must_reach_their_temperature(tmp_path):
         wlbias.read_samples(str(tmp_path), ("sf", 1.62, -40), 40)
     (tmp_path / "samples.txt").write_text(f"25 {row}\n")
     assert wlbias.read_samples(str(tmp_path), ("tt", 1.8, 25), 40) == pytest.approx([300.0] * 40)
+
+
+def test_sample_deck_is_one_draw_with_its_seed():
+    decks = [wlbias.sample_deck(("tt", 1.8, 25), "wlbias", seed, 1e-20, 1e-20) for seed in (3, 4)]
+    for seed, deck in zip((3, 4), decks):
+        assert f".option seed={seed}\n" in deck and ".param MC_MM_SWITCH=1" in deck
+        assert len(re.findall(r"^X0 VDD VSS rail wlbias$", deck, re.MULTILINE)) == 1
+        assert " m=" not in deck
+    assert decks[0].replace("seed=3", "seed=4").replace("sample 3", "sample 4") == decks[1]
+
+
+def test_hand_standby_sums_the_divider_fingers():
+    fits = devices.Fits.load()
+    d, f = (wlbias.hand_standby(fits, TT, wlbias.subckt(name)) for name in ("wlbias_d", "wlbias"))
+    # F: four 2/0.18 fingers a divider unit against one 1/0.18, four times the replica PDs
+    assert 2 < f / d < 3
+    text = wlbias.subckt("wlbias")
+    for broken in (text.replace("XST0_", "XSTX_"), text.replace("XST0_1 VSS VSS S1 S1 sky130_fd_pr__pfet_01v8 w=2 ",
+                                                                 "XST0_1 VSS VSS S1 S1 sky130_fd_pr__pfet_01v8 w=1 ")):
+        assert broken != text
+        with pytest.raises(wlbias.WlbiasError):
+            wlbias.hand_standby(fits, TT, broken)

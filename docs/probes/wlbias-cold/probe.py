@@ -13,6 +13,7 @@ from snetile import spice, wlbias  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 STEPS = "itl1=5000 gminsteps=1000 srcsteps=1000 noopiter"
+DESIGN = "wlbias_d"
 POINTS = [("sf", 1.62)]
 CASES = [("drawn, gmin 1e-20", 1, 1e-20, ""), ("x1000, gmin 1e-22", wlbias.MULT, 1e-22, ""),
          ("drawn, gmin 1e-20, more steps", 1, 1e-20, STEPS), ("x1000, gmin 1e-22, more steps", wlbias.MULT, 1e-22, STEPS)]
@@ -20,7 +21,7 @@ CASES = [("drawn, gmin 1e-20", 1, 1e-20, ""), ("x1000, gmin 1e-22", wlbias.MULT,
 
 def walk(work, process, vdd, case):
     name, mult, gmin, steps = case
-    deck = wlbias.point_deck(process, ["wlbias"], gmin, gmin, mult, supplies=(vdd,), span=(-40, 25))
+    deck = wlbias.point_deck(process, [DESIGN], gmin, gmin, mult, supplies=(vdd,), span=(-40, 25))
     deck = deck.replace("klu itl2=5000", f"klu itl2=5000 {steps}".rstrip())
     folder = os.path.join(work, f"{process}_{int(vdd * 100)}_{case[0].replace(' ', '').replace(',', '_')}")
     try:
@@ -28,8 +29,8 @@ def walk(work, process, vdd, case):
         done = os.path.isfile(os.path.join(folder, "run.log")) and os.path.isfile(cir) and open(cir).read() == deck
         if not done:
             spice.run(deck, folder, timeout=1800)
-        found = wlbias.read_points(folder, process, ["wlbias"], mult, supplies=(vdd,), span=(-40, 25))
-        return (process, vdd, name), f"{found[('wlbias', (process, vdd, -40))][0]:.1f}"
+        found = wlbias.read_points(folder, process, [DESIGN], mult, supplies=(vdd,), span=(-40, 25))
+        return (process, vdd, name), f"{found[(DESIGN, (process, vdd, -40))][0]:.1f}"
     except (spice.SpiceError, wlbias.WlbiasError) as e:
         return (process, vdd, name), f"no solution ({str(e).split(':')[-1].strip()[:60]})"
 

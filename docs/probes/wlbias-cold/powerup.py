@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Designs D and F powered up from 0 V at sf, 1.62 V, -40 C and followed in time: writes powerup.md."""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+sys.path.insert(0, ROOT)
+
+from snetile import spice, wlbias  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+POINT = ("sf", 1.62, -40)
+DESIGNS = ("wlbias_d", "wlbias")
+RAMP_S = 1e-6
+TSTOP_S = 1e4
+# settled: the offset moves by less than this over the last tenth of the run
+SETTLED_MV = 1.0
+VECTORS = ("v(rail)", "v(x0.x)", "v(x0.z)", "v(x0.s1)")
+
+
+def deck(name):
+    p, v, t = POINT
+    return "\n".join([
+        f"wlbias power-up {name} {wlbias.label(POINT)}", spice.lib_line(p), f".temp {t}",
+        ".options gmin=1e-20 abstol=1e-18 reltol=1e-4 klu method=gear maxord=2 itl4=200",
+        # VSS is the ground node itself: a source there stopped the runs on its branch current
+        f"Vdd VDD 0 pwl(0 0 {RAMP_S:g} {v})", wlbias.subckt(name), f"X0 VDD 0 rail {name}",
+        wlbias.drivers("rail").replace(" VSS", " 0"),
+        ".control", "set wr_singlescale", f"tran 1u {TSTOP_S:g} 0 {TSTOP_S / 200:g}",
+        "wrdata powerup.txt " + " ".join(VECTORS), ".endc", ".end", ""])
+
+
+def run(work, name):
+    folder = os.path.join(work, name)
+    aborted = ""
+    try:
+        spice.run(deck(name), folder, timeout=3000)
+    except spice.SpiceError as e:
+        # a run that stops early is read up to where it stopped, and says so
+        aborted = str(e)
+    log = open(os.path.join(folder, "run.log")).read() if os.path.isfile(os.path.join(folder, "run.log")) else ""
+    stop = next((line.strip() for line in log.splitlines() if "Timestep too small" in line), "")
+    rows = spice.read_table(os.path.join(folder, "powerup.txt"), 1 + len(VECTORS))
+    return name, summary(rows, bool(aborted), stop)
+
+
+def summary(rows, aborted, stop):
+    v = POINT[1]
+    t = [r[0] for r in rows]
+    off = [1000 * (v - r[1]) for r in rows]
+    after = [i for i, x in enumerate(t) if x >= RAMP_S * 10]
+    peak = max(after, key=lambda i: off[i])
+    tail = [off[i] for i in after if t[i] >= 0.9 * t[-1]]
+    held = not aborted and t[-1] >= TSTOP_S * 0.999 and max(tail) - min(tail) < SETTLED_MV
+    s1 = [rows[i][4] for i in after]
+    return {
+        "end_s": t[-1], "end_mv": off[-1], "peak_mv": off[peak], "peak_s": t[peak],
+        "s1_low": min(s1), "s1_high": max(s1), "settled": held,
+        "how": ("settled" if held else "unresolved: " + (stop or ("stopped early" if aborted else "still moving")))}
+
+
+def main():
+    work = os.path.join(ROOT, "build", "probe-wlbias-powerup")
+    made = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip()
+    with concurrent.futures.ThreadPoolExecutor(len(DESIGNS)) as pool:
+        found = dict(pool.map(lambda name: run(work, name), DESIGNS))
+    out = ["# Designs D and F powered up at -40 C", "",
+           f"Written by powerup.py on the tree of commit {made}. Each design with its 16 idle drivers at "
+           f"{wlbias.label(POINT)}: VDD ramps from 0 V in {RAMP_S * 1e6:g} us, and the run follows the offset "
+           f"(VDD less VWLB) up to {TSTOP_S:g} s (gear, abstol 1e-18 A, gmin 1e-20 S). A run counts as settled "
+           f"only if it reaches the end and its offset moves by less than {SETTLED_MV:g} mV over the last tenth.", "",
+           "| design | end of the run (s) | offset there (mV) | highest offset (mV) | at (s) | VB, least to most (V) | |",
+           "|---|---|---|---|---|---|---|"]
+    for name in DESIGNS:
+        s = found[name]
+        out.append(f"| {name} | {s['end_s']:.3g} | {s['end_mv']:.1f} | {s['peak_mv']:.1f} | {s['peak_s']:.3g} | "
+                   f"{s['s1_low']:.4f} to {s['s1_high']:.4f} | {s['how']} |")
+    with open(os.path.join(HERE, "powerup.md"), "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    main()

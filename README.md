@@ -12,7 +12,7 @@ the design review is answered.
 
 ## Set-up on a fresh machine
 
-    make        # creates .venv (klayout, numpy, scipy, pytest), then builds every block into build/
+    make        # creates .venv (klayout, numpy, scipy, pytest, pytest-xdist), then builds every block into build/
     make test   # builds every block, runs pytest, then `signoff run signoff/sram5ta.toml` whole,
                 # then prints signoff/pending
 
@@ -24,8 +24,9 @@ block is signed off only when the last line of `signoff run` is
 `signoff/pending`, which CI prints; it is not a sign-off.  No release while
 that list holds a row.
 
-Python packages (requirements.txt): klayout, numpy, scipy and pytest, all
-served by PyPI at the pinned versions; nothing else is imported.
+Python packages (requirements.txt): klayout, numpy, scipy, pytest and pytest-xdist
+(with execnet, which it imports), all served by PyPI at the pinned versions; nothing
+else is imported. `make test` runs pytest in two workers, one test file each.
 
 ## Compiler
 
@@ -148,8 +149,8 @@ processes, three supplies and eight temperatures into docs/hold_pvt.md, and
 `make paths` writes the series resistance of each current path of the live
 cell, from the extracted one-cell block and column, into docs/path_resistance.md.
 `make wlbias` solves the standby WLB bias generators of cells/wlbias.spice at
-every hold point and runs bench hold at design D's levels into docs/wlbias_runs.md
-(the design is in docs/wlbias.md).
+every hold point and runs bench holdcell at the chosen design's levels into
+docs/wlbias_runs.md (the design is in docs/wlbias.md).
 A make target whose generator fails or writes nothing fails.  docs/performance.md
 gives CI's time by part on two cores.
 
@@ -168,7 +169,7 @@ snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdata tables, post-script driver), and the
                      post scripts and commands of the benches: hold.py, ncurve.py, retention.py
-benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, ncurve.sp, settle.sp;
+benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcell.sp, ncurve.sp, settle.sp;
                      levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py);
                      wlbias_need.txt, the standby WLB offset each hold point needs
 cells/wlbias.spice   the standby WLB bias generators (schematic); snetile/wlbias.py and scripts/wlbias_study.py study them
@@ -185,7 +186,8 @@ docs/probes/         probes behind review answers: latch-up/ (strap run length),
                      sizes/ (the leaves at the sizing study's candidate sizes; report.md),
                      hold-tolerance/ (the hold figures of the cold points against ngspice's tolerances; report.md),
                      sinm-gap/ (the N-curve's SINM on the extracted and shorted netlists and the schematic; report.md),
-                     wlbias-cold/ (the bias generator walked to -40 C four ways; report.md)
+                     wlbias-cold/ (the bias generator walked to -40 C four ways, report.md;
+                     powered up at -40 C, powerup.md)
 docs/wlbias.md       the standby WLB bias generator's design and figures; docs/wlbias_runs.md, every point (`make wlbias`)
 docs/performance.md  CI's time by part on two cores; docs/compile_speed.md, the compiler's time (`make speed`)
 ```

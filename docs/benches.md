@@ -37,6 +37,8 @@ The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell
 
 The column costs more to simulate than the cell. It has 16 times the devices and 15 free neighbours whose nodes hold femtoamperes. In the run on commit 6ca438a, with 8 runs sharing 8 cores, a point of bench hold took 21 s at the median and up to 158 s, 3268 s in all for 120 points. The cell alone took 121 s for the 120 points on commit 55107d0. tests/test_hold_sim.py fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C.
 
+So bench hold, with the column, serves the locked row hold_snm and its 40 mismatch samples, and bench `holdcell` (benches/holdcell.sp, the same sweeps on sram5ta_1x1 alone, the same post script with `cell`) serves the project's own rows hold_snm_mid and the four crossing rows. Over all 120 points `signoff sim signoff/sram5ta.toml holdcell --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 --at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j 5` (the blocks of commit 5211629, with this deck; 85 s on 5 cores with the extraction) lies within 0.27 mV of docs/hold_pvt.md's table at the 50 points of those rows (largest: ss, 1.7 V, -40 C, 144.53 against 144.8 mV), and within 0.05 mV at every sf point. It reads lower by 2.60 mV at tt, 1.62 V, -40 C and by 1.00 mV at tt, 1.7 V, -40 C, the two points of numerical doubt above, which no row of holdcell holds. At tt, 1.8 V, 25 C one point of bench hold ran 22.4 s in ngspice and the same deck without the column 2.6 s. tests/test_hold_sim.py holds each lobe of holdcell within 0.1 mV of the one cell's in bench hold at tt, 1.8 V, 25 C and at sf, 1.62 V, -40 C.
+
 ### One answer at sf, 1.62 V, -40 C
 
 The second review's probes disagreed at this point. An operating point from nodesets found no held state, the butterfly showed lobes, and a transient aborted. The extracted cell repeats the first finding for a plain reason. From nodesets at either state the operating point converges to Q = QB = 0.163 V, the butterfly's metastable crossing, because Newton's method finds any equilibrium, stable or not.
