@@ -71,15 +71,15 @@ def sample_run(work, point, design, seed, reuse=False):
 
 
 def hold_run(work, point, offset_mv):
-    """Bench holdcell on the extracted one-cell block with WLB at VDD less the offset."""
+    """Bench hold on the extracted one-cell block with WLB at VDD less the offset."""
     p, v, t = point
     level = round(v - offset_mv / 1000, 4)
     folder = os.path.join(work, f"hold_{wlbias.tag_of(point)}")
-    cmd = ["signoff", "sim", "signoff/sram5ta.toml", "holdcell", "--corner", p, "--at", f"vdd={v:g}", "--at",
+    cmd = ["signoff", "sim", "signoff/sram5ta.toml", "hold", "--corner", p, "--at", f"vdd={v:g}", "--at",
            f"temp={t}", "--at", f"wlb_standby={level}", "--samples", "0", "-j", "1", "--out", folder]
     r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     # exit 1 is a row under its limit; the figure is still printed
-    m = re.search(r"^holdcell .*\bsnm_mv=([-+0-9.eE]+)", r.stdout, re.MULTILINE)
+    m = re.search(r"^hold .*\bsnm_mv=([-+0-9.eE]+)", r.stdout, re.MULTILINE)
     if r.returncode not in (0, 1) or not m:
         raise SystemExit(f"wlbias_study: hold at {wlbias.label(point)} gave no snm_mv (exit {r.returncode})")
     return point, level, float(m.group(1))
@@ -138,10 +138,10 @@ def render(runs, need, spread, holds, made, designs):
         out.append("")
     if holds:
         out += ["## Hold at the generated level", "",
-                "Bench holdcell on the extracted sram5ta_1x1 (within 0.05 mV of bench hold with the column at every "
-                "sf point, docs/benches.md) with WLB at VDD less the chosen design's "
+                "Bench hold on the extracted sram5ta_1x1 (within 0.05 mV of the cell beside the 16-row column at "
+                "every sf point, docs/benches.md) with WLB at VDD less the chosen design's "
                 "offset as drawn, at every point where that offset exceeds 0.5 mV and is resolved "
-                "(`signoff sim signoff/sram5ta.toml holdcell --at wlb_standby=LEVEL`):", "",
+                "(`signoff sim signoff/sram5ta.toml hold --at wlb_standby=LEVEL`):", "",
                 "| point | WLB (V) | hold (mV) |", "|---|---|---|"]
         out += [f"| {wlbias.label(p)} | {level:.4f} | {snm:.2f} |" for p, level, snm in holds]
         out.append("")
@@ -152,7 +152,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", default=os.path.join(ROOT, "docs", "wlbias_runs.md"))
     ap.add_argument("--work", default=os.path.join(ROOT, "build", "wlbias"))
-    ap.add_argument("--hold", action="store_true", help="also run bench holdcell at the chosen design's levels")
+    ap.add_argument("--hold", action="store_true", help="also run bench hold at the chosen design's levels")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--designs", default=",".join(DESIGNS), help="the designs to solve, by .subckt name")
     ap.add_argument("--reuse", action="store_true", help="read the runs already in the work folder that match their decks")

@@ -36,12 +36,18 @@ def deck(name):
 def run(work, name):
     folder = os.path.join(work, name)
     aborted = ""
-    try:
-        spice.run(deck(name), folder, timeout=3000)
-    except spice.SpiceError as e:
-        # a run that stops early is read up to where it stopped, and says so
-        aborted = str(e)
-    log = open(os.path.join(folder, "run.log")).read() if os.path.isfile(os.path.join(folder, "run.log")) else ""
+    cir, log_path = os.path.join(folder, "run.cir"), os.path.join(folder, "run.log")
+    # a run whose deck is unchanged is read again, not rerun (REUSE=1)
+    reuse = os.environ.get("REUSE") == "1" and os.path.isfile(cir) and open(cir).read() == deck(name)
+    if reuse:
+        aborted = "" if os.path.isfile(log_path) and "Timestep too small" not in open(log_path).read() else "reused"
+    else:
+        try:
+            spice.run(deck(name), folder, timeout=3000)
+        except spice.SpiceError as e:
+            # a run that stops early is read up to where it stopped, and says so
+            aborted = str(e)
+    log = open(log_path).read() if os.path.isfile(log_path) else ""
     stop = next((line.strip() for line in log.splitlines() if "Timestep too small" in line), "")
     rows = spice.read_table(os.path.join(folder, "powerup.txt"), 1 + len(VECTORS))
     return name, summary(rows, bool(aborted), stop)
@@ -56,7 +62,11 @@ def summary(rows, aborted, stop):
     tail = [off[i] for i in after if t[i] >= 0.9 * t[-1]]
     held = not aborted and t[-1] >= TSTOP_S * 0.999 and max(tail) - min(tail) < SETTLED_MV
     s1 = [rows[i][4] for i in after]
+    # the rail's descent: from the first time the offset passes 50 mV to the first time it passes 150 mV
+    cross = [next((i for i in after if off[i] >= level), None) for level in (50, 150)]
+    slew = (100 / (t[cross[1]] - t[cross[0]])) if None not in cross and t[cross[1]] > t[cross[0]] else None
     return {
+        "slew": "" if slew is None else f"{slew:.3g}",
         "end_s": t[-1], "end_mv": off[-1], "peak_mv": off[peak], "peak_s": t[peak],
         "s1_low": min(s1), "s1_high": max(s1), "settled": held,
         "how": ("settled" if held else "unresolved: " + (stop or ("stopped early" if aborted else "still moving")))}
@@ -73,11 +83,12 @@ def main():
            f"{wlbias.label(POINT)}: VDD ramps from 0 V in {RAMP_S * 1e6:g} us, and the run follows the offset "
            f"(VDD less VWLB) up to {TSTOP_S:g} s (gear, abstol 1e-18 A, gmin 1e-20 S). A run counts as settled "
            f"only if it reaches the end and its offset moves by less than {SETTLED_MV:g} mV over the last tenth.", "",
-           "| design | end of the run (s) | offset there (mV) | highest offset (mV) | at (s) | VB, least to most (V) | |",
-           "|---|---|---|---|---|---|---|"]
+           "| design | end of the run (s) | offset there (mV) | highest offset (mV) | at (s) | "
+           "descent from 50 to 150 mV (mV/s) | VB, least to most (V) | |",
+           "|---|---|---|---|---|---|---|---|"]
     for name in DESIGNS:
         s = found[name]
-        out.append(f"| {name} | {s['end_s']:.3g} | {s['end_mv']:.1f} | {s['peak_mv']:.1f} | {s['peak_s']:.3g} | "
+        out.append(f"| {name} | {s['end_s']:.3g} | {s['end_mv']:.1f} | {s['peak_mv']:.1f} | {s['peak_s']:.3g} | {s['slew']} | "
                    f"{s['s1_low']:.4f} to {s['s1_high']:.4f} | {s['how']} |")
     with open(os.path.join(HERE, "powerup.md"), "w") as f:
         f.write("\n".join(out) + "\n")

@@ -138,18 +138,19 @@ each method and its figures.
 
 | bench | blocks | figures | rows |
 |---|---|---|---|
-| hold | sram5ta_1x1 and sram5ta_16x1 | snm_mv (the least lobe of the cell and of row 15 of the column, the other rows holding each value in turn), snm_1x1_mv, snm_col_mv and each lobe | hold_snm, hold_snm_mid, crossing_hold_snm_*, hold_snm_mu_sigma |
+| hold | sram5ta_1x1 | snm_mv (the cell's lesser lobe) and each lobe | hold_snm, crossing_hold_snm_*, hold_snm_mu_sigma |
+| holdcol | sram5ta_1x1 and sram5ta_16x1 | snm_mv (the least lobe of the cell and of row 15 of the column, the other rows holding each value in turn), snm_1x1_mv, snm_col_mv and each lobe | hold_snm_mid |
 | ncurve | sram5ta_1x1 | svnm_mv, sinm_ua, wtv_mv, wti_ua | ncurve_svnm, ncurve_sinm |
 | retention | sram5ta_1x1 | drv_mv, steps | retention_voltage |
 | settle | sram5ta_1x1 | the '1' and '0' levels of released cells after 10000 s | none (the second method for hold) |
 
-Outside CI, `make hold-pvt JOBS=N` runs hold at all 120 crossings of five
+Outside CI, `make hold-pvt JOBS=N` runs holdcol at all 120 crossings of five
 processes, three supplies and eight temperatures into docs/hold_pvt.md, and
 `make mc1000 JOBS=N` runs 1000 mismatch samples at tt into docs/mc.md.
 `make paths` writes the series resistance of each current path of the live
 cell, from the extracted one-cell block and column, into docs/path_resistance.md.
 `make wlbias` solves the standby WLB bias generators of cells/wlbias.spice at
-every hold point and runs bench holdcell at the chosen design's levels into
+every hold point and runs bench hold at the chosen design's levels into
 docs/wlbias_runs.md (the design is in docs/wlbias.md).
 A make target whose generator fails or writes nothing fails.  docs/performance.md
 gives CI's time by part on two cores.
@@ -169,7 +170,7 @@ snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdata tables, post-script driver), and the
                      post scripts and commands of the benches: hold.py, ncurve.py, retention.py
-benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcell.sp, ncurve.sp, settle.sp;
+benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcol.sp, ncurve.sp, settle.sp;
                      levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py);
                      wlbias_need.txt, the standby WLB offset each hold point needs
 cells/wlbias.spice   the standby WLB bias generators (schematic); snetile/wlbias.py and scripts/wlbias_study.py study them

@@ -4,19 +4,20 @@ The benches simulate the extracted blocks under signoff, with the models, corner
 
 ## Hold
 
-Bench hold draws the butterfly of the live cell in standby on two blocks in one deck, `benches/hold.sp`. One is the one-cell block sram5ta_1x1. The other is the 16-row column sram5ta_16x1, where row 15 is the victim. It is the row farthest from the assist slice, so its GND1 and GND2 reach the switches through the longest run of wire. The column's other 15 rows start in the victim's state through nodesets and are left free, so the deck runs twice over: with the other rows holding 0, and again after `alterparam others = 1` and `reset` with them holding 1. The column's lesser lobe is the lesser of the victim's lobe around Q low with the others holding 0 and its lobe around Q high with the others holding 1. The figure hold.snm_mv is the least of the cell's two lobes and these two. The locked row hold_snm, the project's rows hold_snm_mid and crossing_hold_snm_*, the mismatch row hold_snm_mu_sigma and the fault pd_min_hold judge it. The bench also prints snm_1x1_mv and snm_col_mv, so the column's part is seen apart. Under mismatch the cell and the column's victim each have their own draw.
+Two benches draw the butterfly of the live cell in standby. Bench hold, `benches/hold.sp`, draws it on the one-cell block sram5ta_1x1; its figure hold.snm_mv is the lesser of the cell's two lobes, and the locked row hold_snm, the mismatch row hold_snm_mu_sigma, the project's crossing rows crossing_hold_snm_* and the fault pd_min_hold judge it. Bench holdcol, `benches/holdcol.sp`, draws it on the same block and, in the same deck, on the 16-row column sram5ta_16x1, where row 15 is the victim. It is the row farthest from the assist slice, so its GND1 and GND2 reach the switches through the longest run of wire. The column's other 15 rows start in the victim's state through nodesets and are left free, so the deck runs twice over: with the other rows holding 0, and again after `alterparam others = 1` and `reset` with them holding 1. The column's lesser lobe is the lesser of the victim's lobe around Q low with the others holding 0 and its lobe around Q high with the others holding 1. Its figure holdcol.snm_mv is the least of the cell's two lobes and these two, which the project's row hold_snm_mid judges; it also prints snm_1x1_mv and snm_col_mv, so the column's part is seen apart. Why the column has a bench of its own: The column, below.
 
 Two forced sweeps make each butterfly, and the loop is never cut, so both curves come from the same devices and the same mismatch draw. First Q is forced from 0 to VDD and QB is recorded, then QB is forced and Q is recorded. The forcing source reaches the labelled piece of the net (`xcell.q_0_0`, `xcol.qb_15_0`) through a 1 mOhm resistor, which is raised to 1e24 ohm to release the node. The other pieces of the extracted net hang off that piece through the extraction's resistors, which carry only leakage in standby. The sweep steps VDD/50. The post script `snetile.char.hold` resamples each curve on 3601 points by monotone cubic interpolation and takes the largest square of each lobe by the 45-degree rotation (`snetile.char.butterfly`). Straight lines between the sweep points would cut the lobe's corner. Against sweeps of VDD/400 (direct ngspice runs of the deck on the extracted netlists of commit 27edc8d at tt, 1.8 V, 25 C and at sf, 1.62 V, 25 C and -40 C) the resampled lobe at VDD/50 was within 0.5 mV, where straight lines read up to 1.4 mV high.
 
 | figure | meaning |
 |---|---|
-| `lobe0_1x1_mv`, `lobe1_1x1_mv` | the one cell's lobes around Q low and Q high |
+| `lobe0_mv`, `lobe1_mv` (hold) | the one cell's lobes around Q low and Q high |
+| `lobe0_1x1_mv`, `lobe1_1x1_mv` (holdcol) | the same, beside the column |
 | `lobe0_col_mv`, `lobe1_col_mv` | the column victim's lobes, each with the other rows in that state |
 | `snm_1x1_mv`, `snm_col_mv` | the lesser lobe of each block |
-| `snm_mv` | the least of the four |
+| `snm_mv` | hold: the lesser lobe; holdcol: the least of the four |
 | `gmin_s` | the gmin of the run, 1e-20 S |
 
-The '1' node is held only by leakage, which is femtoamperes at -40 C, so the deck sets gmin to 1e-20 S and abstol to 1e-18 A, and rshunt puts the same 1e-20 S from every node to ground so that no node floats in the matrix. Without rshunt the column's run at ss, 1.8 V, -40 C, then a bench of its own, had not finished after 10 minutes (`make hold-pvt` on commit f6732c8); with it, it took 114 s (on commit 55107d0). Dividing gmin by 100 moved no lobe of either block by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold --at gmin_hold=1e-20,1e-22` at both points; rshunt follows gmin_hold).
+The '1' node is held only by leakage, which is femtoamperes at -40 C, so the deck sets gmin to 1e-20 S and abstol to 1e-18 A, and rshunt puts the same 1e-20 S from every node to ground so that no node floats in the matrix. Without rshunt the column's run at ss, 1.8 V, -40 C, then a bench of its own, had not finished after 10 minutes (`make hold-pvt` on commit f6732c8); with it, it took 114 s (on commit 55107d0). Dividing gmin by 100 moved no lobe of either block by more than 0.01 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C (tests/test_hold_sim.py, which runs `signoff sim signoff/sram5ta.toml hold --at gmin_hold=1e-20,1e-22` and the same of holdcol at both points; rshunt follows gmin_hold).
 
 ### Cold points
 
@@ -37,7 +38,7 @@ The second review found 96.0 mV in a 16-row column against 124.9 mV for one cell
 
 The column costs more to simulate than the cell. It has 16 times the devices and 15 free neighbours whose nodes hold femtoamperes. In the run on commit 6ca438a, with 8 runs sharing 8 cores, a point of bench hold took 21 s at the median and up to 158 s, 3268 s in all for 120 points. The cell alone took 121 s for the 120 points on commit 55107d0. tests/test_hold_sim.py fails when the column's lobes differ from the cell's by more than 1 mV at tt, 1.8 V, 25 C or at sf, 1.62 V, -40 C.
 
-So bench hold, with the column, serves the locked row hold_snm and its 40 mismatch samples, and bench `holdcell` (benches/holdcell.sp, the same sweeps on sram5ta_1x1 alone, the same post script with `cell`) serves the project's own rows hold_snm_mid and the four crossing rows. Over all 120 points `signoff sim signoff/sram5ta.toml holdcell --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 --at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j 5` (the blocks of commit 5211629, with this deck; 85 s on 5 cores with the extraction) lies within 0.27 mV of docs/hold_pvt.md's table at the 50 points of those rows (largest: ss, 1.7 V, -40 C, 144.53 against 144.8 mV), and within 0.05 mV at every sf point. It reads lower by 2.60 mV at tt, 1.62 V, -40 C and by 1.00 mV at tt, 1.7 V, -40 C, the two points of numerical doubt above, which no row of holdcell holds. At tt, 1.8 V, 25 C one point of bench hold ran 22.4 s in ngspice and the same deck without the column 2.6 s. tests/test_hold_sim.py holds each lobe of holdcell within 0.1 mV of the one cell's in bench hold at tt, 1.8 V, 25 C and at sf, 1.62 V, -40 C.
+Until commit 5211629 one bench drew both blocks at every point of every hold row and for the 40 mismatch samples, and CI ran past its 60 minutes on two cores (4371 s in the landing run of that commit). So bench hold now draws the one cell alone for the locked row, its mismatch samples and the crossing rows, and bench holdcol keeps the column at the 30 points of hold_snm_mid, where the least margin of the 120 crossings lies. Over all 120 points, `signoff sim signoff/sram5ta.toml holdcell --corner tt,ss,ff,sf,fs --at vdd=1.62,1.7,1.8 --at temp=-40,-20,0,25,50,75,100,125 --samples 0 -j 5` (holdcell was the name of today's bench hold, on the blocks of commit 5211629; 85 s on 5 cores with the extraction) lies within 0.27 mV of docs/hold_pvt.md's table, the least of both blocks, at every point but two (largest: ss, 1.7 V, -40 C, 144.53 against 144.8 mV), and within 0.05 mV at every sf point, where every row's least point lies. It reads lower by 2.60 mV at tt, 1.62 V, -40 C and by 1.00 mV at tt, 1.7 V, -40 C, the two points of numerical doubt above: at the first, a point of hold_snm, the row now reads 143.0 mV where it read 145.6 mV; both miss 150 mV, and the row's least point, 102.2 mV at sf, 1.62 V, -40 C, is the same in both benches. At tt, 1.8 V, 25 C one point with the column ran 22.4 s in ngspice and the cell alone 2.6 s. tests/test_hold_sim.py holds each lobe of bench hold within 0.1 mV of the one cell's in holdcol at tt, 1.8 V, 25 C and at sf, 1.62 V, -40 C, and the column within 1 mV of the cell there.
 
 ### One answer at sf, 1.62 V, -40 C
 
@@ -58,7 +59,7 @@ Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures
 | crossing_hold_snm_vdd_sf | 5 | 67.2 | sf, 1.7 V, 0 C |
 | crossing_hold_snm_vdd_ss | 3 | 131.1 | ss, 1.7 V, 0 C |
 
-The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0742 in the CI run on commit 6725f1f). `make mc1000` runs 1000 samples at the same point into docs/mc.md. On commit 6ca438a the mean is 170.14 mV and sigma 12.87 mV, so mu over sigma is 13.22 (sigma over mean 0.0757, within the row's 1/6), and the worst sample is 117.59 mV (seed 922, the column's victim). Apart, the one cell gives 178.75 mV and 15.24 mV over the same 1000 samples, as it did alone on commits f6732c8 and bbc9cfe, and the column's victim 178.71 mV and 14.98 mV. Each block's mean lies 11.6 mV under the nominal cell's 190.35 mV, because its figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. The least of the two blocks, each with its own draw, lies lower again. Mu - 6 sigma is 92.89 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
+The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0742 in the CI run on commit 6725f1f, with the column; the one cell alone has the larger ratio of the two, 0.085 over the 1000 samples below). `make mc1000` runs 1000 samples at the same point into docs/mc.md. On commit 6ca438a the mean is 170.14 mV and sigma 12.87 mV, so mu over sigma is 13.22 (sigma over mean 0.0757, within the row's 1/6), and the worst sample is 117.59 mV (seed 922, the column's victim). Apart, the one cell gives 178.75 mV and 15.24 mV over the same 1000 samples, as it did alone on commits f6732c8 and bbc9cfe, and the column's victim 178.71 mV and 14.98 mV. Each block's mean lies 11.6 mV under the nominal cell's 190.35 mV, because its figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. The least of the two blocks, each with its own draw, lies lower again. Mu - 6 sigma is 92.89 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
 
 ## N-curve
 

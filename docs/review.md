@@ -29,7 +29,7 @@ The findings that the design review added when it read the next work items
 | finding | answer | status |
 |---|---|---|
 | R12 the frame's leakage removed with a twin block whose live cell is a row dummy turns the difference negative | the leak bench takes the cell's current as the 2x1 block's minus the 1x1 block's, both live cells in the same state (step 5, the 6T peer and the leakage and area benches); row sram5ta:spec:leakage_ratio on signoff/pending | open |
-| R13 the hold figure is the least of the cell and the column, but only a one-cell schematic was compared | bench hold prints snm_1x1_mv and snm_col_mv beside snm_mv (docs/benches.md, Hold); tests/test_hold_sim.py holds only the one cell's figure to the hand model within 20% at tt, 1.8 V, 25 C, and the least of all four lobes within a factor of 2 at sf, 1.62 V, -40 C; on the extracted blocks the column less the cell lies within -0.081..+0.056 mV at all 120 crossings (`make hold-pvt` on commit 6ca438a, docs/hold_pvt.md) | answered |
+| R13 the hold figure is the least of the cell and the column, but only a one-cell schematic was compared | on the extracted blocks the column less the cell lies within -0.081..+0.056 mV at all 120 crossings (`make hold-pvt` on commit 6ca438a, docs/hold_pvt.md); to keep CI within its 60 minutes, bench hold now draws the one cell alone for hold_snm, its mismatch samples and the crossing rows, and bench holdcol draws the cell beside the column, printing snm_1x1_mv and snm_col_mv beside snm_mv, for hold_snm_mid's 30 points (docs/benches.md, The column); tests/test_hold_sim.py holds the one cell's figure to the hand model within 20% at tt, 1.8 V, 25 C and within a factor of 2 at sf, 1.62 V, -40 C, the column within 1 mV of the cell beside it and the cell alone within 0.1 mV of the cell beside the column at both points | answered; the column is judged at the mid-temperature points only |
 | R14 the example crossings were points of the locked rows | `make hold-pvt` runs every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures (docs/hold_pvt.md, commit 6ca438a); the crossings under 150 mV that no other row samples are the project's rows crossing_hold_snm_temp_sf, _temp_ss, _vdd_sf and _vdd_ss in signoff/sram5ta.toml, unmet and listed as sram5ta:spec:crossing_* on signoff/pending | answered; rows unmet |
 | R15 a disturb margin taken after the burst prints 1800 mV for a cell that flipped | the disturb bench's margin is signed against the expected value and taken as the least at any time (step 4, the pattern and disturb benches); row plan:stretch:column_disturb on signoff/pending | open |
 | R16 the disturb item wrote one row 32 times against the locked definition | disturb.margin_mv follows the locked definition (one write into each of the 15 other rows, least over the cells) and the long burst prints as disturb.burst_margin_mv (step 4); row plan:stretch:column_disturb on signoff/pending | open |

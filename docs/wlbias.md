@@ -5,25 +5,31 @@ driver (PD). Where the pfet is slow against the nfet, at the kit's sf section an
 fixed standby WLB level gives 150 mV of hold without raising the standby current at tt, 1.8 V,
 25 C far past the leakage row (docs/sizing.md, docs/attempts/hold_snm.md). The generator lowers
 the idle word-line level VWLB below VDD only where the cell needs it. This page covers the
-schematic study: five designs, their offsets at the 50 hold points against the offset each
-point needs, and bench hold on the extracted blocks at the chosen design's levels. The
-generator is not drawn yet, and the active-mode buffer and the mode pin are not designed yet.
+schematic study: six designs, their offsets at the 50 hold points against the offset each
+point needs, their spread over mismatch, and bench hold on the extracted cell at the chosen
+design's levels. The generator is not drawn yet, the active-mode buffer and the mode pin are not
+designed yet, and no design is solved at -40 C.
 
-The SPICE of all five designs is `cells/wlbias.spice` (ports VDD, VSS, VWLB). The figures are
+The SPICE of all six designs is `cells/wlbias.spice` (ports VDD, VSS, VWLB). The figures are
 in docs/wlbias_runs.md, written by `make wlbias` (scripts/wlbias_study.py).
 
-## Design D (`wlbias`)
+## Design F (`wlbias`)
 
 | device | count | W/L (um) | role |
 |---|---|---|---|
-| PGR | 8 | 1/0.18 pfet, gate VWLB | replica PG, source VDD, drain X |
-| PDR | 8 | 1/0.18 nfet, gate VB | replica PD, drain X |
-| ST0 to ST17 | 18 | 1/0.18 pfet, diode, own well | supply divider; VB is its lowest node, VDD / 18 |
+| PGR | 32 | 1/0.18 pfet, gate VWLB | replica PG, source VDD, drain X |
+| PDR | 32 | 1/0.18 nfet, gate VB | replica PD, drain X |
+| ST0 to ST17 | 18 units of 4 fingers | 2/0.18 pfet, diode, each unit in its own well | supply divider; VB is its lowest node, VDD / 18 |
 | PI | 1 | 0.42/0.5 pfet, gate X | sense, pulls Z up when X falls |
 | NL | 4 | 1/0.18 nfet, gate VSS | leakage load of Z |
 | PU | 1 | 0.42/0.5 pfet, gate Z | pull-up switch of VWLB |
 | ND | 4 | 1/0.18 nfet, gate VSS | leakage pull-down of VWLB |
 | C1 | | 2 pF | VWLB to VSS |
+
+F is design D with two changes, both against mismatch (Mismatch, below): each divider unit is
+four 2/0.18 fingers instead of one 1/0.18 device, and the replica has 32 pairs instead of 8. The
+loop, the sense and the output are D's, and so are its nominal offsets within 0.7 mV at every
+resolved point.
 
 X is a replica of the cell's '1' node. The cell's half-cell is an nfet inverter loaded by PG
 leakage, and its trip sits about n vT ln(I_PG / I_PD,off) above ground (docs/sizing.md, What
@@ -33,8 +39,8 @@ VWLB until the replica PGs carry what a PD carries at VB. That puts the replica'
 every process and temperature. A ratio of replica widths N instead would put it at n vT ln N,
 which rises with temperature while the need falls with it (designs A and B below).
 
-VB comes from 18 equal diode-connected pfets in series from VDD to VSS, each with its body on
-its own source. Equal devices carrying one current share the supply equally at any process and
+VB comes from 18 equal diode-connected pfet units in series from VDD to VSS, each with its body on
+its own source. Equal units carrying one current share the supply equally at any process and
 temperature, so VB = VDD / 18: 90 mV at 1.62 V and 100 mV at 1.8 V.
 
 The sense compares X with a level near VDD. While X is high, PI is off, the four NL devices hold
@@ -54,55 +60,81 @@ leakage-loaded stages, and VWLB's 2 pF with the rail is the slow pole.
 ### Hand analysis
 
 With X at half the supply, both replicas are past a few vT of drain voltage, and the loop
-settles where 8 I_PG(VDD - VWLB) = 8 I_PD(VB). `wlbias.hand_offset` solves that on the device
+settles where 32 I_PG(VDD - VWLB) = 32 I_PD(VB). `wlbias.hand_offset` solves that on the device
 fits (snetile/model/data/device_fits.json): 81 mV at sf, 1.62 V, 25 C and 147 mV at sf, 1.62 V,
--40 C. The hand sum of the off-currents in the clamp, `wlbias.hand_standby`, is 6.0 pA at tt,
-1.8 V, 25 C: replica PDs 1.8 pA, divider 3.1 pA, drivers 1.1 pA. tests/test_wlbias.py holds the
-simulated offset at sf, 1.62 V, 25 C and the simulated standby current at tt, 1.8 V, 25 C each
-within a factor of 2 of these.
+-40 C, the same for D and F, whose replica ratio is one. The hand sum of the off-currents in the
+clamp, `wlbias.hand_standby`, is 13.7 pA for F at tt, 1.8 V, 25 C (replica PDs, the divider's
+four 2/0.18 fingers, the four leakage pull-downs and the drivers) and 6.0 pA for D.
+tests/test_wlbias.py holds F's simulated offset at sf, 1.62 V, 25 C (126.7 mV) and its simulated
+standby current at tt, 1.8 V, 25 C (11.75 pA) each within a factor of 2 of these. In this kit a
+2/0.18 pfet leaks less than a 1/0.18 one at the same bias (the device fits give 1.36 against
+3.06 pA at 100 mV of gate and drain, tt, 25 C), so F's divider of four 2/0.18 fingers a unit
+draws 5.4 pA by the fits, not eight times D's 3.1 pA.
 
 ## Figures
 
-From `make wlbias` on commit 92cbe04 (docs/wlbias_runs.md gives every point and both second
-solutions), with the mismatch deck's seed set by `.option seed` as the next commit does. At
-tt, 1.8 V, 25 C design D gives no offset and draws 4.66 pA with its 16 idle drivers, against the hand sum of 6.0 pA. With the sizing study's schematic cell (3.06 pA at no
-offset, 12.73 pA for the 6T peer, docs/sizing.md) the array's ratio is 4.14 against 3. The
-ratio is not yet measured on the extracted block, because the leakage bench is not built.
+From `make wlbias` on the tree of commit 63bad8e, before it was committed (docs/wlbias_runs.md
+gives every point, D's and F's, and both second solutions). At tt, 1.8 V, 25 C design F gives no
+offset and draws 11.75 pA with its 16 idle drivers, against the hand sum of 13.7 pA. With the
+sizing study's schematic cell (3.06 pA at no offset, 12.73 pA for the 6T peer, docs/sizing.md)
+the array's ratio is 4.10 against 3. The ratio is not yet measured on the extracted block,
+because the leakage bench is not built.
 
-Offsets at the points that need one, as drawn, against the table's need:
+Offsets at the points that need one, as drawn, against the table's need, and bench hold on the
+extracted one-cell block at F's levels (`signoff sim signoff/sram5ta.toml hold --at
+wlb_standby=LEVEL`, then named holdcell; the deck is the one bench hold now runs):
 
-| point | needed (mV) | design D (mV) | bench hold at D's level (mV) | with WLB at VDD (mV) |
+| point | needed (mV) | design F (mV) | hold at F's level (mV) | with WLB at VDD (mV) |
 |---|---|---|---|---|
-| sf 1.62 V 0 C | 140 | 150.2 | 156.40 | 59.1 |
-| sf 1.62 V 25 C | 120 | 126.7 | 156.58 | |
-| sf 1.62 V 50 C | 100 | 103.4 | 156.64 | |
-| sf 1.62 V 125 C | 40 | 33.6 | 155.02 | |
-| sf 1.8 V 0 C | 140 | 165.8 | 174.82 | |
+| sf 1.62 V 0 C | 140 | 150.9 | 156.90 | 59.1 |
+| sf 1.62 V 25 C | 120 | 126.7 | 156.58 | 67.1 |
+| sf 1.62 V 50 C | 100 | 103.4 | 156.64 | 82.6 |
+| sf 1.62 V 125 C | 40 | 33.6 | 155.02 | 132.3 |
+| sf 1.8 V 0 C | 140 | 166.4 | 175.26 | |
 | sf 1.8 V 25 C | 120 | 142.8 | 175.05 | |
 | sf 1.8 V 50 C | 100 | 119.7 | 174.94 | |
 | sf 1.8 V 125 C | 20 | 51.0 | 173.21 | |
-| ss 1.62 V 0 C | 40 | 30.9 | 152.13 | |
-| ss 1.62 V 25 C | 20 | 7.7 | 153.00 | |
-| ss 1.8 V 0 C | 20 | 45.7 | 168.93 | |
+| ss 1.62 V 0 C | 40 | 31.1 | 152.29 | 128.6 |
+| ss 1.62 V 25 C | 20 | 7.8 | 153.08 | 146.6 |
+| ss 1.8 V 0 C | 20 | 45.6 | 168.85 | |
 | ss 1.8 V 25 C | 0 | 22.7 | 169.74 | |
+| tt 1.8 V 0 C | 0 | 15.5 | 184.50 | |
 | every -40 C point | 0 to 180 | not solved | | |
 
-Bench hold runs on the extracted sram5ta_1x1 and sram5ta_16x1 of the same commit with
-`--at wlb_standby=LEVEL`. Every sf and ss point of 0 to 125 C now holds at least 152.1 mV, so the
-nine points of the project's mid-temperature row that missed 150 mV with WLB at VDD
-(docs/hold_pvt.md) meet it at design D's levels, and so do the 125 C points of hold_snm. The
-table's need is coarse (10 mV steps on the schematic cell), which is why D meets 150 mV at
-ss 1.62 V 0 and 25 C and sf 1.62 V 125 C with less than it.
+Every sf and ss point of 0 to 125 C holds at least 152.2 mV at F's levels, so the nine points of
+the project's mid-temperature row that missed 150 mV with WLB at VDD (docs/hold_pvt.md) meet it
+at F's levels, and so do the 125 C points of hold_snm. The table's need is coarse (10 mV steps on
+the schematic cell), which is why F meets 150 mV at ss 1.62 V 0 and 25 C and sf 1.62 V 125 C
+with less than it. Design D's levels, within 0.7 mV of F's, gave 152.13 to 175.05 mV on bench
+hold with the column on commit 92cbe04.
 
-Over 40 mismatch samples at tt, 1.8 V, 25 C (as drawn, seed 1) the offset is 4.5 mV at the mean
-with a sigma of 7.3 mV, so mean + 3 sigma is 26.5 mV. The cell's standby current rises by 1.67
-times per 20 mV of offset (the sizing study's figure), so the array's ratio there is 2.10, under
-3: design D misses the project's wlbias_leakage_3sigma row. The seed is an `.option seed` line in
-the deck; with `set rndseed` in .spiceinit instead, two runs of the same deck drew differently
-(up to 24.6 mV apart in one copy), so the study's first spreads were not repeatable. With 20 divider units (VB = VDD / 20)
-the spread was 0.8 and 2.4 mV (ratio 3.39 at mean + 3 sigma, in a draw that could not be repeated), but hold then missed 150 mV by 1 to
-6 mV at ss 1.62 V 0 C and along sf 1.62 V (see below). The spread at sf, 1.62 V, -40 C, which
-wlbias_hold_3sigma needs, is not solved, for the reason that follows.
+### Mismatch
+
+One generator biases the whole array, so its spread counts as one draw for every cell. Each
+sample is a deck of its own with one copy of the generator and `.option seed` set to 1 to 40
+(the 40-copy deck of the last study took 11 minutes for D and did not finish in 15 for larger
+dividers). The samples are drawn without the drivers.
+
+| design | mean (mV) | sigma (mV) | mean + 3 sigma (mV) | array ratio there |
+|---|---|---|---|---|
+| D | 5.4 | 9.9 | 35.2 | 1.68 |
+| F | 1.0 | 2.2 | 7.6 | 3.38 |
+
+The cell's standby current rises 1.67 times per 20 mV of offset (the sizing study's figure), so
+F's array ratio at mean + 3 sigma is 3.38 against the project's 3 (wlbias_leakage_3sigma), with
+the schematic cell; D's is 1.68. The spread is one-sided at tt, since the clamp holds VWLB at VDD
+for every sample whose loop would ask for less than no offset.
+
+Where D's spread comes from (docs/probes/wlbias-mismatch/report.md): VB is the first divider
+unit's share, so its error is that unit's threshold error less the mean of all 18, about the
+threshold sigma of one 1/0.18 pfet, 11.8 mV; the replica adds the sigma of the mean of 8 pfets
+and of 8 nfets (11.8 and 17.7 mV for one device). 32 replica pairs alone left the spread as it
+was, because the divider dominates; divider units of 8 um cut it by half, and with 32 pairs by
+three quarters. Four 2/0.18 fingers a unit give the same area as one 8/0.18 and can be summed from
+the device fits, which hold pfets up to 2 um wide.
+
+The spread at sf, 1.62 V, -40 C, which wlbias_hold_3sigma needs, is not solved, for the reason
+that follows.
 
 ## The cold points
 
@@ -125,8 +157,21 @@ The four walks agree within 0.1 mV down to 0 C and end at 28.8, -1.1, 222.5 and 
 exploration runs of the same netlist, outside the repository, ended at 182.0 to 182.7 mV there
 with the extra steps in all three forms, and at ss, 1.62 V, -40 C at 940 to 951 mV with them
 and -0.9 mV without. So at -40 C design D either has more than one operating point or the
-solver does not hold one, and which state the circuit takes from power up needs a transient
-that has not been run.
+solver does not hold one. (docs/probes/wlbias-cold/probe.py now names D as `wlbias_d`.)
+
+docs/probes/wlbias-cold/powerup.py powers D and F up from 0 V at sf, 1.62 V, -40 C with their
+drivers and follows them in time (docs/probes/wlbias-cold/powerup.md). POWERUP_TEXT
+
+The mechanism the first power-up run of D shows is a slow loop, not a solver fault alone. At
+-40 C the rail's only pull-down is leakage (its four pull-downs and the drivers' off nfets), so
+VWLB slews down at about 30 mV/s, while X answers through the replica's femtoampere currents and
+Z through the sense's leakage, each in seconds. By the time Z has fallen far enough to turn PU
+on, the rail has passed the needed 180 mV, and PU then pulls it back to VDD in a fraction of a
+second: a relaxation, not a settling. The divider's lowest node moved with it (0.0085 to
+0.305 V against its 0.090 V share), pushed through the replica PDs' gate capacitance by X's
+swing, since it too is held by femtoamperes. A regulator here needs the rail to be the slowest
+node by far, or the sense and replica nodes to carry more current at cold, and VB held by a
+capacitor; none of that is drawn yet.
 
 ## Designs tried
 
@@ -142,6 +187,7 @@ unresolved or wrong there, so their figures below are for 0 C and up. Their 40-s
 | C: replica PDs at VB = 2 VDD / 23, inverter sense, switched clamp | 0 | 66480 pA | 1.0, 3.0 mV | bench hold 151.4 to 169.4 mV at its levels (below) |
 | D, 20 units: replica PDs at VB = VDD / 20, leakage-loaded sense | 0 | 3.5 pA | 0.8, 2.4 mV | bench hold 144.5 mV at ss 1.62 V 0 C and 147.6 to 149.0 mV at sf 1.62 V |
 | E: as D with a matched-pfet comparator against VDD less 2 VDD / 20 | 0 | 15.9 pA | 1.6, 4.1 mV | short at ss 1.62 V 0 and 25 C and sf 1.62 V 125 C |
+| D: replica PDs at VB = VDD / 18, leakage-loaded sense (the chosen design of the last study) | 0 | 4.66 pA | 5.4, 9.9 mV (one deck a sample, seeds 1 to 40) | bench hold with the column 152.13 to 175.05 mV at its levels (commit 92cbe04) |
 
 A follows the review's six-device form. Its diode clamp leaves 11.7 mV at tt, 1.8 V, 25 C, and
 its offset rises with temperature at sf, because a width ratio N sets n vT ln N. B replaces the
@@ -149,7 +195,8 @@ diode by a switch that clamps VWLB at VDD, and takes the replica's extra pull-do
 shorter PD's lower threshold; it tracks part of sf and none of ss, because the short device's
 advantage shrinks at ss, and its 32 short PDs leak 1.45 nA. C puts a voltage on the replica PDs'
 gates and tracks both sections, but its sense is a plain inverter whose input sits half way in
-the clamp. D keeps C's replica and senses X near VDD with leakage-only devices. E compares X
+the clamp. D keeps C's replica and senses X near VDD with leakage-only devices; its divider's
+mismatch put the array's ratio at mean + 3 sigma at 1.68, which F mends. E compares X
 with a divider tap through matched pfets, so that the sense level does not depend on the ratio
 of pfet to nfet leakage, and costs 16 pA.
 
@@ -181,21 +228,22 @@ by 18.
 
 ## What stays open
 
-- hold_snm at its -40 C points, and wlbias_hold_3sigma: design D's cold operating point is not
-  solved (above).
-- wlbias_leakage_3sigma: the array's ratio at the offset's mean + 3 sigma is 2.10 against 3.
-- leakage_ratio_array: 4.14 with the schematic cell's current; the extracted cell's current at
+- hold_snm at its -40 C points, and wlbias_hold_3sigma: F's cold operating point is not solved,
+  and after power up at sf, 1.62 V, -40 C neither D nor F settles (above).
+- wlbias_leakage_3sigma: 3.38 at F's mean + 3 sigma with the schematic cell, met there; it is
+  not measured with the extracted cell, because the leakage bench is not built.
+- leakage_ratio_array: 4.10 with the schematic cell's current; the extracted cell's current at
   the generated level needs the leakage bench.
 - The active-mode buffer, the mode pin and the mode bench (power up, the change to standby, 16
   writes), the generator's layout, and the benches of the specification's rows in signoff.
 
 ## Runs and time
 
-`make wlbias` runs 15 point decks of design D (5 sections, 3 solver settings, each walked from
-25 C down to 0 C and up to 125 C at both supplies, with the 16 idle drivers), one mismatch deck
-of 40 copies at tt, 1.8 V, 25 C, and bench hold at D's level at every resolved point with an
-offset over 0.5 mV (12 points). On commit 92cbe04 it took about 5 to 10 minutes on 6 cores (`--jobs 6`; make passes JOBS, 2 by default). `python
-scripts/wlbias_study.py --designs wlbias_a,wlbias_b,wlbias_c,wlbias,wlbias_e` solves every design.
-None of this runs in CI. The idle drivers are inverters with a 1.68/0.15 pull-up whose source is
+`make wlbias` runs 15 point decks of design F (5 sections, 3 solver settings, each walked from
+25 C down to 0 C and up to 125 C at both supplies, with the 16 idle drivers), 40 mismatch decks
+of one copy at tt, 1.8 V, 25 C, and bench hold on the one-cell block at F's level at every
+resolved point with an offset over 0.5 mV (13 points). `python scripts/wlbias_study.py --designs
+wlbias_d,wlbias --hold --jobs 4` solved D and F in 16 minutes on 4 cores. `--designs
+wlbias_a,wlbias_b,wlbias_c,wlbias_d,wlbias_e,wlbias` solves every design. None of this runs in CI. The idle drivers are inverters with a 1.68/0.15 pull-up whose source is
 VWLB and a 0.84/0.15 pull-down that is off; the datasheet will give that size as the limit for
 the drivers outside the macro.
