@@ -96,7 +96,7 @@ mc1000: blocks
 	$(call written,docs/mc.md)
 
 # the standby WLB bias generators at every hold point, and bench hold at the chosen design's levels,
-# into docs/wlbias_runs.md (about 5 minutes on 6 cores)
+# into docs/wlbias_runs.md (every design; designs D and F alone took 16 minutes on 4 cores)
 wlbias: blocks
 	$(stamp)
 	$(PY) scripts/wlbias_study.py --hold --jobs $(JOBS)

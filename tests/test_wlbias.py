@@ -129,7 +129,7 @@ def test_standby_against_the_device_fits(solved):
     hand = wlbias.hand_standby(devices.Fits.load(), TT, wlbias.subckt("wlbias"))
     offset, simulated = solved[(TT, 1)]
     assert abs(offset) < 0.5
-    assert 2e-12 < hand < 60e-12
+    assert 2e-12 < hand < 20e-12
     assert hand / 2 < simulated < hand * 2
 
 

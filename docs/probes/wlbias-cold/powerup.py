@@ -6,6 +6,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 sys.path.insert(0, ROOT)
 
@@ -15,7 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 POINT = ("sf", 1.62, -40)
 DESIGNS = ("wlbias_d", "wlbias")
 RAMP_S = 1e-6
-TSTOP_S = 1e4
+TSTOP_S = 60.0
 # settled: the offset moves by less than this over the last tenth of the run
 SETTLED_MV = 1.0
 VECTORS = ("v(rail)", "v(x0.x)", "v(x0.z)", "v(x0.s1)")
@@ -65,8 +67,16 @@ def summary(rows, aborted, stop):
     # the rail's descent: from the first time the offset passes 50 mV to the first time it passes 150 mV
     cross = [next((i for i in after if off[i] >= level), None) for level in (50, 150)]
     slew = (100 / (t[cross[1]] - t[cross[0]])) if None not in cross and t[cross[1]] > t[cross[0]] else None
+    # snaps: the offset falling by more than 100 mV within a second, on a 50 ms grid
+    grid = np.arange(t[after[0]], t[-1], 0.05)
+    o = np.interp(grid, t, off)
+    fell = [k for k in range(20, len(grid)) if o[k - 20] - o[k] > 100]
+    snaps = [grid[k] for k in fell if k - 1 not in fell]
+    low = float(min(off[i] for i in after if t[i] >= snaps[0])) if snaps else None
     return {
         "slew": "" if slew is None else f"{slew:.3g}",
+        "snaps": len(snaps), "snap_s": ", ".join(f"{x:.3g}" for x in snaps),
+        "low": "" if low is None else f"{low:.1f}",
         "end_s": t[-1], "end_mv": off[-1], "peak_mv": off[peak], "peak_s": t[peak],
         "s1_low": min(s1), "s1_high": max(s1), "settled": held,
         "how": ("settled" if held else "unresolved: " + (stop or ("stopped early" if aborted else "still moving")))}
@@ -84,11 +94,12 @@ def main():
            f"(VDD less VWLB) up to {TSTOP_S:g} s (gear, abstol 1e-18 A, gmin 1e-20 S). A run counts as settled "
            f"only if it reaches the end and its offset moves by less than {SETTLED_MV:g} mV over the last tenth.", "",
            "| design | end of the run (s) | offset there (mV) | highest offset (mV) | at (s) | "
-           "descent from 50 to 150 mV (mV/s) | VB, least to most (V) | |",
-           "|---|---|---|---|---|---|---|---|"]
+           "descent from 50 to 150 mV (mV/s) | snaps back at (s) | least offset after the first snap (mV) | "
+           "VB, least to most (V) | |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for name in DESIGNS:
         s = found[name]
-        out.append(f"| {name} | {s['end_s']:.3g} | {s['end_mv']:.1f} | {s['peak_mv']:.1f} | {s['peak_s']:.3g} | {s['slew']} | "
+        out.append(f"| {name} | {s['end_s']:.3g} | {s['end_mv']:.1f} | {s['peak_mv']:.1f} | {s['peak_s']:.3g} | {s['slew']} | {s['snap_s']} | {s['low']} | "
                    f"{s['s1_low']:.4f} to {s['s1_high']:.4f} | {s['how']} |")
     with open(os.path.join(HERE, "powerup.md"), "w") as f:
         f.write("\n".join(out) + "\n")

@@ -70,6 +70,13 @@ over its 45, and the whole run leaves 6.5 of its 60 minutes. The pattern test
 (about 5 minutes on one core for each of three conditions, by the same table),
 the write and read benches, the 6T peer and the bias generator are still to come
 inside CI, so they do not fit until bench hold costs less or runs fewer points.
+
+The tables above are from before commit 63bad8e. Since then bench hold draws the one
+cell alone for hold_snm, its 40 mismatch samples, the crossing rows and the fault
+pd_min_hold, and bench holdcol draws the cell beside the column for hold_snm_mid's 30
+points only (docs/benches.md, The column): one point of the cell alone took 2.6 s in
+ngspice at tt, 1.8 V, 25 C against 22.4 s beside the column. pytest runs in two workers,
+a test file each.
 ## Cold points
 
 The cold runs of bench hold are slow because nearly every point of every sweep

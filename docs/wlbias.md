@@ -73,8 +73,10 @@ draws 5.4 pA by the fits, not eight times D's 3.1 pA.
 
 ## Figures
 
-From `make wlbias` on the tree of commit 63bad8e, before it was committed (docs/wlbias_runs.md
-gives every point, D's and F's, and both second solutions). At tt, 1.8 V, 25 C design F gives no
+From `scripts/wlbias_study.py --designs wlbias_d,wlbias --hold` on commit a06661b
+(docs/wlbias_runs.md gives every point, D's and F's, and both second solutions); its point and
+sample decks were solved on the same netlists just before that commit and read again with
+`--reuse`, which takes a run only where its deck is unchanged, and bench hold ran again. At tt, 1.8 V, 25 C design F gives no
 offset and draws 11.75 pA with its 16 idle drivers, against the hand sum of 13.7 pA. With the
 sizing study's schematic cell (3.06 pA at no offset, 12.73 pA for the 6T peer, docs/sizing.md)
 the array's ratio is 4.10 against 3. The ratio is not yet measured on the extracted block,
@@ -82,7 +84,7 @@ because the leakage bench is not built.
 
 Offsets at the points that need one, as drawn, against the table's need, and bench hold on the
 extracted one-cell block at F's levels (`signoff sim signoff/sram5ta.toml hold --at
-wlb_standby=LEVEL`, then named holdcell; the deck is the one bench hold now runs):
+wlb_standby=LEVEL`):
 
 | point | needed (mV) | design F (mV) | hold at F's level (mV) | with WLB at VDD (mV) |
 |---|---|---|---|---|
@@ -160,18 +162,24 @@ and -0.9 mV without. So at -40 C design D either has more than one operating poi
 solver does not hold one. (docs/probes/wlbias-cold/probe.py now names D as `wlbias_d`.)
 
 docs/probes/wlbias-cold/powerup.py powers D and F up from 0 V at sf, 1.62 V, -40 C with their
-drivers and follows them in time (docs/probes/wlbias-cold/powerup.md). POWERUP_TEXT
+drivers and follows them in time (docs/probes/wlbias-cold/powerup.md). Neither settles. Both
+run for the whole 60 s without a solver stop (with VSS as the ground node itself; in the probe's
+first form, commit 63bad8e, a VSS source stopped the runs on its branch current after 20.7 s
+for D and 28 ms for F), and both are relaxation oscillators: the offset climbs at 27 mV/s from a few millivolts to
+300 to 415 mV, well past the 180 mV needed, and snaps back within a second, every 15 s (D at
+18.4, 33.6 and 48.6 s; F at 19.4, 34.8 and 49.5 s).
 
-The mechanism the first power-up run of D shows is a slow loop, not a solver fault alone. At
--40 C the rail's only pull-down is leakage (its four pull-downs and the drivers' off nfets), so
-VWLB slews down at about 30 mV/s, while X answers through the replica's femtoampere currents and
-Z through the sense's leakage, each in seconds. By the time Z has fallen far enough to turn PU
-on, the rail has passed the needed 180 mV, and PU then pulls it back to VDD in a fraction of a
-second: a relaxation, not a settling. The divider's lowest node moved with it (0.0085 to
-0.305 V against its 0.090 V share), pushed through the replica PDs' gate capacitance by X's
-swing, since it too is held by femtoamperes. A regulator here needs the rail to be the slowest
-node by far, or the sense and replica nodes to carry more current at cold, and VB held by a
-capacitor; none of that is drawn yet.
+The mechanism is the loop's speed, not the solver. At -40 C the rail's only pull-down is
+leakage (its four pull-downs and the drivers' off nfets), so VWLB falls at 27 mV/s. In the runs'
+waveforms (build/probe-wlbias-powerup) X answers through the replica's femtoampere currents and
+Z through the sense's leakage, each in seconds: by the time Z has fallen far enough to turn PU on, the rail has passed the level the replica
+asks for, and PU, a strong device once on, pulls it back to VDD at once. VB moved with the
+swing (from 0 to 0.305 V against its 0.090 V share), pushed through the replica PDs' gate
+capacitance by X's swing, since it too is held by femtoamperes. A regulator here needs the rail
+to be the slowest node by far, or the sense and replica nodes to carry more current at cold, a
+weak pull-up instead of a switch, and VB held by a capacitor; none of that is drawn yet. What the
+cell sees is a standby WLB swinging between VDD and 400 mV below it; whether it holds through
+that is not measured.
 
 ## Designs tried
 
@@ -229,7 +237,8 @@ by 18.
 ## What stays open
 
 - hold_snm at its -40 C points, and wlbias_hold_3sigma: F's cold operating point is not solved,
-  and after power up at sf, 1.62 V, -40 C neither D nor F settles (above).
+  and after power up at sf, 1.62 V, -40 C neither D nor F settles: both oscillate with a period
+  of about 15 s between a few millivolts and 300 to 415 mV of offset (above).
 - wlbias_leakage_3sigma: 3.38 at F's mean + 3 sigma with the schematic cell, met there; it is
   not measured with the extracted cell, because the leakage bench is not built.
 - leakage_ratio_array: 4.10 with the schematic cell's current; the extracted cell's current at

@@ -139,7 +139,7 @@ Six generators, designs A to F of docs/wlbias.md, each a circuit of nfet_01v8 an
 
 A, B, C and E's figures are from the runs named in docs/wlbias.md, Designs tried; the spreads of A, B, C and E were drawn with the seed in .spiceinit, which two runs of one deck did not repeat, so each is a draw that cannot be rerun; D's and F's offsets, currents and spreads from `make wlbias` as docs/wlbias_runs.md gives it (one deck a sample, seeds 1 to 40), and D's hold from the run on commit 92cbe04. D with a 20-unit divider (VB = VDD / 20) gave 0.8 and 2.4 mV at tt but missed 150 mV by 1 to 6 mV at ss 1.62 V 0 C and along sf 1.62 V.
 
-Design F meets the array's leakage ratio at the mean + 3 sigma end of its 40 samples at tt, 1.8 V, 25 C, with the schematic cell's current, and every warm hold point at its levels. What keeps it from meeting the rows is the cold point: at -40 C neither its operating point from a temperature walk nor a power-up transient settles (docs/probes/wlbias-cold/powerup.md): after power up the offset runs past 400 mV and snaps back, because the sense and replica nodes answer in seconds at femtoamperes while the rail slews at about 30 mV/s on its drivers' leakage. The loop as drawn is a relaxation oscillator there, not a regulator. hold_snm, hold_snm_mid and the crossing rows stay on signoff/pending with the best figure at one fixed level (above), and the generator's rows stay open.
+Design F meets the array's leakage ratio at the mean + 3 sigma end of its 40 samples at tt, 1.8 V, 25 C, with the schematic cell's current, and every warm hold point at its levels. What keeps it from meeting the rows is the cold point: at -40 C neither a temperature walk solves it nor does a power-up transient settle (docs/probes/wlbias-cold/powerup.md): after power up at sf, 1.62 V the offset climbs at 27 mV/s to 300 to 415 mV and snaps back to a few millivolts every 15 s, because the sense and replica nodes answer in seconds at femtoamperes while the rail slews on its drivers' leakage. The loop as drawn is a relaxation oscillator there, not a regulator. hold_snm, hold_snm_mid and the crossing rows stay on signoff/pending with the best figure at one fixed level (above), and the generator's rows stay open.
 
 ## Best figure reached
 
