@@ -181,6 +181,18 @@ weak pull-up instead of a switch, and VB held by a capacitor; none of that is dr
 cell sees is a standby WLB swinging between VDD and 400 mV below it; whether it holds through
 that is not measured.
 
+Three changes to F were powered up the same way in exploration runs outside the repository (the
+probe's deck with F's netlist edited, 60 s each). A weak pull-up (PU 0.42/4 instead of 0.42/0.5)
+still oscillated, with a period of 27 s (snaps at 29.2 and 56.5 s) instead of 15 s. A faster
+sense (32 NL devices and PI 3.36/0.5, eight times the leakage on both sides of Z) never turned PU
+back on: the offset ran to 966 mV by 60 s, with the weak pull-up too (792 mV). Adding 1 pF on VB
+stopped the solver after 4.3 s. None is a design; they show that a change of speed alone moves the
+period but not the behaviour. A hand estimate says why: the rail integrates, and at the 54 fA
+its leakage draws (27 mV/s into 2 pF) PU's subthreshold transconductance is about 2 pS
+(I / n vT), so with the gains of X and Z in front of it the loop's crossover lies far above the
+poles of X and Z, which answer in seconds. A loop of this kind needs its gain cut by orders of
+magnitude or a rail far slower than its sense.
+
 ## Designs tried
 
 Every design is in `cells/wlbias.spice`. Designs A, B, C and E, and D with a 20-unit divider,
