@@ -34,10 +34,10 @@ The findings that the design review added when it read the next work items
 | R15 a disturb margin taken after the burst prints 1800 mV for a cell that flipped | the disturb bench's margin is signed against the expected value and taken as the least at any time (step 4, the pattern and disturb benches); row plan:stretch:column_disturb on signoff/pending | open |
 | R16 the disturb item wrote one row 32 times against the locked definition | disturb.margin_mv follows the locked definition (one write into each of the 15 other rows, least over the cells) and the long burst prints as disturb.burst_margin_mv (step 4); row plan:stretch:column_disturb on signoff/pending | open |
 | R17 rbl with the '1' set near VDD by an initial condition passes where the held '1' is 0.628 V | hold and retention are DC butterflies under the standby levels of benches/levels.inc, with no initial condition on the cell (docs/benches.md, Hold); they print no QB level, since no figure of theirs starts from one; read and rbl start from the standby operating point and print QB (step 7, the write and read benches); rows sram5ta:spec:read_current and sram5ta:spec:rbl_develop on signoff/pending | hold and retention answered; read and rbl open |
-| R18 the leakage row with the generator counted only the generator | leakage_ratio_array counts everything on VWLB and the mode pin in standby, with 16 idle drivers loading VWLB (step 6b, the standby WLB bias generator); the schematic study (docs/wlbias.md, `make wlbias`) loads each design with 16 idle drivers (1.68/0.15 pull-up from VWLB, 0.84/0.15 pull-down off) and measures its supply current with them: design D draws 4.66 pA at tt, 1.8 V, 25 C; the buffer and the mode pin are not designed yet, and rows leakage_ratio_array and plan:block:wlbias stay on signoff/pending | open |
-| R19 the generator's cold nodes are limited by abstol, not gmin | gmin and abstol both divided by 100 on the generator as drawn, a multiplied copy as the second simulation (step 6b); scripts/wlbias_study.py solves every point of 0 C and up three ways and calls it resolved only where they agree within 2 mV; at -40 C the operating point found from nodesets is a transient fallback far from the solution, and temperature walks to -40 C land on different solutions with different solver steps (docs/wlbias.md, The cold points), so the -40 C points are not solved; for bench hold the tolerance probe (docs/probes/hold-tolerance/report.md, commit 55107d0) reran seven cold points at abstol 1e-18 and 1e-16 (docs/benches.md, Cold points) | open for the generator |
+| R18 the leakage row with the generator counted only the generator | leakage_ratio_array counts everything on VWLB and the mode pin in standby, with 16 idle drivers loading VWLB (step 6b, the standby WLB bias generator); the schematic study (docs/wlbias.md, `make wlbias`) loads each design with 16 idle drivers (1.68/0.15 pull-up from VWLB, 0.84/0.15 pull-down off) and measures its supply current with them: design F, the chosen one, draws 11.75 pA at tt, 1.8 V, 25 C (D: 4.66 pA); the buffer and the mode pin are not designed yet, and rows leakage_ratio_array and plan:block:wlbias stay on signoff/pending | open |
+| R19 the generator's cold nodes are limited by abstol, not gmin | gmin and abstol both divided by 100 on the generator as drawn, a multiplied copy as the second simulation (step 6b); scripts/wlbias_study.py solves every point of 0 C and up three ways and calls it resolved only where they agree within 2 mV; at -40 C the operating point found from nodesets is a transient fallback far from the solution, and temperature walks to -40 C land on different solutions with different solver steps (docs/wlbias.md, The cold points, and the loop in time), so the -40 C points are not solved; powered up in time, the chosen design F oscillates at sf, 1.62 V at -40, 0 and 25 C (docs/probes/wlbias-cold/powerup.md); for bench hold the tolerance probe (docs/probes/hold-tolerance/report.md, commit 55107d0) reran seven cold points at abstol 1e-18 and 1e-16 (docs/benches.md, Cold points) | open for the generator |
 | R20 the mode bench drove WLB from ideal sources | every WLB of the mode bench driven by a transistor driver from the buffered rail, with the row's extracted load (step 6b) | open |
-| R21 one generator biases all 256 cells, so its offset is one draw an array | each design judged at nominal and at the ends of its 40-sample spread, the project's rows wlbias_hold_3sigma and wlbias_leakage_3sigma, and the 1000-sample hold run drawing the generator with the cell (step 6b); the study draws 40 copies of the generator at tt, 1.8 V, 25 C (design D: 4.5 mV mean, 7.3 mV sigma, so a ratio of 2.10 at mean + 3 sigma), and the spread at sf, 1.62 V, -40 C is not solved | open |
+| R21 one generator biases all 256 cells, so its offset is one draw an array | each design judged at nominal and at the ends of its 40-sample spread, the project's rows wlbias_hold_3sigma and wlbias_leakage_3sigma, and the 1000-sample hold run drawing the generator with the cell (step 6b); the study draws 40 samples of the generator at tt, 1.8 V, 25 C, a deck each (design F: 1.0 mV mean, 2.2 mV sigma, so a ratio of 3.38 at mean + 3 sigma with the schematic cell; D: 1.68), and the spread at sf, 1.62 V, -40 C is not solved | open |
 
 ## Second review
 

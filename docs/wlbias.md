@@ -8,7 +8,8 @@ the idle word-line level VWLB below VDD only where the cell needs it. This page 
 schematic study: six designs, their offsets at the 50 hold points against the offset each
 point needs, their spread over mismatch, and bench hold on the extracted cell at the chosen
 design's levels. The generator is not drawn yet, the active-mode buffer and the mode pin are not
-designed yet, and no design is solved at -40 C.
+designed yet, no design is solved at -40 C, and the chosen design's loop is not stable: after
+power up it oscillates at sf, 1.62 V at -40, 0 and 25 C (The cold points, and the loop in time).
 
 The SPICE of all six designs is `cells/wlbias.spice` (ports VDD, VSS, VWLB). The figures are
 in docs/wlbias_runs.md, written by `make wlbias` (scripts/wlbias_study.py).
@@ -105,7 +106,10 @@ wlb_standby=LEVEL`):
 
 Every sf and ss point of 0 to 125 C holds at least 152.2 mV at F's levels, so the nine points of
 the project's mid-temperature row that missed 150 mV with WLB at VDD (docs/hold_pvt.md) meet it
-at F's levels, and so do the 125 C points of hold_snm. The table's need is coarse (10 mV steps on
+at F's levels, and so do the 125 C points of hold_snm. These levels are the loop's DC balance;
+at sf, 1.62 V, 0 and 25 C the rail does not stay there after power up but oscillates around it
+(The cold points, and the loop in time), so they show what the level would give, not that F
+gives it. The table's need is coarse (10 mV steps on
 the schematic cell), which is why F meets 150 mV at ss 1.62 V 0 and 25 C and sf 1.62 V 125 C
 with less than it. Design D's levels, within 0.7 mV of F's, gave 152.13 to 175.05 mV on bench
 hold with the column on commit 92cbe04.
@@ -138,7 +142,7 @@ the device fits, which hold pfets up to 2 um wide.
 The spread at sf, 1.62 V, -40 C, which wlbias_hold_3sigma needs, is not solved, for the reason
 that follows.
 
-## The cold points
+## The cold points, and the loop in time
 
 At -40 C the replica and the divider carry femtoamperes. An operating point found from nodesets
 alone failed there: ngspice's gmin and source stepping gave up, and its fallback, a transient
@@ -161,13 +165,31 @@ with the extra steps in all three forms, and at ss, 1.62 V, -40 C at 940 to 951 
 and -0.9 mV without. So at -40 C design D either has more than one operating point or the
 solver does not hold one. (docs/probes/wlbias-cold/probe.py now names D as `wlbias_d`.)
 
-docs/probes/wlbias-cold/powerup.py powers D and F up from 0 V at sf, 1.62 V, -40 C with their
-drivers and follows them in time (docs/probes/wlbias-cold/powerup.md). Neither settles. Both
-run for the whole 60 s without a solver stop (with VSS as the ground node itself; in the probe's
-first form, commit 63bad8e, a VSS source stopped the runs on its branch current after 20.7 s
-for D and 28 ms for F), and both are relaxation oscillators: the offset climbs at 27 mV/s from a few millivolts to
-300 to 415 mV, well past the 180 mV needed, and snaps back within a second, every 15 s (D at
-18.4, 33.6 and 48.6 s; F at 19.4, 34.8 and 49.5 s).
+docs/probes/wlbias-cold/powerup.py powers the designs up from 0 V with their drivers and follows
+them in time (docs/probes/wlbias-cold/powerup.md, commit c673e5a): D and F at sf, 1.62 V,
+-40 C for 60 s, and F at sf, 1.62 V, 0, 25 and 125 C and at sf, 1.8 V, 25 C. All six run to
+their end without a solver stop (with VSS as the ground node itself; in the probe's first form,
+commit 63bad8e, a VSS source stopped the runs on its branch current after 20.7 s for D and 28 ms
+for F).
+
+| design | point | DC offset (mV) | offset over the last quarter of the run (mV) | |
+|---|---|---|---|---|
+| D | sf 1.62 V -40 C | not solved | 0.4 to 291.5 | oscillates |
+| F | sf 1.62 V -40 C | not solved | 19.3 to 322.3 | oscillates |
+| F | sf 1.62 V 0 C | 150.9 | -3.7 to 252.1 | oscillates |
+| F | sf 1.62 V 25 C | 126.7 | -6.0 to 205.1 | oscillates |
+| F | sf 1.8 V 25 C | 142.8 | 143.2 | settled, after ringing for about 20 s |
+| F | sf 1.62 V 125 C | 33.6 | 34.0 | settled |
+
+So F's loop is not stable. Where it settles, it settles within 0.4 mV of the study's DC offset;
+at sf, 1.62 V it oscillates at 0 and 25 C as at -40 C, between about VDD and 200 to 320 mV below
+it, around the DC level, which is therefore an unstable balance there and not the rail's level.
+The hold figures at F's levels in Figures above are DC figures at that balance. At -40 C the
+oscillation is a relaxation: the offset climbs at 27 mV/s from a few millivolts to 300 to 415 mV,
+well past the 180 mV needed, and snaps back within a second, every 15 s (D at 18.4, 33.6 and
+48.6 s; F at 19.4, 34.8 and 49.5 s: the report's form at commit 2945954 lists these times, from
+the same decks). At 0 and 25 C the rail falls 30 and 220 times as fast, and in the runs'
+waveforms (build/probe-wlbias-powerup) the swings come every few tenths of a second.
 
 The mechanism is the loop's speed, not the solver. At -40 C the rail's only pull-down is
 leakage (its four pull-downs and the drivers' off nfets), so VWLB falls at 27 mV/s. In the runs'
@@ -248,9 +270,11 @@ by 18.
 
 ## What stays open
 
+- The loop's stability: after power up F oscillates at sf, 1.62 V at -40, 0 and 25 C and
+  settles only at sf, 1.8 V, 25 C and sf, 1.62 V, 125 C of the points run (above); no other
+  point is run in time.
 - hold_snm at its -40 C points, and wlbias_hold_3sigma: F's cold operating point is not solved,
-  and after power up at sf, 1.62 V, -40 C neither D nor F settles: both oscillate with a period
-  of about 15 s between a few millivolts and 300 to 415 mV of offset (above).
+  and it does not settle there.
 - wlbias_leakage_3sigma: 3.38 at F's mean + 3 sigma with the schematic cell, met there; it is
   not measured with the extracted cell, because the leakage bench is not built.
 - leakage_ratio_array: 4.10 with the schematic cell's current; the extracted cell's current at

@@ -135,11 +135,11 @@ Six generators, designs A to F of docs/wlbias.md, each a circuit of nfet_01v8 an
 | 9 | C: replica PDs at VB = 2 VDD / 23 from a divider, inverter sense | 0 | 66480 | 0.05 | 1.0, 3.0 | 0.05 | bench hold 151.4 to 169.4 mV at its levels at 11 points |
 | 10 | D: replica PDs at VB = VDD / 18, leakage-loaded sense | 0 | 4.66 | 4.14 | 5.4, 9.9 | 1.68 | bench hold with the column 152.13 to 175.05 mV at its levels at all 12 points with an offset (commit 92cbe04) |
 | 11 | E: as D, with a matched-pfet comparator against a divider tap | 0 | 15.9 | 4.08 | 1.6, 4.1 | 2.87 | short at ss 1.62 V 0 and 25 C and sf 1.62 V 125 C |
-| 12 | F: as D, with divider units of four 2/0.18 fingers and 32 replica pairs (chosen) | 0 | 11.75 | 4.10 | 1.0, 2.2 | 3.38 | bench hold on the one-cell block 152.29 to 184.50 mV at its levels at all 13 points with an offset |
+| 12 | F: as D, with divider units of four 2/0.18 fingers and 32 replica pairs (chosen) | 0 | 11.75 | 4.10 | 1.0, 2.2 | 3.38 | bench hold on the one-cell block 152.29 to 184.50 mV at its DC levels at all 13 points with an offset; after power up the rail oscillates around them at sf 1.62 V 0 and 25 C |
 
 A, B, C and E's figures are from the runs named in docs/wlbias.md, Designs tried; the spreads of A, B, C and E were drawn with the seed in .spiceinit, which two runs of one deck did not repeat, so each is a draw that cannot be rerun; D's and F's offsets, currents and spreads from `make wlbias` as docs/wlbias_runs.md gives it (one deck a sample, seeds 1 to 40), and D's hold from the run on commit 92cbe04. D with a 20-unit divider (VB = VDD / 20) gave 0.8 and 2.4 mV at tt but missed 150 mV by 1 to 6 mV at ss 1.62 V 0 C and along sf 1.62 V.
 
-Design F meets the array's leakage ratio at the mean + 3 sigma end of its 40 samples at tt, 1.8 V, 25 C, with the schematic cell's current, and every warm hold point at its levels. What keeps it from meeting the rows is the cold point: at -40 C neither a temperature walk solves it nor does a power-up transient settle (docs/probes/wlbias-cold/powerup.md): after power up at sf, 1.62 V the offset climbs at 27 mV/s to 300 to 415 mV and snaps back to a few millivolts every 15 s, because the sense and replica nodes answer in seconds at femtoamperes while the rail slews on its drivers' leakage. The loop as drawn is a relaxation oscillator there, not a regulator. hold_snm, hold_snm_mid and the crossing rows stay on signoff/pending with the best figure at one fixed level (above), and the generator's rows stay open.
+Design F meets the array's leakage ratio at the mean + 3 sigma end of its 40 samples at tt, 1.8 V, 25 C, with the schematic cell's current, and every warm hold point at its DC levels. What keeps it from meeting the rows is its loop: at -40 C no temperature walk solves it, and powered up in time (docs/probes/wlbias-cold/powerup.md) it oscillates at sf, 1.62 V at -40, 0 and 25 C, between about VDD and 200 to 320 mV below it, and settles only at sf, 1.8 V, 25 C and sf, 1.62 V, 125 C of the points run. At -40 C the offset climbs at 27 mV/s to 300 to 415 mV and snaps back every 15 s, because the sense and replica nodes answer in seconds at femtoamperes while the rail integrates its drivers' leakage. The loop as drawn is an oscillator there, not a regulator. hold_snm, hold_snm_mid and the crossing rows stay on signoff/pending with the best figure at one fixed level (above), and the generator's rows stay open.
 
 ## Best figure reached
 
