@@ -195,10 +195,13 @@ def tag_of(point):
     return f"{p}_{int(round(v * 100))}_{'m' if t < 0 else ''}{abs(t)}"
 
 
-def sample_deck(point, name, seed, gmin, abstol):
-    """One mismatch draw of a design, `.option seed` fixed, walked in temperature from 25 C to the point."""
+def sample_deck(point, name, seed, gmin, abstol, text=None):
+    """One mismatch draw of a design, `.option seed` fixed, walked in temperature from 25 C to the point.
+
+    `text` is the design's .subckt named `name`; by default it is read from the generator file.
+    """
     p, v, t = point
-    text = subckt(name)
+    text = subckt(name) if text is None else text
     lines = [f"wlbias sample {seed} {label(point)}", spice.lib_line(p), ".param MC_MM_SWITCH=1", f".option seed={seed}",
              f".options gmin={gmin} abstol={abstol} klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", text,
              f"X0 VDD VSS rail {name}"]

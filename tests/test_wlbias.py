@@ -187,3 +187,11 @@ def test_hand_standby_sums_the_divider_fingers():
         assert broken != text
         with pytest.raises(wlbias.WlbiasError):
             wlbias.hand_standby(fits, TT, broken)
+
+
+def test_sample_deck_takes_a_netlist_given_to_it():
+    text = wlbias.subckt("wlbias_d").replace(".subckt wlbias_d ", ".subckt gen ").replace(".ends wlbias_d", ".ends gen")
+    deck = wlbias.sample_deck(("tt", 1.8, 25), "gen", 5, 1e-20, 1e-20, text)
+    assert text in deck and "X0 VDD VSS rail gen\n" in deck
+    assert deck.replace(text, "") == wlbias.sample_deck(("tt", 1.8, 25), "wlbias_d", 5, 1e-20, 1e-20).replace(
+        wlbias.subckt("wlbias_d"), "").replace("rail wlbias_d", "rail gen")

@@ -80,13 +80,8 @@ def vth_spread():
 
 def sample(args):
     name, seed = args
-    p, v, t = POINT
-    lines = [f"wlbias sample {seed}", spice.lib_line(p), ".param MC_MM_SWITCH=1", f".option seed={seed}",
-             ".options gmin=1e-20 abstol=1e-20 klu itl2=5000", f"Vdd VDD 0 {v}", "Vss VSS 0 0", VARIANTS[name],
-             "X0 VDD VSS rail gen", ".nodeset " + " ".join(f"v(x0.s{j})={j * v / 18:.6g}" for j in range(1, 18)),
-             ".control", f"dc temp {t} {t} 1", "wrdata samples.txt v(rail)", ".endc", ".end", ""]
     folder = os.path.join(WORK, str(list(VARIANTS).index(name)), str(seed))
-    spice.run("\n".join(lines), folder)
+    spice.run(wlbias.sample_deck(POINT, "gen", seed, 1e-20, 1e-20, VARIANTS[name]), folder)
     return name, wlbias.read_samples(folder, POINT)[0]
 
 
