@@ -1,6 +1,6 @@
 # Where the generator's offset spread comes from
 
-Written by probe.py on the tree of commit 63bad8e2cfd7, at tt 1.8 V 25 C.
+Written by probe.py on the tree of commit b5763be6407d, at tt 1.8 V 25 C.
 
 Gate-voltage spread of 100 diode-connected copies of each device at 1 nA (seed 7), which is the threshold spread in subthreshold:
 
