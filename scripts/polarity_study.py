@@ -311,8 +311,20 @@ def document(results, checks, commit, version):
         "",
         f"The standby bias is a setting of the sizing study. The standby WLB offset below VDD is "
         f"{signals.WLB_STANDBY_OFFSET:g} V, and the idle level of W0 and W1 is {idle}. Reads keep W0 and W1 at "
-        f"VDD as the thesis does. In a read RBL is precharged to VDD and released; until the read bench models "
-        f"that, the stimulus holds RBL at VDD with a source.",
+        f"VDD as the thesis does.",
+        "",
+        "In a read RBL is precharged to VDD and released, and the selected row's read transistor, whose gate is "
+        "QB, pulls it toward RWL at 0 V when the cell holds 0. RBL is read by how far it has fallen at a fixed "
+        "time after RWL's 50% edge, against a reference below the precharge level. The rbl_develop row asks for "
+        "200 mV within 400 ps on the 16-row column. RBL never falls to 0 V while other rows of its column hold "
+        "QB = 1, because their read transistors, gate high and RWL at VDD, hold it up near VDD less a threshold. "
+        "At the end of a read its low level lay between 0.63 and 1.00 V over the conditions that a review probe "
+        "ran on the extracted column. A full-swing inverter on RBL, the usual sense of a single-ended read port, "
+        "therefore reads stored zeros as 1. In a 48-read pattern on the extracted column at sf, 1.62 V, -40 C, "
+        "an inverter on RBL sampled at the end of the 2 ns read pulse got 23 reads wrong, each a stored 0 read "
+        "as 1, while a sense of RBL's fall 400 ps after RWL's 50% edge against a reference 100 mV below the "
+        "precharge level read all 48 right. The sense amplifier is not part of this release. The stimulus of "
+        "this study holds RBL at VDD with a source.",
         "",
         "### Timing",
         "",
@@ -340,10 +352,17 @@ def document(results, checks, commit, version):
         "",
     ]
     if slow_ss is not None and slow_all is not None:
+        count = len({r.case.condition for r in mine})
         out += [
-            f"With the chosen reading the slowest write at ss, 1.62 V, 125 C crossed {_ns(slow_ss.write_time)} ns "
-            f"after the falling WLB edge, and the slowest at any condition took {_ns(slow_all.write_time)} ns "
-            f"({slow_all.case.condition.label}), both well inside the pulse.",
+            f"Of the {count} conditions run, on the schematic one-cell block with ideal edges (Evidence, below), "
+            f"the chosen reading's slowest write at ss, 1.62 V, 125 C crossed {_ns(slow_ss.write_time)} ns after "
+            f"the falling WLB edge, and the slowest took {_ns(slow_all.write_time)} ns "
+            f"({slow_all.case.condition.label}). The extracted blocks write more slowly. A review probe gave "
+            f"0.53 ns at ss, 1.62 V, 125 C and 0.72 ns at sf, 1.62 V, -40 C on the extracted one-cell block with "
+            f"the same ideal sources, and 0.93 and 1.36 ns at the same two conditions on the extracted 16-row "
+            f"column driven through ordinary inverters, where the shortest WLB pulse that writes at ss, 1.62 V, "
+            f"125 C lay between 0.7 and 1.0 ns. The 2 ns pulse meets the write_time row, but it cannot be "
+            f"shortened on the strength of the schematic figures.",
             "",
         ]
     out += [

@@ -119,6 +119,15 @@ netlister's standby sources and the PWL stimulus of `snetile/stimulus.py`
 read.  `make polarity` (`scripts/polarity_study.py`, about a minute) simulates
 both readings of the thesis's write polarity and writes `docs/polarity.md`.
 
+RBL is precharged to VDD and released for a read, and is read by how far it
+has fallen at a fixed time after RWL's 50% edge, against a reference below the
+precharge level (the rbl_develop row: 200 mV within 400 ps on the 16-row
+column).  It never falls to 0 V while other rows of the column hold QB = 1,
+because their read transistors, gate high with RWL at VDD, hold it near VDD
+less a threshold.  A full-swing inverter on RBL therefore reads stored zeros
+as 1; docs/polarity.md gives the figures.  The sense amplifier is not part of
+this release, so a user supplies one.
+
 `make sizing` (`scripts/sizing_study.py`, about 30 minutes on 3 cores, not in
 CI) runs the hand analysis of `snetile/model/` over every fitted size and
 standby bias and writes `docs/sizing.md` (chosen sizes, every predicted figure

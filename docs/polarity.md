@@ -16,7 +16,9 @@ Every port of a 5TA block is driven from one table, held in `snetile/signals.py`
 
 For example, writing the word 0b01 into row 0 of a two-column block lowers W1[0] and W0[1] and pulses WLB[0] low, while every other WLB stays at its standby level.
 
-The standby bias is a setting of the sizing study. The standby WLB offset below VDD is 0 V, and the idle level of W0 and W1 is VDD, so the grounds sit at VSS through M1 and M4. Reads keep W0 and W1 at VDD as the thesis does. In a read RBL is precharged to VDD and released; until the read bench models that, the stimulus holds RBL at VDD with a source.
+The standby bias is a setting of the sizing study. The standby WLB offset below VDD is 0 V, and the idle level of W0 and W1 is VDD, so the grounds sit at VSS through M1 and M4. Reads keep W0 and W1 at VDD as the thesis does.
+
+In a read RBL is precharged to VDD and released, and the selected row's read transistor, whose gate is QB, pulls it toward RWL at 0 V when the cell holds 0. RBL is read by how far it has fallen at a fixed time after RWL's 50% edge, against a reference below the precharge level. The rbl_develop row asks for 200 mV within 400 ps on the 16-row column. RBL never falls to 0 V while other rows of its column hold QB = 1, because their read transistors, gate high and RWL at VDD, hold it up near VDD less a threshold. At the end of a read its low level lay between 0.63 and 1.00 V over the conditions that a review probe ran on the extracted column. A full-swing inverter on RBL, the usual sense of a single-ended read port, therefore reads stored zeros as 1. In a 48-read pattern on the extracted column at sf, 1.62 V, -40 C, an inverter on RBL sampled at the end of the 2 ns read pulse got 23 reads wrong, each a stored 0 read as 1, while a sense of RBL's fall 400 ps after RWL's 50% edge against a reference 100 mV below the precharge level read all 48 right. The sense amplifier is not part of this release. The stimulus of this study holds RBL at VDD with a source.
 
 ### Timing
 
@@ -37,7 +39,7 @@ WLB           ‾‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾
 | READ_PULSE | 2.00 | RWL low time, the write pulse until the read bench sets its own |
 | CYCLE | 5.00 | lead, pulse, trail and edges take 2.50 ns, and the rest lets the grounds settle before the next operation |
 
-With the chosen reading the slowest write at ss, 1.62 V, 125 C crossed 0.36 ns after the falling WLB edge, and the slowest at any condition took 0.48 ns (sf, 1.62 V, -40 C), both well inside the pulse.
+Of the 3 conditions run, on the schematic one-cell block with ideal edges (Evidence, below), the chosen reading's slowest write at ss, 1.62 V, 125 C crossed 0.36 ns after the falling WLB edge, and the slowest took 0.48 ns (sf, 1.62 V, -40 C). The extracted blocks write more slowly. A review probe gave 0.53 ns at ss, 1.62 V, 125 C and 0.72 ns at sf, 1.62 V, -40 C on the extracted one-cell block with the same ideal sources, and 0.93 and 1.36 ns at the same two conditions on the extracted 16-row column driven through ordinary inverters, where the shortest WLB pulse that writes at ss, 1.62 V, 125 C lay between 0.7 and 1.0 ns. The 2 ns pulse meets the write_time row, but it cannot be shortened on the strength of the schematic figures.
 
 Two coupling effects show in the waveforms. When W0 or W1 falls, the gate overlap of the 20 um switch pulls its ground below VSS (down to -0.193 V), and the ground recovers only when WLB opens the cell. When WLB rises at the end of the write, the access device's overlap lifts the new '1' node above VDD (by up to 0.164 V), and only leakage brings it down.
 

@@ -33,7 +33,7 @@ The findings that the design review added when it read the next work items
 | R14 the example crossings were points of the locked rows | `make hold-pvt` runs every crossing of 5 processes x 1.62/1.7/1.8 V x 8 temperatures (docs/hold_pvt.md, commit 6ca438a); the crossings under 150 mV that no other row samples are the project's rows crossing_hold_snm_temp_sf, _temp_ss, _vdd_sf and _vdd_ss in signoff/sram5ta.toml, unmet and listed as sram5ta:spec:crossing_* on signoff/pending | answered; rows unmet |
 | R15 a disturb margin taken after the burst prints 1800 mV for a cell that flipped | the disturb bench's margin is signed against the expected value and taken as the least at any time (step 4, the pattern and disturb benches); row plan:stretch:column_disturb on signoff/pending | open |
 | R16 the disturb item wrote one row 32 times against the locked definition | disturb.margin_mv follows the locked definition (one write into each of the 15 other rows, least over the cells) and the long burst prints as disturb.burst_margin_mv (step 4); row plan:stretch:column_disturb on signoff/pending | open |
-| R17 rbl with the '1' set near VDD by an initial condition passes where the held '1' is 0.628 V | hold and retention are DC butterflies under the standby levels of benches/levels.inc, with no initial condition on the cell (docs/benches.md, Hold); they print no QB level, since no figure of theirs starts from one; read and rbl start from the standby operating point and print QB (step 7, the write and read benches); rows sram5ta:spec:read_current and sram5ta:spec:rbl_develop on signoff/pending | hold and retention answered; read and rbl open |
+| R17 rbl with the '1' set near VDD by an initial condition passes where the held '1' is 0.628 V | hold and retention are DC butterflies under the standby levels of benches/levels.inc, with no initial condition on the cell (docs/benches.md, Hold); they print no QB level, since no figure of theirs starts from one; read and rbl start from the standby operating point and print QB (step 7, the write and read benches); rows sram5ta:spec:read_current and sram5ta:spec:rbl_develop on signoff/pending. The finding holds on the extracted column: at sf, -40 C a cell holding 0 whose QB has drooped to its held level (0.628 V at 1.62 V, 0.792 V at 1.8 V, docs/sizing.md) lets RBL fall 5.9 mV in 400 ps and never 200 mV within 3 ns at 1.62 V, and 200 mV only after 1538 ps at 1.8 V, so it reads as 1 (a review probe, RBL precharged and released, RWL through its driver, the other rows holding 0); rbl_develop is unmet by the same cause as hold_snm | hold and retention answered; read and rbl open |
 | R18 the leakage row with the generator counted only the generator | leakage_ratio_array counts everything on VWLB and the mode pin in standby, with 16 idle drivers loading VWLB (step 6b, the standby WLB bias generator); the schematic study (docs/wlbias.md, `make wlbias`) loads each design with 16 idle drivers (1.68/0.15 pull-up from VWLB, 0.84/0.15 pull-down off) and measures its supply current with them: design F, the chosen one, draws 11.75 pA at tt, 1.8 V, 25 C (D: 4.66 pA); the buffer and the mode pin are not designed yet, and rows leakage_ratio_array and plan:block:wlbias stay on signoff/pending | open |
 | R19 the generator's cold nodes are limited by abstol, not gmin | gmin and abstol both divided by 100 on the generator as drawn, a multiplied copy as the second simulation (step 6b); scripts/wlbias_study.py solves every point of 0 C and up three ways and calls it resolved only where they agree within 2 mV; at -40 C the operating point found from nodesets is a transient fallback far from the solution, and temperature walks to -40 C land on different solutions with different solver steps (docs/wlbias.md, The cold points, and the loop in time), so the -40 C points are not solved; powered up in time, the chosen design F oscillates at sf, 1.62 V at -40, 0 and 25 C (docs/probes/wlbias-cold/powerup.md); for bench hold the tolerance probe (docs/probes/hold-tolerance/report.md, commit 55107d0) reran seven cold points at abstol 1e-18 and 1e-16 (docs/benches.md, Cold points) | open for the generator |
 | R20 the mode bench drove WLB from ideal sources | every WLB of the mode bench driven by a transistor driver from the buffered rail, with the row's extracted load (step 6b) | open |
