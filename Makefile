@@ -65,11 +65,12 @@ sizing: $(PY)
 	$(PY) scripts/sizing_study.py
 	$(call written,docs/sizing.md docs/attempts/hold_snm.md)
 
-# standby levels of the signal table for the benches
+# standby levels of the signal table and the read-after-writes driver inputs for the benches
 levels: $(PY)
 	$(stamp)
 	$(PY) scripts/bench_levels.py
-	$(call written,benches/levels.inc)
+	$(PY) scripts/bench_sequence.py
+	$(call written,benches/levels.inc benches/raw_drive.inc)
 
 # Cores for the runs below; signoff sim exits 1 on a missed row, so the report alone judges the runs.
 # The commit is taken when make starts, before any run.

@@ -152,6 +152,7 @@ each method and its figures.
 | ncurve | sram5ta_1x1 | svnm_mv, sinm_ua, wtv_mv, wti_ua | ncurve_svnm, ncurve_sinm |
 | retention | sram5ta_1x1 | drv_mv, steps | retention_voltage |
 | settle | sram5ta_1x1 | the '1' and '0' levels of released cells after 10000 s | none (the second method for hold) |
+| raw | sram5ta_16x1 | t200_ps, fall0_mv, fall1_mv (row 15 read after writes of the other value into rows 0 to 14), the victim's Q and QB before each read, writes_landed, write_ns | read_after_writes, read_after_writes_1 |
 
 Outside CI, `make hold-pvt JOBS=N` runs holdcol at all 120 crossings of five
 processes, three supplies and eight temperatures into docs/hold_pvt.md, and
@@ -178,9 +179,10 @@ snetile/model/       the hand analysis: devices.py (fitted nfet_01v8 and pfet_01
                      conditions, junctions, halfcell (hold), leakage, write, transient, peer6t, search
 snetile/spice.py     batch ngspice runs; snetile/crosscheck.py, the sizing study's second simulations
 snetile/char/        butterfly.py (largest square of each lobe), sweep.py (wrdata tables, post-script driver), and the
-                     post scripts and commands of the benches: hold.py, ncurve.py, retention.py
-benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcol.sp, ncurve.sp, settle.sp;
-                     levels.inc, the signal table's standby levels (`make levels`, scripts/bench_levels.py);
+                     post scripts and commands of the benches: hold.py, ncurve.py, raw.py, retention.py
+benches/            ngspice decks that signoff runs on the extracted blocks: hold.sp, holdcol.sp, ncurve.sp, settle.sp, raw.sp;
+                     levels.inc, the signal table's standby levels, and raw_drive.inc, the driver inputs of raw.sp
+                     (`make levels`, scripts/bench_levels.py and scripts/bench_sequence.py);
                      wlbias_need.txt, the standby WLB offset each hold point needs
 cells/wlbias.spice   the standby WLB bias generators (schematic); snetile/wlbias.py and scripts/wlbias_study.py study them
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,

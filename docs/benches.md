@@ -61,6 +61,36 @@ Every crossing of the five processes, 1.62, 1.7 and 1.8 V and eight temperatures
 
 The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 mV at sf, 1.62 V, 0 C (docs/sizing.md). At tt, 1.8 V, 25 C the one cell gives 190.3 mV against the model's 192.3 mV. The comparison is a pytest case (tests/test_hold_sim.py), held to 20% at tt and to a factor of 2 at the worst point. Over 40 mismatch samples at tt, 1.8 V, 25 C the CI run prints sigma over mean for hold_snm_mu_sigma (0.0742 in the CI run on commit 6725f1f, with the column; the one cell alone has the larger ratio of the two, 0.085 over the 1000 samples below). `make mc1000` runs 1000 samples at the same point into docs/mc.md. On commit 6ca438a the mean is 170.14 mV and sigma 12.87 mV, so mu over sigma is 13.22 (sigma over mean 0.0757, within the row's 1/6), and the worst sample is 117.59 mV (seed 922, the column's victim). Apart, the one cell gives 178.75 mV and 15.24 mV over the same 1000 samples, as it did alone on commits f6732c8 and bbc9cfe, and the column's victim 178.71 mV and 14.98 mV. Each block's mean lies 11.6 mV under the nominal cell's 190.35 mV, because its figure is the lesser of two lobes that mismatch moves apart: for two independent lobes of sigma 19 mV the lesser sits sigma over the square root of pi, 10.7 mV, under their mean. The least of the two blocks, each with its own draw, lies lower again. Mu - 6 sigma is 92.89 mV, under hold_snm's 150 mV: the ratio is met, but a six-sigma cell at tt, 1.8 V, 25 C would not meet the hold row on its own.
 
+## Read after writes
+
+`benches/raw.sp` runs a march on the extracted 16-row column sram5ta_16x1 and reads row 15, the row farthest from the assist slice, just after the other 15 rows have been written with the opposite value. Every cell starts holding 0 (Q at 0 V, QB at VDD), as if just written, through `.ic` on the labelled nodes. Rows 0 to 14 are then written with 1, one write per 5 ns cycle, and row 15 is read. Next, row 15 is written with 1, rows 0 to 14 are written with 0, and row 15 is read again. A write of 1 lowers W1, so M1 turns off and GND1 floats up on the diode M2. Every half-selected cell that holds 0 has its Q tied to GND1 through its on PD1, so Q rides up with GND1 and PD2, whose gate is Q, pulls QB down. Only PG2's leakage restores QB, which takes far longer than a cycle, so the losses add up from write to write. QB is the gate of the read transistor PR1, so a cell that still holds its 0 can still be read as 1. The second half of the run is the mirror case on Q and GND2, where the read must leave RBL high.
+
+The ports are driven by the signal table's timing (`snetile/signals.py`) through transistor drivers, not by ideal sources: each WLB by an inverter of a 1.68/0.15 pfet and a 0.84/0.15 nfet pulled up to the standby level, the idle-driver size of docs/wlbias.md; each RWL by an inverter of eight 0.65/0.15 nfet and eight 1.00/0.15 pfet_01v8_hvt fingers, and W0 and W1 by four of each, the sizes of the kit's inv_8 and inv_4. The ideal sources sit at the drivers' inputs with 100 ps edges, and `scripts/bench_sequence.py` writes them into `benches/raw_drive.inc` (`make levels`). BL is held at VDD. RBL is precharged by a 1.00/0.15 pfet that releases it 0.2 ns before RWL starts to fall and takes it back 0.2 ns after RWL has risen, and it drives the gate of an inverter of the inv_1 size as its load. The run covers 167 ns with a 20 ps step limit, ngspice's trapezoidal integration, gmin at 1e-20 S and abstol at 1e-15 A. The post script `snetile.char.raw` reads the wave file.
+
+| figure | meaning |
+|---|---|
+| `t200_ps` | the read of the stored 0: time from RWL's 50% fall until RBL is 200 mV below its level at release, or the whole read pulse where it never gets there |
+| `fall0_mv`, `fall1_mv` | RBL's fall 400 ps after RWL's 50% edge, reading the stored 0 and the stored 1 |
+| `q0_mv`, `qb0_mv`, `q1_mv`, `qb1_mv` | row 15's Q and QB at the start of each read cycle, just before RBL is released |
+| `writes_landed` | of the 30 writes into rows 0 to 14, those whose cell holds the written value at the next read |
+| `write_ns` | the slowest of those 30 writes, from WLB's 50% fall until Q and QB cross, or the whole pulse where they never cross |
+
+The project's row read_after_writes holds `t200_ps` to the 400 ps of rbl_develop at rbl_develop's 20 points. A sense that compares RBL 400 ps after RWL's edge with a reference 100 mV below the precharge level reads a 0 that meets that row, so the row read_after_writes_1 holds `fall1_mv` under 100 mV at the same points. When RBL is released the precharge pfet's gate overlap lifts it about 40 mV above VDD, and a stored 1 leaves it there, so `fall1_mv` is negative and the bench lists it in as_printed. The falls are measured from RBL's level just before release, which is VDD.
+
+On the blocks of commit 60e4e69, `signoff sim signoff/sram5ta.toml raw --samples 0 -j 7` gives:
+
+| point | QB before the read (mV) | t200 (ps) | RBL fall at 400 ps (mV) |
+|---|---|---|---|
+| sf, 1.62 V, 125 C | 695.8 | 1214.8 | 54.6 |
+| sf, 1.8 V, 125 C | 670.1 | 1872.0 | 25.0 |
+| ff, 1.8 V, 125 C | 925.5 | 235.7 | 352.0 |
+| sf, 1.8 V, -40 C | 971.9 | 187.0 | 433.5 |
+| the other 16 points | 1099.9 or more | 120.7 or less | 710.7 or more |
+
+read_after_writes therefore misses at both sf points at 125 C. read_after_writes_1 is met at all 20 points (`fall1_mv` from -20.8 to -0.6 mV), and every one of the 600 writes landed. The slowest write is 1.36 ns at sf, 1.62 V, -40 C and 0.93 ns at ss, 1.62 V, 125 C, the write_time row's point.
+
+A run takes about 105 s on one core. With the step limit at 10 ps instead of 20 ps the run at sf, 1.62 V, 125 C gave QB 695.0 against 695.8 mV and t200 1225.6 against 1213.5 ps (runs of the deck by `ngspice -b` on the same netlist), and at 50 ps QB read 7 mV high.
+
 ## N-curve
 
 `benches/ncurve.sp` holds the one-cell block `sram5ta_1x1` in standby and forces Q from 0 to VDD in steps of 1.8 mV (0.001 of VDD) with QB free. The current that the source pushes into Q is written with wrdata, and the post script `snetile.char.ncurve` finds the three zero crossings of the curve by linear interpolation between sweep points: A (stable 0), B (trip) and C (stable 1). We use the definitions of Grossar et al., "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies": SVNM = V(B) - V(A), SINM is the largest current between A and B, WTV = V(C) - V(B), and WTI is the magnitude of the most negative current between B and C. A curve without exactly three crossings (rising, falling, rising) is an error and gives no figure. Between B and C only the leakage of the access device opposes the source, so WTI is in picoamperes and is printed with six significant digits.
