@@ -109,8 +109,13 @@ def render_study(st):
     rows = [("PG1, PG2", "pfet", dev(sizes.START_5TA.pg), dev(c.pg)),
             ("PD1, PD2", "nfet", dev(sizes.START_5TA.pd), dev(c.pd)),
             ("PR1", "nfet", dev(sizes.START_5TA.pr), dev(c.pr)),
-            ("M1 to M4, each", "nfet", dev(sizes.START_5TA.sw), dev(c.sw))]
+            ("M1, M4 (switches), each", "nfet", dev(sizes.START_5TA.sw), dev(c.sw)),
+            ("M2, M3 (diodes), each", "nfet", dev(sizes.START_5TA.dio), dev(c.dio))]
     out.append(table(["device", "type", "start W/L (um)", "chosen W/L (um)"], rows))
+    out.append("")
+    out.append("The diodes are not sized here. They are set from the read of a cell just after writes into "
+               "the other rows of its column, on the extracted 16-row column (docs/benches.md, Read after "
+               "writes), and every design below is searched and judged with them.")
     out.append("")
     out.append(f"Standby bias: {bias_text(best.bias)}. The signal table (docs/polarity.md, snetile/signals.py) "
                "holds it. The cell's tile is "
@@ -404,7 +409,7 @@ def render_attempts(st):
         s, b = e["sizes"], e["bias"]
         out.append(f"## {title}")
         out.append("")
-        out.append(f"PG {dev(s.pg)}, PD {dev(s.pd)}, PR {dev(s.pr)}, M1 to M4 {dev(s.sw)} um; {bias_text(b)}.")
+        out.append(f"PG {dev(s.pg)}, PD {dev(s.pd)}, PR {dev(s.pr)}, M1, M4 {dev(s.sw)}, M2, M3 {dev(s.dio)} um; {bias_text(b)}.")
         out.append("")
         out.append(table(FIGURE_HEAD, [figures_line(e)]))
         out.append("")

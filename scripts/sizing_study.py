@@ -45,7 +45,7 @@ def log(msg):
 
 def _bounds(args):
     peer_leak, pg, pd_sizes, target = args
-    return search.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target)
+    return search.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target, dio=sizes.CHOSEN_5TA.dio)
 
 
 def search_grid(fits, quick):

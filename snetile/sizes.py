@@ -22,7 +22,8 @@ class Sizes5TA:
     pg: Dev = Dev(450, 180)      # PG1, PG2: pfet, BL to Q/QB, gate WLB
     pd: Dev = Dev(800, 150)      # PD1, PD2: nfet, Q/QB to GND1/GND2
     pr: Dev = Dev(700, 150)      # PR1: nfet, RBL to RWL, gate QB
-    sw: Dev = Dev(20000, 150)    # M1 to M4 of the assist slice, each in total
+    sw: Dev = Dev(20000, 150)    # M1, M4 of the assist slice: the ground switches, each in total
+    dio: Dev = Dev(20000, 150)   # M2, M3: the diodes a ground floats on in a write, each in total
 
     def devices(self):
         return {f.name: getattr(self, f.name) for f in fields(self)}
@@ -44,8 +45,9 @@ class Sizes6T:
 START_5TA = Sizes5TA()
 START_6T = Sizes6T()
 
-# Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md)
-CHOSEN_5TA = Sizes5TA(pg=Dev(1000, 180), pd=Dev(1000, 180), pr=Dev(420, 150))
+# Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md), but for the diodes, which
+# are three times the thesis's so that a ground floats lower in a write (docs/benches.md, Read after writes)
+CHOSEN_5TA = Sizes5TA(pg=Dev(1000, 180), pd=Dev(1000, 180), pr=Dev(420, 150), dio=Dev(60000, 150))
 PEER_6T = Sizes6T(pg=Dev(420, 150), pd=Dev(550, 150), pu=Dev(420, 150))
 
 DEFAULT = {"5ta": CHOSEN_5TA}

@@ -12,7 +12,9 @@ S = sizes.DEFAULT["5ta"]
 
 
 def _with_sw(w, l=None):
-    return replace(S, sw=sizes.Dev(w, S.sw.l if l is None else l))
+    """Switches and diodes at one size, as the thesis draws them."""
+    dev = sizes.Dev(w, S.sw.l if l is None else l)
+    return replace(S, sw=dev, dio=dev)
 
 
 def test_devices_match_sizes():
@@ -26,10 +28,28 @@ def test_devices_match_sizes():
         "M4": ("GND2", "W0", "VSS", "VSS"),
     }
     for d in lf.devices:
+        size = S.dio if d.name in ("M2", "M3") else S.sw
         assert d.kind == "nfet"
-        assert d.w == S.sw.w and d.l == S.sw.l
+        assert d.w == size.w and d.l == size.l
         assert d.nf >= 1 and (d.w // d.nf) % tech.GRID == 0
     assert "width" not in lf.notes
+
+
+def test_diodes_in_the_switches_fingers():
+    g = assist.geometry(S)
+    assert g.nf["M2"] * g.fw == S.dio.w and g.nf["M1"] * g.fw == S.sw.w
+    assert g.nf["M2"] == g.nf["M3"] == 3 * g.nf["M1"] == 3 * g.nf["M4"]
+    # each device's gates lie together, in the order M4, M3, M2, M1 up the column
+    owners = [assist._device_of(g, i) for i in range(len(g.row.gates))]
+    assert owners == [dev for dev in assist.ORDER for _ in range(g.nf[dev])]
+    assert [g.row.gates[i] for i in range(len(owners))] == [assist.GATE[dev] for dev in owners]
+
+
+@pytest.mark.parametrize("dio", [sizes.Dev(62500, 150), sizes.Dev(25000, 150), sizes.Dev(60000, 180)])
+def test_diodes_off_the_switches_fingers_fail(dio):
+    # not a count of 5 um fingers; 5 fingers against the switches' 4; another length
+    with pytest.raises(sizes.SizeError):
+        assist.geometry(replace(S, dio=dio))
 
 
 def test_pins_and_ports():
@@ -75,8 +95,8 @@ def test_draw_over_the_width_range(w):
     cv.write(layout, cell)
     assert g.H % tech.GRID == 0 and g.W == bit5ta.geometry(s).W
     lf = assist.leaf(s)
-    assert all(d.w == g.total and d.nf == g.nf for d in lf.devices)
-    assert (g.total == w) == ("width" not in lf.notes)
+    assert all(d.w == g.total[d.name] and d.nf == g.nf[d.name] for d in lf.devices)
+    assert (g.total["M1"] == w) == ("width" not in lf.notes)
 
 
 def test_draw_longer_gates():
@@ -86,7 +106,7 @@ def test_draw_longer_gates():
 def test_draw_in_the_narrowest_column():
     s = sizes.check(sizes.parse_override(S, "pd.w=0.42,pr.w=0.42,pg.w=0.42"))
     g = assist.draw(Canvas(), s)
-    assert g.W == bit5ta.geometry(s).W and g.total == s.sw.w
+    assert g.W == bit5ta.geometry(s).W and g.total["M1"] == s.sw.w and g.total["M2"] == s.dio.w
 
 
 def test_split():

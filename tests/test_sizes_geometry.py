@@ -157,7 +157,7 @@ def test_strap_and_slice_fit_the_column(name):
     assert tiler.rows_between_straps(s) >= 1
     ga = assist.geometry(s)
     assert ga.W == g.W and ga.H % tech.GRID == 0
-    assert ga.fw <= ga.fw_max and ga.total == s.sw.w, (ga.nf, ga.fw, ga.fw_max)
+    assert ga.fw <= ga.fw_max and ga.total["M1"] == s.sw.w and ga.total["M2"] == s.dio.w, (ga.nf, ga.fw, ga.fw_max)
     assert ga.diff_top + tech.NDIFF_NWELL_S <= ga.H
     # W0 and W1 lie between the bitcell's column lines, m2.2 from each
     lines = sorted((ga.x[n] - bit5ta.M2_HALF, ga.x[n] + bit5ta.M2_HALF) for n in ga.x)

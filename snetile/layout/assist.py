@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .. import tech
+from .. import sizes, tech
 from ..leaf import Device, Leaf, Pin
 from . import bit5ta, mos, strap
 
@@ -25,10 +25,10 @@ class GeoAssist:
 
     W: int
     H: int
-    nf: int                 # fingers per device
+    nf: dict                # fingers of each device
     fw: int                 # finger width
     fw_max: int             # widest finger the column holds
-    total: int              # width drawn per device, nf * fw
+    total: dict             # width drawn of each device, nf * fw
     row: mos.Row
     first: dict             # index of each device's first gate in the row
     pad_gate: dict          # the gate each device's comb contact sits on
@@ -65,7 +65,14 @@ def geometry(s):
     dx0 = max(pad_x["left"] + HC + T.POLY_LICON_DIFF_S,
               pad_x["left"] + HC + T.NPC_ENC_LICON + T.LICON_NPC_S - mos.SIDE_ENC)
     dx1_max = pad_x["right"] - HC - T.POLY_LICON_DIFF_S
-    nf, fw = mos.split(sw.w, dx1_max - dx0)
+    # The diodes are drawn in the switches' fingers; the sd strips alternate across the device
+    # boundaries, so both counts must have the same parity.
+    nf_sw, fw = mos.split(sw.w, dx1_max - dx0)
+    dio = s.dio
+    if dio.l != sw.l or dio.w % fw or (dio.w // fw - nf_sw) % 2:
+        raise sizes.SizeError(f"dio {dio.w}/{dio.l} nm is not a count of the switches' {fw}/{sw.l} nm fingers "
+                              f"of the same parity as their {nf_sw}")
+    nf = {"M1": nf_sw, "M4": nf_sw, "M2": dio.w // fw, "M3": dio.w // fw}
 
     # W1 line between GND1 and BL, W0 line between BL and GND2, each m2.2 from
     # its neighbours; W1's via pad is wider (m2.5 across the line).
@@ -83,13 +90,13 @@ def geometry(s):
     gates, sd, first = [], ["VSS"], {}
     for dev in ORDER:
         first[dev] = len(gates)
-        for _ in range(nf):
+        for _ in range(nf[dev]):
             gates.append(GATE[dev])
             sd.append(DRAIN[dev] if len(gates) % 2 else "VSS")
     row = mos.plan(gates, sd, sw.l, fw, dy0 + mos.END_ENC + HC, dx0, axis="y")
-    pad_gate = {dev: first[dev] + nf // 2 for dev in ORDER}
+    pad_gate = {dev: first[dev] + nf[dev] // 2 for dev in ORDER}
     pad_gate["M4"] = first["M4"]                        # next to the W0 route on the bottom strip
-    pad_gate["M1"] = first["M1"] + nf - 1               # next to the W1 track above the row
+    pad_gate["M1"] = first["M1"] + nf["M1"] - 1               # next to the W1 track above the row
 
     tapc = (tap[0] + tap[1]) // 2
     rail = (0, tapc + HC + T.M1_ENC_MCON_2)
@@ -111,7 +118,8 @@ def geometry(s):
         lines[name] = (min(ys) - via_top, H)
     lines["W0"] = (0, row.u0 + via_top)
     lines["W1"] = (0, w1_y + pad_h)
-    return GeoAssist(W=W, H=H, nf=nf, fw=fw, fw_max=dx1_max - dx0, total=nf * fw, row=row, first=first,
+    return GeoAssist(W=W, H=H, nf=nf, fw=fw, fw_max=dx1_max - dx0,
+                     total={dev: n * fw for dev, n in nf.items()}, row=row, first=first,
                      pad_gate=pad_gate, tap=tap, imp=imp, rail=rail, spine=(0, SPINE_W),
                      pad_x=pad_x, comb_x=comb_x, nw=g5.nw, diff_top=diff_top, w1_y=w1_y,
                      w1_cut=w1_cut, x=x, lines=lines)
@@ -167,7 +175,7 @@ def draw(cv, s):
     for dev in ORDER:
         c0, c1 = g.comb_x[SIDE[dev]]
         y0 = row.gate_u(g.first[dev])[0]
-        y1 = row.gate_u(g.first[dev] + g.nf - 1)[1]
+        y1 = row.gate_u(g.first[dev] + g.nf[dev] - 1)[1]
         cv.rect("poly", c0, y0, c1, y1)
 
     # Sources: every VSS strip's met1 runs left onto the spine, but the bottom
@@ -294,12 +302,12 @@ def devices(s):
     out = []
     for dev in ("M1", "M2", "M3", "M4"):
         owned = {"drain": [0, 0], "source": [0, 0]}
-        for k in range(g.first[dev], g.first[dev] + g.nf):
+        for k in range(g.first[dev], g.first[dev] + g.nf[dev]):
             for column, share in ((k, shares[k][0]), (k + 1, shares[k][1])):
                 side = owned["drain" if g.row.sd[column] == DRAIN[dev] else "source"]
                 side[0] += share[0]
                 side[1] += share[1]
-        out.append(Device(dev, "nfet", d=DRAIN[dev], g=GATE[dev], s="VSS", b="VSS", w=g.total, l=s.sw.l, nf=g.nf,
+        out.append(Device(dev, "nfet", d=DRAIN[dev], g=GATE[dev], s="VSS", b="VSS", w=g.total[dev], l=s.sw.l, nf=g.nf[dev],
                           drain_area=owned["drain"][0], drain_perimeter=owned["drain"][1],
                           source_area=owned["source"][0], source_perimeter=owned["source"][1]))
     return out
@@ -313,7 +321,7 @@ def leaf(s):
             for name in ("BL", "RBL", "GND1", "GND2", "W0", "W1")]
     pins.append(Pin("VSS", "global", "met1", (0, g.rail[0], g.W, g.rail[1])))
     notes = {"geometry": g, "fingers": g.nf, "finger_w": g.fw, "total_w": g.total}
-    if g.total != s.sw.w:
+    if g.total["M1"] != s.sw.w:
         notes["width"] = (f"sw.w {s.sw.w} nm has no grid-legal split into equal fingers of at most "
-                          f"{g.fw_max} nm; drawn {g.nf} x {g.fw} = {g.total} nm per device")
+                          f"{g.fw_max} nm; drawn {g.nf['M1']} x {g.fw} = {g.total['M1']} nm per switch")
     return Leaf("assist5ta", g.W, g.H, pins, devices(s), list(PORTS), notes=notes)

@@ -44,8 +44,7 @@ class Devices:
             p, t, s = self.point.process, self.point.temp, self._s
             g = assist.geometry(s)
             finger = self._fits.device("nfet", g.fw, s.sw.l, p, t)
-            pair = (finger, g.nf)
-            self._switches = dict.fromkeys(("M1", "M2", "M3", "M4"), pair)
+            self._switches = {name: (finger, g.nf[name]) for name in ("M1", "M2", "M3", "M4")}
             if self._m1_w is not None:
                 self._switches["M1"] = (self._fits.device("nfet", self._m1_w, s.sw.l, p, t), 1)
         return self._switches
@@ -57,9 +56,11 @@ class Devices:
     def slice_currents(self, g1, g2, w1, w0):
         """(M2, M1, M3, M4) currents to VSS with the grounds at g1, g2 and the switch gates at w1, w0."""
         sw = self.switches
-        if sw["M1"] is sw["M2"]:
-            dev, nf = sw["M2"]
-            return nf * dev.ich_signed(np.array([g1, w1, g2, w0]), np.array([g1, g1, g2, g2]))
+        if len({dev for dev, _ in sw.values()}) == 1:
+            dev = sw["M2"][0]
+            vgs, vds = np.array([g1, w1, g2, w0]), np.array([g1, g1, g2, g2])
+            nf = np.array([sw[name][1] for name in ("M2", "M1", "M3", "M4")]).reshape((4,) + (1,) * (vgs.ndim - 1))
+            return nf * dev.ich_signed(vgs, vds)
         return np.array([self.switch("M2", g1, g1), self.switch("M1", w1, g1), self.switch("M3", g2, g2),
                          self.switch("M4", w0, g2)])
 

@@ -89,5 +89,5 @@ def node_caps(s, caps, rows=16):
     for name in ("M1", "M2"):
         m = slice_devs[name]
         gnd += _junction_cap(caps, "nfet", m.drain_area, m.drain_perimeter, m.w)
-    gnd += _gate(caps, "nfet", Dev(s.sw.w, s.sw.l))            # M2's gate is its drain
+    gnd += _gate(caps, "nfet", Dev(s.dio.w, s.dio.l))          # M2's gate is its drain
     return {"q": q, "qb": qb, "gnd": gnd}

@@ -54,16 +54,16 @@ RATIO_MARGIN = 0.10                     # design margin on the leakage ratio, fo
 
 
 def bounds(fits, peer_leak, pg, pd_sizes, offsets, ratio_target, pr=START_5TA.pr, sw=START_5TA.sw,
-           bound=BOUND_POINT):
+           bound=BOUND_POINT, dio=START_5TA.dio):
     """(margin at `bound`, sizes, bias, leakage) of every PD and offset with this PG that meets the ratio."""
     out = []
     for off in offsets:
         bias = Bias(wlb_offset=off)
-        probe = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd_sizes[0]), pr=pr, sw=sw)
+        probe = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd_sizes[0]), pr=pr, sw=sw, dio=dio)
         if peer_leak / leak_screen(fits, probe, LEAK_POINT, bias) < ratio_target:
             continue
         for pd in pd_sizes:
-            s = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd), pr=pr, sw=sw)
+            s = Sizes5TA(pg=Dev(*pg), pd=Dev(*pd), pr=pr, sw=sw, dio=dio)
             try:
                 leak = larger_state(leak_5ta(fits, s, LEAK_POINT, bias))
             except ModelError:

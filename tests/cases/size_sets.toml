@@ -26,11 +26,11 @@ sizes = "pg.w=1.5,pg.l=0.17,pd.w=0.6,pd.l=0.2,pr.w=1.0,pr.l=0.15"
 
 [[set]]
 name = "sw8"
-sizes = "pg.w=0.6,pg.l=0.19,pd.w=0.42,pd.l=0.18,sw.w=8"
+sizes = "pg.w=0.6,pg.l=0.19,pd.w=0.42,pd.l=0.18,sw.w=8,dio.w=8"
 
 [[set]]
 name = "sw12"
-sizes = "pg.w=0.6,pg.l=0.19,pd.w=0.42,pd.l=0.18,sw.w=12"
+sizes = "pg.w=0.6,pg.l=0.19,pd.w=0.42,pd.l=0.18,sw.w=12,dio.w=36"
 
 [[set]]
 name = "mixed"
@@ -44,14 +44,14 @@ sizes = "pg.w=0.42,pg.l=0.25,pd.w=1.5,pd.l=0.5,pr.w=1.0,pr.l=0.15"
 
 [[set]]
 name = "widest"
-sizes = "pg.w=2.0,pg.l=0.17,pd.w=1.5,pd.l=0.15,pr.w=1.0,pr.l=0.15,sw.w=8"
+sizes = "pg.w=2.0,pg.l=0.17,pd.w=1.5,pd.l=0.15,pr.w=1.0,pr.l=0.15,sw.w=8,dio.w=8"
 
 [[set]]
 name = "shortpg"
 sizes = "pg.w=0.42,pg.l=0.17,pd.w=0.42,pd.l=0.5,pr.w=0.42,pr.l=0.15"
 
-# the sizing study's choice (sizing.CHOSEN_5TA)
+# the chosen sizes (sizes.CHOSEN_5TA)
 
 [[set]]
 name = "chosen"
-sizes = "pg.w=1.0,pg.l=0.18,pd.w=1.0,pd.l=0.18,pr.w=0.42,pr.l=0.15"
+sizes = "pg.w=1.0,pg.l=0.18,pd.w=1.0,pd.l=0.18,pr.w=0.42,pr.l=0.15,dio.w=60"
