@@ -113,9 +113,9 @@ def render_study(st):
             ("M2, M3 (diodes), each", "nfet", dev(sizes.START_5TA.dio), dev(c.dio))]
     out.append(table(["device", "type", "start W/L (um)", "chosen W/L (um)"], rows))
     out.append("")
-    out.append("The diodes are not sized here. They are set from the read of a cell just after writes into "
-               "the other rows of its column, on the extracted 16-row column (docs/benches.md, Read after "
-               "writes), and every design below is searched and judged with them.")
+    out.append("The switches and diodes are not sized here. They are set from the read of a cell just after "
+               "writes into the other rows of its column, on the extracted 16-row column (docs/benches.md, Read "
+               "after writes), and every design below is searched and judged with them.")
     out.append("")
     out.append(f"Standby bias: {bias_text(best.bias)}. The signal table (docs/polarity.md, snetile/signals.py) "
                "holds it. The cell's tile is "

@@ -45,7 +45,8 @@ def log(msg):
 
 def _bounds(args):
     peer_leak, pg, pd_sizes, target = args
-    return search.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target, dio=sizes.CHOSEN_5TA.dio)
+    return search.bounds(devices.Fits.load(), peer_leak, pg, pd_sizes, OFFSETS, target, sw=sizes.CHOSEN_5TA.sw,
+                         dio=sizes.CHOSEN_5TA.dio)
 
 
 def search_grid(fits, quick):

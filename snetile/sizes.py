@@ -45,9 +45,10 @@ class Sizes6T:
 START_5TA = Sizes5TA()
 START_6T = Sizes6T()
 
-# Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md), but for the diodes, which
-# are three times the thesis's so that a ground floats lower in a write (docs/benches.md, Read after writes)
-CHOSEN_5TA = Sizes5TA(pg=Dev(1000, 180), pd=Dev(1000, 180), pr=Dev(420, 150), dio=Dev(60000, 150))
+# Chosen by the sizing study (scripts/sizing_study.py, docs/sizing.md), but for the assist slice, whose
+# switches and diodes are set by the read after writes of the extracted column (docs/benches.md)
+CHOSEN_5TA = Sizes5TA(pg=Dev(1000, 180), pd=Dev(1000, 180), pr=Dev(420, 150), sw=Dev(5000, 150),
+                      dio=Dev(35000, 150))
 PEER_6T = Sizes6T(pg=Dev(420, 150), pd=Dev(550, 150), pu=Dev(420, 150))
 
 DEFAULT = {"5ta": CHOSEN_5TA}

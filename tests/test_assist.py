@@ -38,16 +38,16 @@ def test_devices_match_sizes():
 def test_diodes_in_the_switches_fingers():
     g = assist.geometry(S)
     assert g.nf["M2"] * g.fw == S.dio.w and g.nf["M1"] * g.fw == S.sw.w
-    assert g.nf["M2"] == g.nf["M3"] == 3 * g.nf["M1"] == 3 * g.nf["M4"]
+    assert (g.nf["M1"], g.nf["M2"], g.nf["M3"], g.nf["M4"]) == (1, 7, 7, 1)
     # each device's gates lie together, in the order M4, M3, M2, M1 up the column
     owners = [assist._device_of(g, i) for i in range(len(g.row.gates))]
     assert owners == [dev for dev in assist.ORDER for _ in range(g.nf[dev])]
     assert [g.row.gates[i] for i in range(len(owners))] == [assist.GATE[dev] for dev in owners]
 
 
-@pytest.mark.parametrize("dio", [sizes.Dev(62500, 150), sizes.Dev(25000, 150), sizes.Dev(60000, 180)])
+@pytest.mark.parametrize("dio", [sizes.Dev(37500, 150), sizes.Dev(30000, 150), sizes.Dev(35000, 180)])
 def test_diodes_off_the_switches_fingers_fail(dio):
-    # not a count of 5 um fingers; 5 fingers against the switches' 4; another length
+    # not a count of 5 um fingers; 6 fingers against the switch's 1; another length
     with pytest.raises(sizes.SizeError):
         assist.geometry(replace(S, dio=dio))
 

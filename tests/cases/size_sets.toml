@@ -54,4 +54,4 @@ sizes = "pg.w=0.42,pg.l=0.17,pd.w=0.42,pd.l=0.5,pr.w=0.42,pr.l=0.15"
 
 [[set]]
 name = "chosen"
-sizes = "pg.w=1.0,pg.l=0.18,pd.w=1.0,pd.l=0.18,pr.w=0.42,pr.l=0.15,dio.w=60"
+sizes = "pg.w=1.0,pg.l=0.18,pd.w=1.0,pd.l=0.18,pr.w=0.42,pr.l=0.15,sw.w=5,dio.w=35"

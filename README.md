@@ -67,7 +67,7 @@ benches can probe them in the extracted netlist.
 | bit5ta | the 5TA cell (PG 1.00/0.18, PD 1.00/0.18, PR 0.42/0.15; at the thesis's sizes, 5.250 x 1.565) | 6.470 x 1.565 |
 | edge5ta_col, edge5ta_row, corner5ta | dummy cells of the frame, devices tied off | 6.470 x 1.565 |
 | strap5ta, strap5ta_tie, strap5ta_foot, strap5ta_foot_tie | N tap to VDD, P taps to VSS; the _tie variants in a frame column tie its column lines to VSS and lift VDD to met3; the _foot variants, in the lowest strap row, add the VSS stub that meets the assist slice | 6.470 x 1.800 |
-| assist5ta | M1 to M4, the column's ground switches and diodes, 4 fingers of 5.0/0.15 each | 6.470 x 8.120 |
+| assist5ta | M1 and M4, the column's ground switches, one 5.0/0.15 finger each; M2 and M3, its diodes, 7 fingers each | 6.470 x 8.120 |
 
 ## Blocks (`make blocks`)
 
@@ -75,15 +75,16 @@ benches can probe them in the extracted netlist.
 |---|---|---|---|---|---|
 | sram5ta_1x1 | one live 5TA cell, its frame and its column's assist slice | 19.410 x 14.920 | 289.60 | 8.120 .. 9.920 | 5.635 |
 | sram5ta_2x2 | four live cells, rows and columns mirrored | 25.880 x 16.485 | 426.63 | 8.120 .. 9.920 | 7.200 |
-| sram5ta_16x1 | a 16-row column: RBL, write-time and column-disturb benches | 19.410 x 39.890 | 774.26 | 8.120 .. 9.920, 38.090 .. 39.890 | 14.900 |
+| sram5ta_16x1 | a 16-row column: RBL, write-time, column-disturb and read-after-writes benches | 19.410 x 39.890 | 774.26 | 8.120 .. 9.920, 38.090 .. 39.890 | 14.900 |
 | sram5ta_16x16 | the macro: 16 x 16 live cells, 16 assist slices, frame | 116.460 x 39.890 | 4645.60 | 8.120 .. 9.920, 38.090 .. 39.890 | 14.900 |
 | sram5ta_25x2 | 25 rows in two runs: the one block with a strap row between runs | 25.880 x 55.775 | 1443.50 | 8.120 .. 9.920, 38.090 .. 39.890, 53.975 .. 55.775 | 14.900 |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/sram5ta.toml`
-(run of 2026-12-25 on the commit that adds the 16-row blocks); the strap rows
-and distances are `tiler.tile(...).strap_rows` and `tiler.worst_tap_distance`.
-The assist slice is 8.120 um tall in every block (4 fingers of 5.0/0.15 for
-each of M1 to M4).
+(run of 2026-12-25 on the commit that adds the 16-row blocks; the slice drawn
+since as one switch finger and seven diode fingers on each side has the same
+16 fingers and outline); the strap rows and distances are
+`tiler.tile(...).strap_rows` and `tiler.worst_tap_distance`.  The assist slice
+is 8.120 um tall in every block.
 
 docs/cells.md explains each leaf and the block outline to a newcomer, with
 pictures (`make pictures`), the rules that set each pitch and the strap

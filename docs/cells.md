@@ -98,10 +98,10 @@ block.
 
 | device | type | drain | gate | source | W/L (um) |
 |---|---|---|---|---|---|
-| M1 | nfet | GND1 | W1 | VSS | 20/0.15, 4 fingers of 5.0 |
-| M2 | nfet | GND1 | GND1 (diode) | VSS | 20/0.15, 4 fingers of 5.0 |
-| M3 | nfet | GND2 | GND2 (diode) | VSS | 20/0.15, 4 fingers of 5.0 |
-| M4 | nfet | GND2 | W0 | VSS | 20/0.15, 4 fingers of 5.0 |
+| M1 | nfet | GND1 | W1 | VSS | 5/0.15, one finger |
+| M2 | nfet | GND1 | GND1 (diode) | VSS | 35/0.15, 7 fingers of 5.0 |
+| M3 | nfet | GND2 | GND2 (diode) | VSS | 35/0.15, 7 fingers of 5.0 |
+| M4 | nfet | GND2 | W0 | VSS | 5/0.15, one finger |
 
 ![assist5ta](pictures/assist5ta.png)
 
@@ -115,7 +115,19 @@ GND2 drains. Each device's gates are joined by a poly comb in the column's
 left or right margin. The combs alternate sides from one device to the next,
 so two different gate nets never share a margin. A finger is 5.0 um wide
 because the column leaves 5.28 um of diffusion between the combs' contacts
-(licon.14 from each), so 20 um takes four equal fingers.
+(licon.14 from each), so each device is drawn in whole fingers of 5.0 um. The
+diodes use the switches' finger width, so their width must be a whole count of
+it, of the same parity as the switches' count so that the strip between two
+devices stays VSS.
+
+The thesis draws all four devices at 20/0.15 um. Here the switches are one
+finger and the diodes seven. A write of 1 floats GND1 on M2, and every cell of
+the column that holds 0 has its Q tied to GND1, so its QB, the read
+transistor's gate, is drained for as long as GND1 floats. A wider diode holds
+the floating ground lower, and a narrower switch puts less capacitance and
+less of its channel charge on the ground. Both shorten the disturb, so that a
+cell read just after its column has been written reads within the RBL limit
+(docs/benches.md, Read after writes).
 
 Below the row lie a P tap and the VSS met1 rail. Every source strip reaches
 VSS on met1 through a spine on the x = 0 edge, which the mirrored neighbour
