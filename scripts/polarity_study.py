@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from snetile import compiler, signals, spice, stimulus  # noqa: E402
+from snetile import compiler, signals, sizes, spice, stimulus  # noqa: E402
 
 BLOCK = "sram5ta_1x1"
 Q, QB = "xdut.q_0_0", "xdut.qb_0_0"
@@ -357,16 +357,16 @@ def document(results, checks, commit, version):
             f"Of the {count} conditions run, on the schematic one-cell block with ideal edges (Evidence, below), "
             f"the chosen reading's slowest write at ss, 1.62 V, 125 C crossed {_ns(slow_ss.write_time)} ns after "
             f"the falling WLB edge, and the slowest took {_ns(slow_all.write_time)} ns "
-            f"({slow_all.case.condition.label}). The extracted blocks write more slowly. A review probe gave "
-            f"0.53 ns at ss, 1.62 V, 125 C and 0.72 ns at sf, 1.62 V, -40 C on the extracted one-cell block with "
-            f"the same ideal sources, and 0.93 and 1.36 ns at the same two conditions on the extracted 16-row "
-            f"column driven through ordinary inverters, where the shortest WLB pulse that writes at ss, 1.62 V, "
-            f"125 C lay between 0.7 and 1.0 ns. The 2 ns pulse meets the write_time row, but it cannot be "
-            f"shortened on the strength of the schematic figures.",
+            f"({slow_all.case.condition.label}). The extracted column writes more slowly. Driven through "
+            f"transistor drivers in bench raw (docs/benches.md, Read after writes), the slowest of its 30 writes "
+            f"took 0.89 ns at ss, 1.62 V, 125 C and 1.33 ns at sf, 1.62 V, -40 C (`signoff sim "
+            f"signoff/sram5ta.toml raw` on commit 460b967). The 2 ns pulse meets the write_time row, but it "
+            f"cannot be shortened on the strength of the schematic figures.",
             "",
         ]
     out += [
-        f"Two coupling effects show in the waveforms. When W0 or W1 falls, the gate overlap of the 20 um switch "
+        f"Two coupling effects show in the waveforms. When W0 or W1 falls, the gate overlap of the "
+        f"{sizes.CHOSEN_5TA.sw.w / 1000:g} um switch "
         f"pulls its ground below VSS (down to {dip:.3f} V), and the ground recovers only when WLB opens the "
         f"cell. When WLB rises at the end of the write, the access device's overlap lifts the new '1' node above "
         f"VDD (by up to {boost:.3f} V), and only leakage brings it down.",
