@@ -4,8 +4,9 @@ ncurve: N-curve of the 5TA cell in standby, Q forced with the loop closed
 .include levels.inc
 
 * The '1' node is held by leakage of femtoamperes to picoamperes: gmin must stay far below it.
+* rshunt puts the same conductance from every node to ground, so that no node floats.
 .param gmin_ncurve = 1e-20
-.options gmin={gmin_ncurve} abstol=1e-18 klu
+.options gmin={gmin_ncurve} rshunt={1 / gmin_ncurve} abstol=1e-18 klu
 .csparam gmin_used = {gmin_ncurve}
 
 Vdd vdd 0 {vdd}
