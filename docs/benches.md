@@ -96,21 +96,21 @@ A run takes about 105 s on one core. The step limit was checked on the blocks of
 | figure | tt, 1.8 V, 25 C |
 | --- | --- |
 | `ncurve.svnm_mv` | 219.69 mV (A at 0.00 mV, B at 219.69 mV) |
-| `ncurve.sinm_ua` | 59.38 uA (at Q = 113 mV) |
+| `ncurve.sinm_ua` | 51.58 uA (at Q = 115 mV) |
 | `ncurve.wtv_mv` | 1578.68 mV (C at 1798.37 mV) |
 | `ncurve.wti_ua` | 2.044e-6 uA, that is 2.04 pA (at Q = 238 mV) |
 
 ### SINM against the schematic
 
-The extracted block's SINM is a third below the schematic's, 59.38 uA against 88.10 uA at tt, 1.8 V, 25 C, while SVNM, WTV and WTI agree to 0.1% (the runs of `make paths` on commit 2c09c8d, `signoff sim ... hold ncurve` and the same with `--schematic`). SINM is the only figure of the curve that a current carries: the forced current runs from Q's label through PD1 to GND1, the switch M1 and VSS, so every resistor on that path takes voltage from PD1. The cause is that path's extracted series resistance, as a second simulation shows (docs/probes/sinm-gap/report.md, made by `.venv/bin/python docs/probes/sinm-gap/probe.py` after `make paths`):
+The extracted block's SINM is a third below the schematic's, 51.58 uA against 80.21 uA at tt, 1.8 V, 25 C, while SVNM, WTV and WTI agree to 0.1% (the runs of `make paths` on commit beeb948, `signoff sim ... holdcol ncurve` and the same with `--schematic`). SINM is the only figure of the curve that a current carries: the forced current runs from Q's label through PD1 to GND1, the switch M1 and VSS, so every resistor on that path takes voltage from PD1. The cause is that path's extracted series resistance, as a second simulation shows (docs/probes/sinm-gap/report.md, made by `.venv/bin/python docs/probes/sinm-gap/probe.py` after `make paths`):
 
 | netlist of sram5ta_1x1 | SINM (uA) |
 |---|---|
-| extracted, as the bench runs it | 59.38 |
-| extracted, every resistor at 0.1 ohm | 87.97 |
-| extracted, only the resistors of Q, GND1 and VSS at 0.1 ohm | 88.08 |
-| schematic | 88.10 |
-| schematic with the path pieces below in series with PG1, PG2, PD1 and PD2 | 59.16 |
+| extracted, as the bench runs it | 51.58 |
+| extracted, every resistor at 0.1 ohm | 79.89 |
+| extracted, only the resistors of Q, GND1 and VSS at 0.1 ohm | 80.19 |
+| schematic | 80.21 |
+| schematic with the path pieces below in series with PG1, PG2, PD1 and PD2 | 51.36 |
 
 SVNM, WTV, WTI and the crossings B and C do not move in any of the five, to 0.1%, and A stays within 0.00001 mV of 0.
 
@@ -120,16 +120,17 @@ SVNM, WTV, WTI and the crossings B and C do not move in any of the five, to 0.1%
 |---|---|---|
 | BL through PG1 to Q | BL pin to PG1 677.8, PG1 to Q's label 612.6 | 1290.3 |
 | BL through PG2 to QB | BL pin to PG2 677.8, PG2 to QB's label 612.6 | 1290.3 |
-| Q through PD1 to GND1, M1 and VSS | Q's label to PD1 326.0, PD1 to M1 on GND1 280.4, M1 to the VSS pin 10.3 | 616.7 |
-| QB through PD2 to GND2, M4 and VSS | QB's label to PD2 357.7, PD2 to M4 on GND2 232.7, M4 to the VSS pin 12.4 | 602.8 |
+| Q through PD1 to GND1, M1 and VSS | Q's label to PD1 326.0, PD1 to M1 on GND1 292.3, M1 to the VSS pin 170.0 | 788.3 |
+| QB through PD2 to GND2, M4 and VSS | QB's label to PD2 357.7, PD2 to M4 on GND2 245.2, M4 to the VSS pin 103.8 | 706.6 |
 | RBL through PR1 to RWL | RBL pin to PR1 370.3, PR1 to the RWL pin 239.9 | 610.2 |
 
 Row 15 of the column, the farthest from the assist slice, adds 10 to 12 ohm to each path (docs/path_resistance.md), since the column lines are met2.
 
-The pieces are mostly contacts. Every diffusion contact of the cell is one licon, and the kit's typical extraction style gives a licon 185 ohm on n-diffusion and 585 ohm on p-diffusion, diffusion 120 and 197 ohm a square, and li 12.8 ohm a square. One path is worked by hand in tests/test_path_resistance.py from the drawn layout: Q's label sits on PG1's internal contact, one licon on p-diffusion whose middle is 0.14 um from the gate edge of the 1 um wide device, so 585 + 197 x 0.14 / 1.0 = 612.6 ohm, which is the extracted piece. On the PD1 path the two n-diffusion licons give 370 of the 617 ohm. The one piece with much routing is Q's label to PD1: about 9 squares of 0.17 um li (1.5 um long) carry about 115 of its 326 ohm. Two layout changes would recover part of the gap; neither is drawn or tried:
+The pieces are mostly contacts. Every diffusion contact of the cell is one licon, and the kit's typical extraction style gives a licon 185 ohm on n-diffusion and 585 ohm on p-diffusion, diffusion 120 and 197 ohm a square, and li 12.8 ohm a square. One path is worked by hand in tests/test_path_resistance.py from the drawn layout: Q's label sits on PG1's internal contact, one licon on p-diffusion whose middle is 0.14 um from the gate edge of the 1 um wide device, so 585 + 197 x 0.14 / 1.0 = 612.6 ohm, which is the extracted piece. On the PD1 path the two n-diffusion licons give 370 of the 788 ohm. Q's label to PD1 has the most routing: about 9 squares of 0.17 um li (1.5 um long) carry about 115 of its 326 ohm. The switch's piece to the VSS pin is 170.0 ohm for M1 and 103.8 ohm for M4, where four fingers a switch gave about 10 ohm. Each switch is now one finger, whose source is the slice's top or bottom strip. The top strip's met1 is cut for the W1 via and the bottom strip's lane carries W0, so part of each source reaches VSS through li. Three layout changes would recover part of the gap; none is drawn or tried:
 
-- two licons in each 1 um wide diffusion contact of PG and PD, which the stripe's width holds: the schematic with the same pieces less half of each contact gives SINM 65.47 uA (docs/probes/sinm-gap/report.md), 6 uA more;
-- Q's li run at twice its width: about 58 ohm off the 617 ohm path, under 10% of it.
+- two licons in each 1 um wide diffusion contact of PG and PD, which the stripe's width holds: the schematic with the same pieces less half of each contact gives SINM 55.90 uA (docs/probes/sinm-gap/report.md), 4.3 uA more;
+- Q's li run at twice its width: about 58 ohm off the 788 ohm path, under 10% of it;
+- the switches' source strips joined to the VSS spine in met1 on both sides of the W0 and W1 routes.
 
 SINM has no limit. The hold margins are voltages at picoampere currents, which the resistors do not move: the probe's six netlists give the same SVNM to 0.1%, and a review's schematic butterfly lay within 3% of docs/hold_pvt.md at the 50 points that both have (that comparison is the review's and was not rerun here). The same kind of resistance sits in the read path, in series with PR1: 370 ohm on its RBL side and 240 ohm on its RWL side. PR1 is 0.42 um wide, so its contacts hold one licon each. In the probe, the schematic PR1 alone at the read_current point (ss, 1.62 V, 125 C, gate and drain at VDD) carries 100.01 uA with no series resistance, 95.46 uA with the one cell's pieces and 95.45 uA with those of row 15 of the column, 4.5% less. So the read bench on the extracted cell will read about 4.5% below a schematic figure, and the RBL bench's t200 on the extracted column, which scales as the inverse of PR1's current, about 5% longer, before the held QB level of review R17 is counted. The sizing study's 100.8 uA against the 40 uA limit leaves room for it.
 
@@ -142,4 +143,4 @@ The command bench `snetile.char.retention` finds the lowest supply at which the 
 | `retention.drv_mv` | 169.73 mV |
 | `retention.steps` | 10 |
 
-Both tables were measured by `signoff sim signoff/sram5ta.toml ncurve retention --corner tt -j 2 --out build/sim-ncurve-retention` on commit 8ddd7fd, in 16 s including the extraction.
+The N-curve table is the extracted run of bench ncurve in `make paths` on commit beeb948. The retention table was measured by `signoff sim signoff/sram5ta.toml ncurve retention --corner tt -j 2 --out build/sim-ncurve-retention` on commit 460b967, which gave the same 169.73 mV as on commit 8ddd7fd.

@@ -2,11 +2,11 @@
 
 # Series resistance of the live cell's current paths
 
-From the extracted netlists of `signoff sim signoff/sram5ta.toml hold ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2 --out build/sim-paths` on commit 2c09c8d01361. Each piece is the resistance between its two ends through the extracted resistors of one net, with every device left out: a pin or label is the net's named node, a device's end is its terminal node on that net, and the switches M1 and M4 each count as their fingers joined.
+From the extracted netlists of `signoff sim signoff/sram5ta.toml holdcol ncurve --corner tt --at vdd=1.8 --at temp=25 --samples 0 -j 2 --out build/sim-paths` on commit beeb948ed82a. Each piece is the resistance between its two ends through the extracted resistors of one net, with every device left out: a pin or label is the net's named node, a device's end is its terminal node on that net, and the switches M1 and M4 each count as their fingers joined.
 
 ## sram5ta_1x1, row 0
 
-M1 has 4 fingers and M4 4.
+M1 has 1 fingers and M4 1.
 
 | path | net | from | to | ohm |
 |---|---|---|---|---|
@@ -17,20 +17,20 @@ M1 has 4 fingers and M4 4.
 | BL through PG2 to QB | qb_0_0 | PG2 | label | 612.6 |
 | BL through PG2 to QB | all | | | **1290.3** |
 | Q through PD1 to GND1, M1 and VSS | q_0_0 | label | PD1 | 326.0 |
-| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 280.4 |
-| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 10.3 |
-| Q through PD1 to GND1, M1 and VSS | all | | | **616.7** |
+| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 292.3 |
+| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 170.0 |
+| Q through PD1 to GND1, M1 and VSS | all | | | **788.3** |
 | QB through PD2 to GND2, M4 and VSS | qb_0_0 | label | PD2 | 357.7 |
-| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 232.7 |
-| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 12.4 |
-| QB through PD2 to GND2, M4 and VSS | all | | | **602.8** |
+| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 245.2 |
+| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 103.8 |
+| QB through PD2 to GND2, M4 and VSS | all | | | **706.6** |
 | RBL through PR1 to RWL | rbl[0] | pin | PR1 | 370.3 |
 | RBL through PR1 to RWL | rwl[0] | PR1 | pin | 239.9 |
 | RBL through PR1 to RWL | all | | | **610.2** |
 
 ## sram5ta_16x1, row 0
 
-M1 has 4 fingers and M4 4.
+M1 has 1 fingers and M4 1.
 
 | path | net | from | to | ohm |
 |---|---|---|---|---|
@@ -41,20 +41,20 @@ M1 has 4 fingers and M4 4.
 | BL through PG2 to QB | qb_0_0 | PG2 | label | 612.6 |
 | BL through PG2 to QB | all | | | **1290.3** |
 | Q through PD1 to GND1, M1 and VSS | q_0_0 | label | PD1 | 326.0 |
-| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 280.4 |
-| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 10.2 |
-| Q through PD1 to GND1, M1 and VSS | all | | | **616.6** |
+| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 292.3 |
+| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 170.0 |
+| Q through PD1 to GND1, M1 and VSS | all | | | **788.2** |
 | QB through PD2 to GND2, M4 and VSS | qb_0_0 | label | PD2 | 357.7 |
-| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 232.7 |
-| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 12.3 |
-| QB through PD2 to GND2, M4 and VSS | all | | | **602.7** |
+| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 245.2 |
+| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 103.7 |
+| QB through PD2 to GND2, M4 and VSS | all | | | **706.6** |
 | RBL through PR1 to RWL | rbl[0] | pin | PR1 | 370.3 |
 | RBL through PR1 to RWL | rwl[0] | PR1 | pin | 239.9 |
 | RBL through PR1 to RWL | all | | | **610.2** |
 
 ## sram5ta_16x1, row 15
 
-M1 has 4 fingers and M4 4.
+M1 has 1 fingers and M4 1.
 
 | path | net | from | to | ohm |
 |---|---|---|---|---|
@@ -65,13 +65,13 @@ M1 has 4 fingers and M4 4.
 | BL through PG2 to QB | qb_15_0 | PG2 | label | 612.6 |
 | BL through PG2 to QB | all | | | **1302.4** |
 | Q through PD1 to GND1, M1 and VSS | q_15_0 | label | PD1 | 326.0 |
-| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 290.9 |
-| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 10.2 |
-| Q through PD1 to GND1, M1 and VSS | all | | | **627.2** |
+| Q through PD1 to GND1, M1 and VSS | gnd1_0 | PD1 | M1 | 302.8 |
+| Q through PD1 to GND1, M1 and VSS | vss | M1 | pin | 170.0 |
+| Q through PD1 to GND1, M1 and VSS | all | | | **798.8** |
 | QB through PD2 to GND2, M4 and VSS | qb_15_0 | label | PD2 | 357.7 |
-| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 243.2 |
-| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 12.3 |
-| QB through PD2 to GND2, M4 and VSS | all | | | **613.2** |
+| QB through PD2 to GND2, M4 and VSS | gnd2_0 | PD2 | M4 | 255.7 |
+| QB through PD2 to GND2, M4 and VSS | vss | M4 | pin | 103.7 |
+| QB through PD2 to GND2, M4 and VSS | all | | | **717.1** |
 | RBL through PR1 to RWL | rbl[0] | pin | PR1 | 380.8 |
 | RBL through PR1 to RWL | rwl[15] | PR1 | pin | 239.9 |
 | RBL through PR1 to RWL | all | | | **620.7** |
