@@ -32,14 +32,19 @@ def text():
     ])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=OUTPUT)
+def write(make_text, default, description, argv=None):
+    """The command line of a bench include's generator: --out FILE, the default being `default`."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=default)
     args = parser.parse_args(argv)
     with open(args.out, "w") as stream:
-        stream.write(text())
+        stream.write(make_text())
     print(f"wrote {args.out}")
     return 0
+
+
+def main(argv=None):
+    return write(text, OUTPUT, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,11 @@
 """Writes benches/raw_drive.inc, the driver inputs of the read-after-writes bench, from the signal table."""
 
-import argparse
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from scripts import bench_levels  # noqa: E402
 from snetile import signals, stimulus  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "benches", "raw_drive.inc")
@@ -68,13 +68,7 @@ def text():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=OUTPUT)
-    args = parser.parse_args(argv)
-    with open(args.out, "w") as stream:
-        stream.write(text())
-    print(f"wrote {args.out}")
-    return 0
+    return bench_levels.write(text, OUTPUT, __doc__, argv)
 
 
 if __name__ == "__main__":
