@@ -427,6 +427,11 @@ def render_attempts(st):
     out.append("")
     out.append(attempt6(st))
     out.append("")
+    out.append("## 7 to 12. Standby WLB bias generators (schematic)")
+    out.append("")
+    out.append("Six generators of such a level, designs A to F of docs/wlbias.md, are attempts 7 to 12, recorded "
+               "with their runs in docs/attempts/wlbias.md.")
+    out.append("")
     out.append("## Best figure reached")
     out.append("")
     out.append(f"With a standby bias that does not follow process and temperature and the leakage ratio met, the "
