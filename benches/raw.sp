@@ -12,32 +12,32 @@ Vwlb wlbrail 0 {wlb_standby}
 Vbl bl 0 {vdd}
 
 * Drivers.  WLB: the idle-driver size of the standby bias study, pulled up to the standby
-* level.  RWL, W0 and W1: the sizes of the kit's inv_8 and inv_4.
+* level, its nwell at VDD.  RWL, W0 and W1: the sizes of the kit's inv_8 and inv_4.
 .subckt inv in out vp vn wn=0.65 wp=1.0 fingers=1
 Xn out in vn vn sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={fingers}
-Xp out in vp vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 m={fingers}
+Xp out in vp vp sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 m={fingers}
 .ends inv
-.subckt wlbdrv in out vp vn
+.subckt wlbdrv in out vp vn vwell
 Xn out in vn vn sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-Xp out in vp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+Xp out in vp vwell sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 .ends wlbdrv
 
-Xdw0 in_wlb0 wlb0 wlbrail vss wlbdrv
-Xdw1 in_wlb1 wlb1 wlbrail vss wlbdrv
-Xdw2 in_wlb2 wlb2 wlbrail vss wlbdrv
-Xdw3 in_wlb3 wlb3 wlbrail vss wlbdrv
-Xdw4 in_wlb4 wlb4 wlbrail vss wlbdrv
-Xdw5 in_wlb5 wlb5 wlbrail vss wlbdrv
-Xdw6 in_wlb6 wlb6 wlbrail vss wlbdrv
-Xdw7 in_wlb7 wlb7 wlbrail vss wlbdrv
-Xdw8 in_wlb8 wlb8 wlbrail vss wlbdrv
-Xdw9 in_wlb9 wlb9 wlbrail vss wlbdrv
-Xdw10 in_wlb10 wlb10 wlbrail vss wlbdrv
-Xdw11 in_wlb11 wlb11 wlbrail vss wlbdrv
-Xdw12 in_wlb12 wlb12 wlbrail vss wlbdrv
-Xdw13 in_wlb13 wlb13 wlbrail vss wlbdrv
-Xdw14 in_wlb14 wlb14 wlbrail vss wlbdrv
-Xdw15 in_wlb15 wlb15 wlbrail vss wlbdrv
+Xdw0 in_wlb0 wlb0 wlbrail vss vdd wlbdrv
+Xdw1 in_wlb1 wlb1 wlbrail vss vdd wlbdrv
+Xdw2 in_wlb2 wlb2 wlbrail vss vdd wlbdrv
+Xdw3 in_wlb3 wlb3 wlbrail vss vdd wlbdrv
+Xdw4 in_wlb4 wlb4 wlbrail vss vdd wlbdrv
+Xdw5 in_wlb5 wlb5 wlbrail vss vdd wlbdrv
+Xdw6 in_wlb6 wlb6 wlbrail vss vdd wlbdrv
+Xdw7 in_wlb7 wlb7 wlbrail vss vdd wlbdrv
+Xdw8 in_wlb8 wlb8 wlbrail vss vdd wlbdrv
+Xdw9 in_wlb9 wlb9 wlbrail vss vdd wlbdrv
+Xdw10 in_wlb10 wlb10 wlbrail vss vdd wlbdrv
+Xdw11 in_wlb11 wlb11 wlbrail vss vdd wlbdrv
+Xdw12 in_wlb12 wlb12 wlbrail vss vdd wlbdrv
+Xdw13 in_wlb13 wlb13 wlbrail vss vdd wlbdrv
+Xdw14 in_wlb14 wlb14 wlbrail vss vdd wlbdrv
+Xdw15 in_wlb15 wlb15 wlbrail vss vdd wlbdrv
 Xdr0 in_rwl0 rwl0 vdd vss inv fingers=8
 Xdr1 in_rwl1 rwl1 vdd vss inv fingers=8
 Xdr2 in_rwl2 rwl2 vdd vss inv fingers=8

@@ -96,7 +96,7 @@ def geometry(s):
     row = mos.plan(gates, sd, sw.l, fw, dy0 + mos.END_ENC + HC, dx0, axis="y")
     pad_gate = {dev: first[dev] + nf[dev] // 2 for dev in ORDER}
     pad_gate["M4"] = first["M4"]                        # next to the W0 route on the bottom strip
-    pad_gate["M1"] = first["M1"] + nf["M1"] - 1               # next to the W1 track above the row
+    pad_gate["M1"] = first["M1"] + nf["M1"] - 1         # next to the W1 track above the row
 
     tapc = (tap[0] + tap[1]) // 2
     rail = (0, tapc + HC + T.M1_ENC_MCON_2)

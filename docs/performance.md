@@ -77,6 +77,15 @@ pd_min_hold, and bench holdcol draws the cell beside the column for hold_snm_mid
 points only (docs/benches.md, The column): one point of the cell alone took 2.6 s in
 ngspice at tt, 1.8 V, 25 C against 22.4 s beside the column. pytest runs in two workers,
 a test file each.
+
+Bench raw (docs/benches.md, Read after writes) adds 20 runs to spec, one for each
+point of read_after_writes; read_after_writes_1 reads the same runs. A run
+covers 167 ns of the extracted 16-row column at a 20 ps step limit. In
+`signoff sim signoff/sram5ta.toml raw --samples 0 -j 7` on an 8-core machine a
+run took 100 to 165 s, and in the whole `signoff run` on commit ec90322 on the
+same machine, beside the sizing study, 122 to 165 s, 2998 s in all, against
+214 s for bench hold's 80 runs and 1119 s for holdcol's 30.
+
 ## Cold points
 
 The cold runs of bench hold are slow because nearly every point of every sweep
