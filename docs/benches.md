@@ -87,7 +87,7 @@ On the blocks of commit 460b967, with the deck of this commit, `signoff sim sign
 
 read_after_writes is met at all 20 points, and so is read_after_writes_1 (`fall1_mv` from -20.4 to -0.7 mV). Every one of the 600 writes landed. The victim holding 1 keeps its Q at 929.2 mV or more. The slowest write is 1.33 ns at sf, 1.62 V, -40 C and 0.89 ns at ss, 1.62 V, 125 C, the write_time row's point. The worst points are at sf and 125 C, where the nfet is fast and the pfet slow, so PD2 drains most and PG2 restores least. The margin there comes from the assist slice: its diodes are 35 um wide and its switches one 5 um finger each (docs/cells.md). Once the written cell has flipped, GND1 can fall back only through its diode, whose current falls off exponentially as the ground comes down, so the wider the diode and the less capacitance the rest of the ground carries, the lower the ground sits for the rest of the write.
 
-A run takes about 105 s on one core. The step limit was checked on the blocks of commit 60e4e69, before the slice was redrawn, at sf, 1.62 V, 125 C: with 10 ps instead of 20 ps the deck gave QB 695.0 against 695.8 mV and t200 1225.6 against 1213.5 ps (runs of the deck by `ngspice -b` on the same netlist), and with 50 ps QB read 7 mV high. On those blocks the bench also matched the deck of the review that found the fault, which drew its own drivers and reported QB 0.694 V at sf, 1.62 V, 125 C and 0.669 V at sf, 1.8 V, 125 C, against 695.8 and 670.1 mV here. tests/test_raw.py checks the post script on made-up waves whose figures are known by hand: a linear RBL fall gives t200 either side of 400 ps, and the slowest write and the writes that landed are picked out wherever they lie.
+A run takes about 105 s on one core. The step limit was checked on the blocks of commit 60e4e69, before the slice was redrawn, at sf, 1.62 V, 125 C: with 10 ps instead of 20 ps the deck gave QB 695.0 against 695.8 mV and t200 1225.6 against 1213.5 ps (runs of the deck by `ngspice -b` on the same netlist), and with 50 ps QB read 7 mV high. On those blocks the bench also matched the deck of the review that found the fault, which drew its own drivers and reported QB 0.694 V at sf, 1.62 V, 125 C and 0.669 V at sf, 1.8 V, 125 C, against 695.8 and 670.1 mV here. tests/test_raw.py checks the post script on made-up waves whose figures follow in closed form: a linear RBL fall gives t200 either side of 400 ps, and the slowest write and the writes that landed are picked out wherever they lie.
 
 ## N-curve
 
