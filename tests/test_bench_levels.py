@@ -1,4 +1,4 @@
-"""benches/levels.inc against its generator and the signal table."""
+"""benches/levels.inc and benches/raw_drive.inc against their generators; the standby levels against the signal table."""
 
 import subprocess
 import sys
@@ -9,20 +9,25 @@ from loader import ROOT, load
 from snetile import signals
 
 levels = load("scripts/bench_levels.py")
+GENERATORS = ["scripts/bench_levels.py", "scripts/bench_sequence.py"]
 
 
-def test_committed_file_is_current():
-    with open(levels.OUTPUT) as stream:
-        assert stream.read() == levels.text(), "run make levels"
+@pytest.mark.parametrize("script", GENERATORS)
+def test_committed_file_is_current(script):
+    generator = load(script)
+    with open(generator.OUTPUT) as stream:
+        assert stream.read() == generator.text(), "run make levels"
 
 
-def test_command_writes_the_committed_file(tmp_path):
+@pytest.mark.parametrize("script", GENERATORS)
+def test_command_writes_the_committed_file(tmp_path, script):
     # as make levels runs it, into a temporary file
-    out = tmp_path / "levels.inc"
-    run = subprocess.run([sys.executable, "scripts/bench_levels.py", "--out", str(out)], cwd=ROOT,
+    generator = load(script)
+    out = tmp_path / "out.inc"
+    run = subprocess.run([sys.executable, script, "--out", str(out)], cwd=ROOT,
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    with open(levels.OUTPUT) as stream:
+    with open(generator.OUTPUT) as stream:
         assert out.read_text() == stream.read()
 
 

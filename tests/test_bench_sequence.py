@@ -1,12 +1,10 @@
-"""benches/raw_drive.inc against its generator, the sequence and the signal table."""
+"""The read-after-writes sequence of benches/raw_drive.inc against the signal table."""
 
 import re
-import subprocess
-import sys
 
 import pytest
 
-from loader import ROOT, load
+from loader import load
 from snetile import signals
 
 sequence = load("scripts/bench_sequence.py")
@@ -34,20 +32,6 @@ def lows(points, vdd=VDD):
             else:
                 out.append((start, t))
     return out
-
-
-def test_committed_file_is_current():
-    with open(sequence.OUTPUT) as stream:
-        assert stream.read() == sequence.text(), "run make levels"
-
-
-def test_command_writes_the_committed_file(tmp_path):
-    out = tmp_path / "raw_drive.inc"
-    run = subprocess.run([sys.executable, "scripts/bench_sequence.py", "--out", str(out)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=60)
-    assert run.returncode == 0, run.stderr
-    with open(sequence.OUTPUT) as stream:
-        assert out.read_text() == stream.read()
 
 
 def test_writes_of_one_then_a_read_then_the_mirror():

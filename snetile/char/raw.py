@@ -80,13 +80,8 @@ def write_times(time, table, row, vdd):
         back = [t for t in ups if t > fall]
         if not back:
             raise ReadError(f"WLB of row {row} does not rise again after its fall at {fall * 1e9:.3f} ns")
-        inside = (time > fall) & (time <= back[0])
-        k = np.nonzero(inside[1:] & (np.sign(split[1:]) != np.sign(split[:-1])))[0]
-        if len(k):
-            k = k[0]
-            cross = time[k] + (time[k + 1] - time[k]) * split[k] / (split[k] - split[k + 1])
-        else:
-            cross = back[0]
+        crossings = sorted(falls(time, split, 0.0) + falls(time, -split, 0.0))
+        cross = next((t for t in crossings if fall < t <= back[0]), back[0])
         out.append(float(cross - fall))
     return out
 
