@@ -1,4 +1,4 @@
-raw: row 15 of the 16-row column read after writes of the other value into rows 0 to 14
+raw: rows 15 (holding 0) and 14 (holding 1) of the 16-row column read after each half pass of writes into rows 0 to 13
 
 * Standby levels and the driver inputs of the sequence, both from the signal table
 .include levels.inc
@@ -65,7 +65,7 @@ Xcol wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 w
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + bl rbl w0 w1 vdd vss sram5ta_16x1
 
-* Every cell starts holding 0, as just written
+* Every cell starts as just written: row 14 holding 1, the others 0
 .ic
 + v(xcol.q_0_0)=0 v(xcol.qb_0_0)={vdd} v(xcol.q_1_0)=0 v(xcol.qb_1_0)={vdd}
 + v(xcol.q_2_0)=0 v(xcol.qb_2_0)={vdd} v(xcol.q_3_0)=0 v(xcol.qb_3_0)={vdd}
@@ -74,7 +74,7 @@ Xcol wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 w
 + v(xcol.q_8_0)=0 v(xcol.qb_8_0)={vdd} v(xcol.q_9_0)=0 v(xcol.qb_9_0)={vdd}
 + v(xcol.q_10_0)=0 v(xcol.qb_10_0)={vdd} v(xcol.q_11_0)=0 v(xcol.qb_11_0)={vdd}
 + v(xcol.q_12_0)=0 v(xcol.qb_12_0)={vdd} v(xcol.q_13_0)=0 v(xcol.qb_13_0)={vdd}
-+ v(xcol.q_14_0)=0 v(xcol.qb_14_0)={vdd} v(xcol.q_15_0)=0 v(xcol.qb_15_0)={vdd}
++ v(xcol.q_14_0)={vdd} v(xcol.qb_14_0)=0 v(xcol.q_15_0)=0 v(xcol.qb_15_0)={vdd}
 
 .csparam step = 20p
 .csparam stop = {t_stop}
@@ -83,5 +83,5 @@ set wr_singlescale
 set wr_vecnames
 tran $&step $&stop 0 $&step
 linearize
-wrdata raw.txt v(rwl15) v(rbl) v(wlb0) v(wlb1) v(wlb2) v(wlb3) v(wlb4) v(wlb5) v(wlb6) v(wlb7) v(wlb8) v(wlb9) v(wlb10) v(wlb11) v(wlb12) v(wlb13) v(wlb14) v(xcol.q_15_0) v(xcol.qb_15_0) v(xcol.q_0_0) v(xcol.qb_0_0) v(xcol.q_1_0) v(xcol.qb_1_0) v(xcol.q_2_0) v(xcol.qb_2_0) v(xcol.q_3_0) v(xcol.qb_3_0) v(xcol.q_4_0) v(xcol.qb_4_0) v(xcol.q_5_0) v(xcol.qb_5_0) v(xcol.q_6_0) v(xcol.qb_6_0) v(xcol.q_7_0) v(xcol.qb_7_0) v(xcol.q_8_0) v(xcol.qb_8_0) v(xcol.q_9_0) v(xcol.qb_9_0) v(xcol.q_10_0) v(xcol.qb_10_0) v(xcol.q_11_0) v(xcol.qb_11_0) v(xcol.q_12_0) v(xcol.qb_12_0) v(xcol.q_13_0) v(xcol.qb_13_0) v(xcol.q_14_0) v(xcol.qb_14_0)
+wrdata raw.txt v(rwl15) v(rwl14) v(rbl) v(wlb0) v(wlb1) v(wlb2) v(wlb3) v(wlb4) v(wlb5) v(wlb6) v(wlb7) v(wlb8) v(wlb9) v(wlb10) v(wlb11) v(wlb12) v(wlb13) v(xcol.q_15_0) v(xcol.qb_15_0) v(xcol.q_14_0) v(xcol.qb_14_0) v(xcol.q_0_0) v(xcol.qb_0_0) v(xcol.q_1_0) v(xcol.qb_1_0) v(xcol.q_2_0) v(xcol.qb_2_0) v(xcol.q_3_0) v(xcol.qb_3_0) v(xcol.q_4_0) v(xcol.qb_4_0) v(xcol.q_5_0) v(xcol.qb_5_0) v(xcol.q_6_0) v(xcol.qb_6_0) v(xcol.q_7_0) v(xcol.qb_7_0) v(xcol.q_8_0) v(xcol.qb_8_0) v(xcol.q_9_0) v(xcol.qb_9_0) v(xcol.q_10_0) v(xcol.qb_10_0) v(xcol.q_11_0) v(xcol.qb_11_0) v(xcol.q_12_0) v(xcol.qb_12_0) v(xcol.q_13_0) v(xcol.qb_13_0)
 .endc

@@ -10,18 +10,20 @@ from snetile import signals, stimulus  # noqa: E402
 
 OUTPUT = os.path.join(ROOT, "benches", "raw_drive.inc")
 ROWS = 16
-VICTIM = ROWS - 1
+ZERO, ONE = ROWS - 1, ROWS - 2      # the victims, holding 0 and 1 throughout
+WRITTEN = range(ONE)
+PASSES = 2
 SETTLE = 1e-9
 
 
 def operations():
-    """Fill the column with 1 upward past a victim holding 0 and read it; then the mirror with 0 over a 1."""
+    """Passes of writes of 1 and then of 0 into rows 0 to 13, each half pass followed by a read of both victims."""
     ops = [stimulus.standby(SETTLE)]
-    ops += [stimulus.write(row, 1) for row in range(VICTIM)]
-    ops += [stimulus.read(VICTIM), stimulus.write(VICTIM, 1)]
-    ops += [stimulus.write(row, 0) for row in range(VICTIM)]
-    ops += [stimulus.read(VICTIM), stimulus.standby(SETTLE)]
-    return ops
+    for _ in range(PASSES):
+        for value in (1, 0):
+            ops += [stimulus.write(row, value) for row in WRITTEN]
+            ops += [stimulus.read(ZERO), stimulus.read(ONE)]
+    return ops + [stimulus.standby(SETTLE)]
 
 
 def logic(points):

@@ -34,28 +34,35 @@ def lows(points, vdd=VDD):
     return out
 
 
-def test_writes_of_one_then_a_read_then_the_mirror():
+def test_half_passes_of_writes_each_followed_by_a_read_of_both_victims():
     waves = sources(sequence.text())
     # driver inputs are inverted: a port is low while its input is high
     highs = {node: lows([(t, VDD - v) for t, v in pts]) for node, pts in waves.items()}
-    w1, w0, reads = highs["in_w1"], highs["in_w0"], highs["in_rwl15"]
-    assert len(reads) == 2 and all(highs[f"in_rwl{r}"] == [] for r in range(15))
-    assert len(w1) == 16 and all(end < reads[0][0] for _, end in w1[:15]) and reads[0][1] < w1[15][0]
-    assert len(w0) == 15 and all(reads[0][1] < start and end < reads[1][0] for start, end in w0)
-    for row in range(15):
-        written = highs[f"in_wlb{row}"]
-        assert len(written) == 2
-        assert any(s < written[0][0] and written[0][1] < e for s, e in w1[:15])
-        assert any(s < written[1][0] and written[1][1] < e for s, e in w0)
-    victim = highs["in_wlb15"]
-    assert len(victim) == 1 and w1[15][0] < victim[0][0] and victim[0][1] < w1[15][1]
+    written, halves = len(sequence.WRITTEN), 2 * sequence.PASSES
+    zero, one = highs[f"in_rwl{sequence.ZERO}"], highs[f"in_rwl{sequence.ONE}"]
+    assert (sequence.ZERO, sequence.ONE, written) == (15, 14, 14) and sequence.PASSES >= 2
+    assert len(zero) == len(one) == halves
+    assert all(highs[f"in_rwl{r}"] == [] for r in sequence.WRITTEN)
+    assert highs[f"in_wlb{sequence.ZERO}"] == highs[f"in_wlb{sequence.ONE}"] == []
+    w1, w0 = highs["in_w1"], highs["in_w0"]
+    assert len(w1) == len(w0) == written * sequence.PASSES
+    for k in range(halves):
+        # half pass k: W1 low (writes of 1) when k is even, W0 low (writes of 0) when odd
+        windows = (w1 if k % 2 == 0 else w0)[written * (k // 2):written * (k // 2 + 1)]
+        before = one[k - 1][1] if k else 0.0
+        assert all(before < start and end < zero[k][0] for start, end in windows)
+        assert zero[k][1] < one[k][0]
+        for row in sequence.WRITTEN:
+            pulse = highs[f"in_wlb{row}"][k]
+            assert windows[row][0] < pulse[0] and pulse[1] < windows[row][1]
+    assert all(len(highs[f"in_wlb{row}"]) == halves for row in sequence.WRITTEN)
 
 
 def test_rbl_is_released_before_each_read_and_restored_after():
     waves = sources(sequence.text())
     released = [(s, e) for s, e in lows([(t, VDD - v) for t, v in waves["pch"]])]
-    reads = lows([(t, VDD - v) for t, v in waves["in_rwl15"]])
-    assert len(released) == 2
+    reads = sorted(lows([(t, VDD - v) for t, v in waves["in_rwl15"]]) + lows([(t, VDD - v) for t, v in waves["in_rwl14"]]))
+    assert len(released) == len(reads) == 4 * sequence.PASSES
     for (r0, r1), (s, e) in zip(reads, released):
         assert r0 - s == pytest.approx(signals.W_LEAD, abs=1e-13)
         assert e - r1 == pytest.approx(signals.W_TRAIL, abs=1e-13)

@@ -1,4 +1,4 @@
-"""Reads of row 15 after writes into the other rows, from the wave that benches/raw.sp writes; its post script."""
+"""Reads of rows 15 and 14 after each half pass of writes into the other rows, from the wave of benches/raw.sp; its post script."""
 
 from pathlib import Path
 
@@ -13,8 +13,9 @@ class ReadError(ValueError):
 
 
 ROWS = 16
-VICTIM = ROWS - 1
-RWL, RBL = "v(rwl15)", "v(rbl)"
+ZERO, ONE = ROWS - 1, ROWS - 2     # the victims: row 15 holds 0, row 14 holds 1
+WRITTEN = range(ONE)                # rows written with 1 and then 0 in each pass
+RBL = "v(rbl)"
 SWING = 0.2          # V that RBL must fall, as the rbl_develop row counts it
 SENSE = 400e-12      # s after RWL's 50% edge at which the fall is taken
 
@@ -27,8 +28,12 @@ def wordline(row):
     return f"v(wlb{row})"
 
 
-COLUMNS = (RWL, RBL, *(wordline(r) for r in range(VICTIM)),
-           *(node(n, r) for r in (VICTIM, *range(VICTIM)) for n in ("q", "qb")))
+def readline(row):
+    return f"v(rwl{row})"
+
+
+COLUMNS = (readline(ZERO), readline(ONE), RBL, *(wordline(r) for r in WRITTEN),
+           *(node(n, r) for r in (ZERO, ONE, *WRITTEN) for n in ("q", "qb")))
 
 
 def falls(time, wave, level):
@@ -47,13 +52,13 @@ def at(time, wave, t):
     return float(np.interp(t, time, wave))
 
 
-def read(time, table, vdd, edge):
-    """One read from RWL's 50% fall at `edge`: the victim's nodes before it, RBL's fall at SENSE and t200.
+def read(time, table, vdd, row, edge):
+    """One read of `row` from its RWL's 50% fall at `edge`: its nodes before it, RBL's fall at SENSE and t200.
 
     RBL must fall SWING before RWL rises again; where it does not, t200 is the read's whole
     length, a failing value.
     """
-    rwl, rbl = np.asarray(table[RWL]), np.asarray(table[RBL])
+    rwl, rbl = np.asarray(table[readline(row)]), np.asarray(table[RBL])
     start = edge - signals.W_LEAD - signals.EDGE / 2
     rises = [t for t in falls(time, -rwl, -vdd / 2) if t > edge]
     if not rises:
@@ -62,8 +67,8 @@ def read(time, table, vdd, edge):
     level = at(time, rbl, start)
     crossed = [t for t in falls(time, rbl, level - SWING) if edge <= t <= window]
     return {
-        "q": at(time, np.asarray(table[node("q", VICTIM)]), start),
-        "qb": at(time, np.asarray(table[node("qb", VICTIM)]), start),
+        "q": at(time, np.asarray(table[node("q", row)]), start),
+        "qb": at(time, np.asarray(table[node("qb", row)]), start),
         "rbl": level,
         "fall": level - at(time, rbl, edge + SENSE),
         "t200": (crossed[0] if crossed else window) - edge,
@@ -93,30 +98,41 @@ def stored(table, time, t, row, vdd):
 
 
 def figures(folder, vdd):
-    """The figures of one run: the read of a stored 0 after writes of 1, then of a stored 1 after writes of 0."""
+    """The figures of one run: the worst read of each victim over every half pass, and how far row 15's QB still fell."""
     table = sweep.read(Path(folder) / "raw.txt", ("time", *COLUMNS))
     time = np.asarray(table["time"])
     if len(time) < 3 or np.any(np.diff(time) <= 0):
         raise ReadError("raw.txt: time does not run forward")
-    edges = falls(time, np.asarray(table[RWL]), vdd / 2)
-    if len(edges) != 2:
-        raise ReadError(f"raw.txt: RWL falls {len(edges)} times, 2 expected")
-    zero, one = (read(time, table, vdd, edge) for edge in edges)
+    edges = {row: falls(time, np.asarray(table[readline(row)]), vdd / 2) for row in (ZERO, ONE)}
+    halves = len(edges[ZERO])
+    if halves < 4 or halves % 2 or len(edges[ONE]) != halves:
+        raise ReadError(f"raw.txt: RWL falls {halves} times on row {ZERO} and {len(edges[ONE])} on row {ONE}, "
+                        "the same even number of at least 4 expected (a read of each after every half pass)")
+    zeros = [read(time, table, vdd, ZERO, edge) for edge in edges[ZERO]]
+    ones = [read(time, table, vdd, ONE, edge) for edge in edges[ONE]]
+    worst0 = max(zeros, key=lambda r: (r["t200"], -r["fall"]))
+    worst1 = max(ones, key=lambda r: r["fall"])
 
-    # the other rows hold 1 at the first read and 0 at the second
-    landed = sum(stored(table, time, edges[0], row, vdd) == 1 for row in range(VICTIM))
-    landed += sum(stored(table, time, edges[1], row, vdd) == 0 for row in range(VICTIM))
-    times = [t for row in range(VICTIM) for t in write_times(time, table, row, vdd)]
-    if len(times) != 2 * VICTIM:
-        raise ReadError(f"raw.txt: {len(times)} writes into rows 0 to {VICTIM - 1}, {2 * VICTIM} expected")
+    # the same half of the last two passes: a QB still falling has not settled
+    drop = max(zeros[k - 2]["qb"] - zeros[k]["qb"] for k in (halves - 2, halves - 1))
+
+    # the written rows hold 1 after the first half of each pass and 0 after the second
+    landed = sum(stored(table, time, edge, row, vdd) == (1 - k % 2)
+                 for k, edge in enumerate(edges[ZERO]) for row in WRITTEN)
+    times = [t for row in WRITTEN for t in write_times(time, table, row, vdd)]
+    if len(times) != halves * len(WRITTEN):
+        raise ReadError(f"raw.txt: {len(times)} writes into rows 0 to {WRITTEN[-1]}, {halves * len(WRITTEN)} expected")
     return {
-        "t200_ps": zero["t200"] * 1e12,
-        "fall0_mv": zero["fall"] * 1e3,
-        "q0_mv": zero["q"] * 1e3,
-        "qb0_mv": zero["qb"] * 1e3,
-        "fall1_mv": one["fall"] * 1e3,
-        "q1_mv": one["q"] * 1e3,
-        "qb1_mv": one["qb"] * 1e3,
+        "t200_ps": worst0["t200"] * 1e12,
+        "fall0_mv": worst0["fall"] * 1e3,
+        "q0_mv": worst0["q"] * 1e3,
+        "qb0_mv": worst0["qb"] * 1e3,
+        "qb0_drop_mv": drop * 1e3,
+        "fall1_mv": worst1["fall"] * 1e3,
+        "q1_mv": worst1["q"] * 1e3,
+        "qb1_mv": worst1["qb"] * 1e3,
+        "passes": halves // 2,
+        "writes": len(times),
         "writes_landed": landed,
         "write_ns": max(times) * 1e9,
     }

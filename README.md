@@ -153,7 +153,7 @@ each method and its figures.
 | ncurve | sram5ta_1x1 | svnm_mv, sinm_ua, wtv_mv, wti_ua | ncurve_svnm, ncurve_sinm |
 | retention | sram5ta_1x1 | drv_mv, steps | retention_voltage |
 | settle | sram5ta_1x1 | the '1' and '0' levels of released cells after 10000 s | none (the second method for hold) |
-| raw | sram5ta_16x1 | t200_ps, fall0_mv, fall1_mv (row 15 read after writes of the other value into rows 0 to 14), the victim's Q and QB before each read, writes_landed, write_ns | read_after_writes, read_after_writes_1 |
+| raw | sram5ta_16x1 | t200_ps and fall0_mv (the slowest read of row 15, holding 0), fall1_mv (the greatest fall reading row 14, holding 1), both read after each half pass of writes of 1 and then 0 into rows 0 to 13; the victims' Q and QB before those reads, qb0_drop_mv (how far row 15's QB fell over the last pass), passes, writes, writes_landed, write_ns | read_after_writes, read_after_writes_1, read_after_writes_settle |
 
 Outside CI, `make hold-pvt JOBS=N` runs holdcol at all 120 crossings of five
 processes, three supplies and eight temperatures into docs/hold_pvt.md, and
