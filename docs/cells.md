@@ -125,9 +125,12 @@ finger and the diodes seven. A write of 1 floats GND1 on M2, and every cell of
 the column that holds 0 has its Q tied to GND1, so its QB, the read
 transistor's gate, is drained for as long as GND1 floats. A wider diode holds
 the floating ground lower, and a narrower switch puts less capacitance and
-less of its channel charge on the ground. Both shorten the disturb, so that a
-cell read just after its column has been written reads within the RBL limit
-(docs/benches.md, Read after writes).
+less of its channel charge on the ground. Both make each write drain less, so
+that a cell read after one write into each of the other rows of its column
+reads within the RBL limit at every point. They do not stop the loss from
+adding up: nothing restores QB but PG2's leakage, so after repeated passes of
+writes a stored 0 is read as 1 at sf, 125 C (docs/benches.md, Read after
+writes).
 
 Below the row lie a P tap and the VSS met1 rail. Every source strip reaches
 VSS on met1 through a spine on the x = 0 edge, which the mirrored neighbour
