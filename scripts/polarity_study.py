@@ -358,9 +358,9 @@ def document(results, checks, commit, version):
             f"the chosen reading's slowest write at ss, 1.62 V, 125 C crossed {_ns(slow_ss.write_time)} ns after "
             f"the falling WLB edge, and the slowest took {_ns(slow_all.write_time)} ns "
             f"({slow_all.case.condition.label}). The extracted column writes more slowly. Driven through "
-            f"transistor drivers in bench raw (docs/benches.md, Read after writes), the slowest of its 30 writes "
-            f"took 0.89 ns at ss, 1.62 V, 125 C and 1.33 ns at sf, 1.62 V, -40 C (`signoff sim "
-            f"signoff/sram5ta.toml raw` on commit 460b967). The 2 ns pulse meets the write_time row, but it "
+            f"transistor drivers in bench raw (docs/benches.md, Read after writes), the slowest of its 56 writes "
+            f"took 0.88 ns at ss, 1.62 V, 125 C and 1.31 ns at sf, 1.62 V, -40 C (`signoff sim "
+            f"signoff/sram5ta.toml raw` on commit bb2f497). The 2 ns pulse meets the write_time row, but it "
             f"cannot be shortened on the strength of the schematic figures.",
             "",
         ]
