@@ -110,7 +110,8 @@ def deck(run_sp, lines):
     return "\n".join(kept[:at + 1] + lines + kept[at + 1:]) + "\n"
 
 
-def simulate(point, variant, passes):
+def prepare(point, variant, passes):
+    """The run folder of one variant: its netlist and the bench's deck with its own driver inputs."""
     corner, temp = POINTS[point]
     source = OUT / f"sim-{point}" / "spec" / "raw" / f"{corner}_temp_{float(temp)}_vdd_{VDD}"
     folder = OUT / f"{point}-{variant}-{passes}"
@@ -120,6 +121,10 @@ def simulate(point, variant, passes):
     (folder / "cells.spice").write_text(edit((source / "cells.spice").read_text(), changes))
     (folder / "run.sp").write_text(deck((source / "run.sp").read_text(), drive(passes, timing)))
     shutil.copy(OUT / f"sim-{point}" / "spice" / ".spiceinit", folder / ".spiceinit")
+    return folder
+
+
+def simulate(folder):
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
     return read(folder)
@@ -156,7 +161,9 @@ def main(argv=None):
         sims = {p: pool.submit(subprocess.run, c.split(), capture_output=True, text=True) for p, c in commands.items()}
         for point, job in sims.items():
             job.result()        # signoff sim exits 1 on a missed row; the run folder is what counts
-        runs = {key: pool.submit(simulate, *key) for key in RUNS}
+        # the decks are written one after another: drive() sets module-wide timing while it works
+        folders = {key: prepare(*key) for key in RUNS}
+        runs = {key: pool.submit(simulate, folder) for key, folder in folders.items()}
         results = {key: job.result() for key, job in runs.items()}
     bench = {p: read(next((OUT / f"sim-{p}" / "spec" / "raw").iterdir())) for p in POINTS}
 
