@@ -201,7 +201,8 @@ docs/probes/         probes behind review answers: latch-up/ (strap run length),
                      sinm-gap/ (the N-curve's SINM on the extracted and shorted netlists and the schematic; report.md),
                      wlbias-cold/ (the bias generator walked to -40 C four ways, report.md;
                      powered up at -40 C and warmer points, powerup.md),
-                     wlbias-mismatch/ (where the generator's offset spread comes from; report.md)
+                     wlbias-mismatch/ (where the generator's offset spread comes from; report.md),
+                     raw-passes/ (the read after many passes of writes, on the drawn column and six changes to it; report.md)
 docs/wlbias.md       the standby WLB bias generator's design and figures; docs/wlbias_runs.md, every point (`make wlbias`)
 docs/performance.md  CI's time by part on two cores; docs/compile_speed.md, the compiler's time (`make speed`)
 ```

@@ -63,31 +63,46 @@ The sizing study's hand model predicted 103.2 mV at sf, 1.62 V, -40 C and 59.8 m
 
 ## Read after writes
 
-`benches/raw.sp` runs a march on the extracted 16-row column sram5ta_16x1 and reads row 15, the row farthest from the assist slice, just after the other 15 rows have been written with the opposite value. Every cell starts holding 0 (Q at 0 V, QB at VDD), as if just written, through `.ic` on the labelled nodes. Rows 0 to 14 are then written with 1, one write per 5 ns cycle, and row 15 is read. Next, row 15 is written with 1, rows 0 to 14 are written with 0, and row 15 is read again. A write of 1 lowers W1, so M1 turns off and GND1 floats up on the diode M2. Every half-selected cell that holds 0 has its Q tied to GND1 through its on PD1, so Q rides up with GND1 and PD2, whose gate is Q, pulls QB down. Only PG2's leakage restores QB, which takes far longer than a cycle, so the losses add up from write to write. QB is the gate of the read transistor PR1, so a cell that still holds its 0 can still be read as 1. The second half of the run is the mirror case on Q and GND2, where the read must leave RBL high.
+`benches/raw.sp` runs passes of writes on the extracted 16-row column sram5ta_16x1 and reads two cells of it after each half pass: row 15, the row farthest from the assist slice, which holds 0, and row 14, which holds 1. Every cell starts as just written (Q and QB at 0 V and VDD) through `.ic` on the labelled nodes: row 14 holding 1 and the others 0. In each pass rows 0 to 13 are written with 1, one write per 5 ns cycle, rows 15 and 14 are read, rows 0 to 13 are written with 0, and rows 15 and 14 are read again. The bench runs two passes (PASSES in `scripts/bench_sequence.py`), 56 writes and 8 reads.
 
-The ports are driven by the signal table's timing (`snetile/signals.py`) through transistor drivers, not by ideal sources: each WLB by an inverter of a 1.68/0.15 pfet and a 0.84/0.15 nfet pulled up to the standby level, the idle-driver size of docs/wlbias.md; each RWL by an inverter of eight 0.65/0.15 nfet and eight 1.00/0.15 pfet_01v8_hvt fingers, and W0 and W1 by four of each, the sizes of the kit's inv_8 and inv_4. The ideal sources sit at the drivers' inputs with 100 ps edges, and `scripts/bench_sequence.py` writes them into `benches/raw_drive.inc` (`make levels`). BL is held at VDD. RBL is precharged by a 1.00/0.15 pfet that releases it 0.2 ns before RWL starts to fall and takes it back 0.2 ns after RWL has risen, and it drives the gate of an inverter of the inv_1 size as its load. The run covers 167 ns with a 20 ps step limit, ngspice's trapezoidal integration, gmin at 1e-20 S and abstol at 1e-15 A. The post script `snetile.char.raw` reads the wave file.
+A write of 1 lowers W1, so M1 turns off and GND1 floats up on the diode M2. Every half-selected cell that holds 0 has its Q tied to GND1 through its on PD1, so Q rides up with GND1 and PD2, whose gate is Q, pulls QB down. QB is the gate of the read transistor PR1, so a cell that still holds its 0 can be read as 1. Only PG2's leakage restores QB, and over a cycle it gives back a small part of what one write takes, so the loss adds up from write to write and from pass to pass. It slows as QB falls, because PD1, whose gate is QB, lets Q follow GND1 less far. A write of 0 floats GND2 instead, which cuts PD2 off in the cells that hold 0 and drains the '1' node Q of the cells that hold 1, a node that no read uses; their QB stays at GND2.
+
+The ports are driven by the signal table's timing (`snetile/signals.py`) through transistor drivers, not by ideal sources: each WLB by an inverter of a 1.68/0.15 pfet and a 0.84/0.15 nfet pulled up to the standby level, the idle-driver size of docs/wlbias.md; each RWL by an inverter of eight 0.65/0.15 nfet and eight 1.00/0.15 pfet_01v8_hvt fingers, and W0 and W1 by four of each, the sizes of the kit's inv_8 and inv_4. The ideal sources sit at the drivers' inputs with 100 ps edges, and `scripts/bench_sequence.py` writes them into `benches/raw_drive.inc` (`make levels`). BL is held at VDD. RBL is precharged by a 1.00/0.15 pfet that releases it 0.2 ns before RWL starts to fall and takes it back 0.2 ns after RWL has risen, and it drives the gate of an inverter of the inv_1 size as its load. The run covers 322 ns with a 20 ps step limit, ngspice's trapezoidal integration, gmin at 1e-20 S and abstol at 1e-15 A. The post script `snetile.char.raw` reads the wave file.
 
 | figure | meaning |
 |---|---|
-| `t200_ps` | the read of the stored 0: time from RWL's 50% fall until RBL is 200 mV below its level at release, or the whole read pulse where it never gets there |
-| `fall0_mv`, `fall1_mv` | RBL's fall 400 ps after RWL's 50% edge, reading the stored 0 and the stored 1 |
-| `q0_mv`, `qb0_mv`, `q1_mv`, `qb1_mv` | row 15's Q and QB at the start of each read cycle, just before RBL is released |
-| `writes_landed` | of the 30 writes into rows 0 to 14, those whose cell holds the written value at the next read |
-| `write_ns` | the slowest of those 30 writes, from WLB's 50% fall until Q and QB cross, or the whole pulse where they never cross |
+| `t200_ps` | the slowest of row 15's four reads: time from RWL's 50% fall until RBL is 200 mV below its level at release, or the whole read pulse where it never gets there |
+| `fall0_mv`, `q0_mv`, `qb0_mv` | RBL's fall 400 ps after RWL's 50% edge in that read, and row 15's Q and QB at the start of its cycle, just before RBL is released |
+| `qb0_drop_mv` | how far row 15's QB still falls over the last pass: the larger of its falls between the reads after the same half of the last two passes, negative where it rose |
+| `fall1_mv`, `q1_mv`, `qb1_mv` | the greatest fall of RBL 400 ps after RWL's edge among row 14's four reads, and row 14's Q and QB before that read |
+| `passes`, `writes`, `writes_landed` | the passes run, the writes into rows 0 to 13, and those whose cell holds the written value at the next read of row 15 |
+| `write_ns` | the slowest of those writes, from WLB's 50% fall until Q and QB cross, or the whole pulse where they never cross |
 
-The project's row read_after_writes holds `t200_ps` to the 400 ps of rbl_develop at rbl_develop's 20 points. A sense that compares RBL 400 ps after RWL's edge with a reference 100 mV below the precharge level reads a 0 that meets that row, so the row read_after_writes_1 holds `fall1_mv` under 100 mV at the same points. When RBL is released the precharge pfet's gate overlap lifts it above VDD (by 40 mV at sf, 1.62 V, 125 C), and a stored 1 leaves it there, so `fall1_mv` is negative and the bench lists it in as_printed. The falls are measured from RBL's level just before release, which is VDD.
+The project's row read_after_writes holds `t200_ps` to the 400 ps of rbl_develop at rbl_develop's 20 points. A sense that compares RBL 400 ps after RWL's edge with a reference 100 mV below the precharge level reads a 0 that meets that row, so the row read_after_writes_1 holds `fall1_mv` under 100 mV at the same points. Two passes show whether the loss has stopped, not where it stops, so the row read_after_writes_settle holds `qb0_drop_mv` to 5 mV: a QB that still falls more than that from one pass to the next is not yet at the level from which any later read starts. When RBL is released the precharge pfet's gate overlap lifts it above VDD (by 40 mV at sf, 1.62 V, 125 C), and a stored 1 leaves it there, so `fall1_mv` is negative; it and `qb0_drop_mv` are listed in as_printed. The falls are measured from RBL's level just before release, which is VDD.
 
-On the blocks of commit 460b967, with the deck of this commit, `signoff sim signoff/sram5ta.toml raw --samples 0 -j 7` gives:
+On commit bb2f497, `signoff sim signoff/sram5ta.toml raw --samples 0 -j 5` gives, from the slowest read up:
 
-| point | QB before the read (mV) | t200 (ps) | RBL fall at 400 ps (mV) |
-|---|---|---|---|
-| sf, 1.8 V, 125 C | 910.2 | 216.0 | 388.4 |
-| sf, 1.62 V, 125 C | 970.0 | 159.4 | 528.7 |
-| the other 18 points | 1295.4 or more | 79.8 or less | 1040.8 or more |
+| point | QB before the slowest read (mV) | t200 (ps) | qb0_drop_mv | t200 at the first pass (ps) |
+|---|---|---|---|---|
+| sf, 1.8 V, 125 C | 691.7 | 1422.3 | 267.0 | 170.4 |
+| sf, 1.62 V, 125 C | 708.0 | 1063.3 | 304.0 | 135.5 |
+| sf, 1.8 V, -40 C | 1010.4 | 151.1 | 321.9 | 57.4 |
+| tt, 1.8 V, 125 C | 1313.2 | 87.4 | 215.6 | 59.8 |
+| the other 16 points | 1218.7 or more | 86.0 or less | 0.1 to 234.0 | 76.8 or less |
 
-read_after_writes is met at all 20 points, and so is read_after_writes_1 (`fall1_mv` from -20.4 to -0.7 mV). Every one of the 600 writes landed. The victim holding 1 keeps its Q at 929.2 mV or more. The slowest write is 1.33 ns at sf, 1.62 V, -40 C and 0.89 ns at ss, 1.62 V, 125 C, the write_time row's point. The worst points are at sf and 125 C, where the nfet is fast and the pfet slow, so PD2 drains most and PG2 restores least. The margin there comes from the assist slice: its diodes are 35 um wide and its switches one 5 um finger each (docs/cells.md). Once the written cell has flipped, GND1 can fall back only through its diode, whose current falls off exponentially as the ground comes down, so the wider the diode and the less capacitance the rest of the ground carries, the lower the ground sits for the rest of the write.
+read_after_writes is missed at sf, 125 C, at both supplies, by the second pass's read; every first-pass read meets it. read_after_writes_settle is missed at 17 of the 20 points: QB still falls by 5.7 to 321.9 mV from the first pass to the second everywhere but fs at -40 C (0.1 and 1.0 mV) and ss, 1.62 V, -40 C (1.2 mV). The loss is not a hot-corner effect alone: at sf, 1.8 V, -40 C QB falls 321.9 mV from the first pass to the second, more than at 125 C. read_after_writes_1 is met (`fall1_mv` from -20.4 to -0.7 mV): row 14's QB stays within 0.4 mV of 0 V, while its Q falls as far as 678.3 mV (sf, 1.8 V, 125 C). All 1120 writes landed. The slowest write is 1.307 ns at sf, 1.62 V, -40 C and 0.878 ns at ss, 1.62 V, 125 C, the write_time row's point.
 
-A run takes about 105 s on one core. The step limit was checked on the blocks of commit 60e4e69, before the slice was redrawn, at sf, 1.62 V, 125 C: with 10 ps instead of 20 ps the deck gave QB 695.0 against 695.8 mV and t200 1225.6 against 1213.5 ps (runs of the deck by `ngspice -b` on the same netlist), and with 50 ps QB read 7 mV high. On those blocks the bench also matched the deck of the review that found the fault, which drew its own drivers and reported QB 0.694 V at sf, 1.62 V, 125 C and 0.669 V at sf, 1.8 V, 125 C, against 695.8 and 670.1 mV here. tests/test_raw.py checks the post script on made-up waves whose figures follow in closed form: a linear RBL fall gives t200 either side of 400 ps, and the slowest write and the writes that landed are picked out wherever they lie.
+### Where the loss stops
+
+`docs/probes/raw-passes/probe.py` runs the bench's deck with more passes (docs/probes/raw-passes/report.md). On the drawn column row 15's QB before the read after the writes of 1 falls, pass by pass, to 642 mV after four passes at sf, 1.8 V, 125 C, still 15 mV a pass, and from the third pass on RBL never falls 200 mV within the read; to 782 mV after eight at tt, 1.8 V, 125 C (t200 1923 ps; 7 mV over the last pass); and to 945 mV after ten at tt, 1.8 V, 25 C, where the ninth pass's read takes 402 ps and the tenth's 514 ps, 26 mV a pass still. So at the typical process the read of a stored 0 misses the RBL limit after 70 writes of 1 into its column at 125 C (the fifth pass: 815 ps) and after 126 at 25 C.
+
+The probe also reruns the deck with the design changed in the extracted netlist, each device's parasitics as drawn: a shorter write (pulse 1.5 ns, W0/W1 back 0.1 ns after WLB), PD2 at L = 0.30 um, the GND1 diode M2 twice as wide, PG2 twice as wide, PD2 long and M2 wide together, and PR1 twice as wide. Each makes the first pass drain less, PD2 longer with the wider diode most, but none stops the loss: the report gives each pass, and with PD2 longer and the wider diode the read at tt, 1.8 V misses the limit after 70 writes of 1 at 125 C and 140 at 25 C. The reason is in the balance. A write of 1 drains QB through PD2 for as long as the victim's Q stands near the floating ground, and the only current that restores QB is PG2's leakage at the standby WLB level: at sf, 1.8 V, 125 C the 14 writes of 1 of the second pass take 267 mV from a QB of 959 mV, and the 14 writes of 0 after them give back 2.6 mV. The loss slows only where QB is so low that PD1 no longer lets Q follow the ground up, and there (642 mV at sf, 1.8 V, 125 C, 782 mV at tt, 1.8 V, 125 C) PR1 no longer pulls RBL down in time. At sf, 1.8 V, 125 C the changes cut the first pass's loss by at most a third (841 mV as drawn, 557 mV with PD2 longer and the wider diode), none reads within 400 ps at the second pass (436 ps at best, with those two), and after four passes QB lies within 34 mV of the drawn column's 642 mV in every one. PR1 twice as wide reads more slowly at the second pass from a higher QB (711 against 692 mV): RWL's fall couples QB down through PR1's gate, by 181 mV there against 141 mV as drawn (QB 0.3 ns before and 0.1 ns after RWL's 50% edge, in the probe's runs). A restore about a hundred times larger, to set the 2.6 mV against the 267 mV, would need PG leakage that the leakage row does not allow: the cell's standby current rises 1.67 times per 20 mV of WLB offset (docs/wlbias.md), so a hundredfold takes about 180 mV, where the sizing study's ratio of 4.23 against the row's 3 leaves about 13 mV at tt, 1.8 V, 25 C. The rows stay on signoff/pending.
+
+### Checks
+
+The same deck at sf, 1.8 V, 125 C with a 10 ps step limit gave t200 1432.9 ps, QB 691.1 mV and `qb0_drop_mv` 263.6 mV against 1422.3 ps, 691.7 mV and 267.0 mV at 20 ps; at 30 ps 1408.9 ps, 692.8 mV and 274.4 mV, and at 40 ps row 14's Q read 983 mV against 678 mV (runs of the bench's deck by `ngspice -b` on the same netlist). The filed case of the issue that found the fault, a deck of its own on the same blocks with 15 rows written, gave row 15's QB 0.906 V after 15 writes of 1 and 0.666 V after 30 at sf, 1.8 V, 125 C, so a fall of 240 mV over the second pass; the bench gives 958.7 mV after 14 and 691.7 mV after 28, a fall of 267.0 mV. tests/test_raw.py checks the post script on made-up waves whose figures follow in closed form: a linear RBL fall gives t200 either side of 400 ps wherever the slowest read lies, the greatest fall of the stored 1 and the larger drop of QB are picked out whichever half holds them, a drop either side of 5 mV, and read counts that do not make whole passes fail.
+
+A run takes 176 to 233 s on one core, five at a time on an 8-core machine (docs/performance.md).
 
 ## N-curve
 

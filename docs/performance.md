@@ -79,12 +79,12 @@ ngspice at tt, 1.8 V, 25 C against 22.4 s beside the column. pytest runs in two 
 a test file each.
 
 Bench raw (docs/benches.md, Read after writes) adds 20 runs to spec, one for each
-point of read_after_writes; read_after_writes_1 reads the same runs. A run
-covers 167 ns of the extracted 16-row column at a 20 ps step limit. In
-`signoff sim signoff/sram5ta.toml raw --samples 0 -j 7` on an 8-core machine a
-run took 100 to 165 s, and in the whole `signoff run` on commit ec90322 on the
-same machine, beside the sizing study, 122 to 165 s, 2998 s in all, against
-214 s for bench hold's 80 runs and 1119 s for holdcol's 30.
+point of read_after_writes; read_after_writes_1 and read_after_writes_settle read the
+same runs. A run covers 322 ns of the extracted 16-row column, two passes of 28 writes
+and 4 reads, at a 20 ps step limit. In `signoff sim signoff/sram5ta.toml raw --samples 0
+-j 5` on commit bb2f497, on an 8-core machine beside two other simulations, a run took
+176 to 233 s, 4098 s in all. The one-pass bench before it covered 167 ns, and its runs
+took 100 to 165 s.
 
 ## Cold points
 

@@ -10,7 +10,7 @@ answers it, or 'open' with the step of the order of work (architecture section
 | finding | answer | status |
 |---|---|---|
 | R1 writes disturb the unselected cells of the written columns | the sizing study's hand transient of 15 writes into the other rows of a 16-row column, at the 20 points of the hold row, gives the chosen cell a least victim margin of 472.7 mV (sf, 1.8 V, 125 C, writes of 0), no flip (`make sizing`, run on commit 460b967, docs/sizing.md); an ngspice run of one write beside one victim shows that the hand model overstates the victim's dip about twofold (the victim's '1' node rides up on its on PD's gate-to-channel capacitance), so that figure is pessimistic (tests/test_sizing_sim.py, the comparison kept as a listed miss); the disturb bench on the extracted 16-row column (order of work, step 4) is still to come, row plan:stretch:column_disturb on signoff/pending; the second review's case 2 below adds that the bench must run until the victim's level settles | predicted; bench open |
-| read after writes: a stored 0 unreadable after writes into its column, at sf, 125 C | bench raw, rows read_after_writes and read_after_writes_1; switches one 5 um finger, diodes 35 um: worst t200 216.0 ps at sf, 1.8 V, 125 C (docs/benches.md) | answered |
+| read after writes: repeated writes into a column leave a stored 0 read as 1 at sf, 125 C | bench raw (two passes), three rows; six size and timing changes leave QB under the read's need (docs/probes/raw-passes/report.md) | unmet |
 | R2 hold SNM and the leakage ratio pull on the same device | the joint sizing study (scripts/sizing_study.py, docs/sizing.md; `make sizing`, run on commit 460b967): with the leakage ratio at 3.3 or more and every design writing at 330 mV, the best worst-case hold margin at one fixed standby bias is 103.2 mV on the locked row and 59.8 mV on the project's mid-temperature row with WLB at VDD (the chosen cell: PG 1.00/0.18, PD 1.00/0.18, PR1 0.42/0.15, ratio 4.23), and 118.4 and 70.0 mV with WLB 25 mV below VDD; five attempts in docs/attempts/hold_snm.md; a standby WLB level that follows process and temperature (up to 180 mV below VDD at sf, 1.62 V, -40 C, none at tt, 25 C) would meet both rows, but its generator is not designed; the hold benches on the extracted cell and column (docs/benches.md) confirm the study: 102.2 mV at sf, 1.62 V, -40 C on the locked row and 59.1 mV at sf, 1.62 V, 0 C on the mid-temperature row (`make hold-pvt`, docs/hold_pvt.md); rows sram5ta:spec:hold_snm, sram5ta:spec:hold_snm_mid and sram5ta:spec:crossing_* stay on signoff/pending, unmet | measured; rows unmet |
 | R3 three named faults may not bite | predicted by the sizing study at the chosen cell (docs/sizing.md, Planted faults): PD at 0.42 um lowers the worst hold margin by 8.1 mV (103.2 to 95.1 mV), but the clean cell already misses hold_snm, so that row fails with or without the patch; PR1 alone carries the read current, so pd_min cannot move read.icell_ua (100.8 uA either way) and pd_min_read is predicted not to bite; M1 at 1 um (from one 5 um finger) moves the write time by +1 ps (0.51 ns against 2 ns) and the write margin by -2.5 mV (385.1 against 300 mV), because in a write of 0 M1 carries one cell's current and the diode M2 clamps GND1 in any case, so m1_cut is predicted not to bite on either row; each is added with its bench and a fault that does not bite stays in as the listed miss sram5ta:faults:NAME. pd_min_hold is added (tests/faults/pd_min_hold.patch, fails = "spec:hold_snm") and run by `signoff run signoff/sram5ta.toml --only faults`: the worst point falls from 102.2 to 94.1 mV, 8.1 mV as predicted, while tt and ss at -40 C rise (143.0 to 159.2 mV and 130.0 to 168.1 mV at 1.62 V), because the narrower PD leaks less and the '1' node that PD leakage pulls down sits higher; the row fails with or without the patch, so the fault is the listed miss sram5ta:faults:pd_min_hold. PD width does set the hold margin at the chosen sizes, in both directions by corner, so the fault would bite once the standby bias meets the row; pd_min_read and m1_cut come with their benches, rows plan:fault:pd_min_read and plan:fault:m1_cut on signoff/pending | pd_min_hold added, a listed miss; two faults open |
 | R4 faults crash instead of failing; a pattern run may compare nothing | Q, QB, GND1 and GND2 of every live cell of sram5ta_1x1, sram5ta_2x2 and sram5ta_16x1 are labelled in the top cell (tests/test_tiler.py::test_ports_and_probes, tests/test_netlist.py::test_column_probes; the extracted netlist keeps the names, see below); gnd_short was first run alone with `signoff run signoff/sram5ta.toml --only faults`; the pattern parts come with the pattern bench (step 4) | partly answered; pattern part open |
