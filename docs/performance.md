@@ -86,6 +86,12 @@ and 4 reads, at a 20 ps step limit. In `signoff sim signoff/sram5ta.toml raw --s
 176 to 233 s, 4098 s in all. The one-pass bench before it covered 167 ns, and its runs
 took 100 to 165 s.
 
+`.ci/run` on a clean clone of commit 2465b45, the first with the two-pass bench, with an
+empty HOME and pinned to two cores (`taskset -c 0,1`) of the same machine with nothing else
+running, passed in 2859 s (47.7 min): pytest 300 s, drc, lvs and pex 18 s, spec 2436 s, the
+faults 98 s. In spec a run of bench raw took 167 to 240 s. The same run on commit a5a09fe,
+with the one-pass bench, took 2409 s.
+
 ## Cold points
 
 The cold runs of bench hold are slow because nearly every point of every sweep
