@@ -1,4 +1,4 @@
-"""Probe: reads after many passes of writes, on the drawn column and on five changes to it.
+"""Probe: reads after many passes of writes, on the drawn column and on six changes to it.
 
 Run from the project's root (about 25 minutes with 7 jobs):
 
@@ -6,7 +6,7 @@ Run from the project's root (about 25 minutes with 7 jobs):
 
 It runs bench raw through signoff sim at sf, 1.8 V, 125 C, tt, 1.8 V, 125 C and tt, 1.8 V,
 25 C into build/probe-raw-passes/, then reruns the bench's deck with more passes of writes
-(scripts/bench_sequence.py with PASSES raised) on these netlists and timings:
+(scripts/bench_sequence.py with more passes) on these netlists and timings:
   drawn         the extracted sram5ta_16x1 as the bench runs it
   pulse         WLB's write pulse 1.5 ns and W0/W1 back 0.1 ns after it (the signal table: 2 and 0.2 ns)
   pd2_long      PD2 of every live cell at L = 0.30 um (drawn 0.18 um)
@@ -94,8 +94,7 @@ def drive(passes, timing):
     try:
         for name, value in timing.items():
             setattr(signals, name, value)
-        bench_sequence.PASSES = passes
-        text = bench_sequence.text()
+        text = bench_sequence.text(passes)
     finally:
         for name, value in saved.items():
             setattr(signals, name, value)
