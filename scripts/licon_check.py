@@ -6,6 +6,7 @@ import sys
 import klayout.db as kdb
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from snetile import gdscheck  # noqa: E402
 from snetile.tech import LAYERS  # noqa: E402
 
 OFF_BASE = "not on poly, diff or tap"
@@ -18,19 +19,10 @@ class LiconError(ValueError):
 
 def check(gds_path):
     """(licon count, error lines) of the single top cell of `gds_path`."""
-    if not os.path.isfile(gds_path):
-        raise LiconError(f"no GDS file at {gds_path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as e:
-        raise LiconError(f"{gds_path} cannot be read: {str(e).splitlines()[0]}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LiconError(f"{gds_path} has {len(tops)} top cells, not one")
+    layout, top = gdscheck.top_cell(gds_path, LiconError)
 
     def region(name):
-        return kdb.Region(tops[0].begin_shapes_rec(layout.layer(*LAYERS[name])))
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
     # Every square is judged alone, because merged abutting squares could hide one on field.
     licon = region("licon")
@@ -56,26 +48,9 @@ def licon_errors(gds_path):
 
 
 def main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if not paths:
-        sys.stderr.write("licon_check: error: usage: licon_check.py GDS...\n")
-        return 2
-    results = []
-    try:
-        for path in paths:
-            results.append((path, *check(path)))
-    except LiconError as e:
-        sys.stderr.write(f"licon_check: error: {e}\n")
-        return 2
-
-    errors = [f"{path}: {line}" for path, _, lines in results for line in lines]
-    for line in errors:
-        print(line)
-    if errors:
-        return 1
-    total = sum(count for _, count, _ in results)
-    print(f"licon_check: {len(paths)} GDS, {total} licon, all on poly, diff or tap and inside li")
-    return 0
+    return gdscheck.main("licon_check", check, LiconError,
+                         lambda files, total: f"{files} GDS, {total} licon, all on poly, diff or tap and inside li",
+                         argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Own licon check: every block passes, and licon on field or outside li fails."""
 
 import os
-import re
 import subprocess
 import sys
 
@@ -10,23 +9,13 @@ import pytest
 
 from snetile.tech import LAYERS
 
+from blocks import BLOCKS, BUILD, ROOT, edited_block, garbled, write_layout
 from loader import load
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "licon_check.py")
-BUILD = os.path.join(ROOT, "build")
 licon_check = load("scripts/licon_check.py")
 OFF_BASE, OFF_LI, LiconError = licon_check.OFF_BASE, licon_check.OFF_LI, licon_check.LiconError
 licon_errors = licon_check.licon_errors
-
-
-def makefile_blocks():
-    with open(os.path.join(ROOT, "Makefile")) as f:
-        m = re.search(r"^BLOCKS\s*:=(.*)$", f.read(), re.M)
-    return [item.split(":")[0] for item in m.group(1).split()] if m else []
-
-
-BLOCKS = makefile_blocks()
 
 
 def run(*args):
@@ -34,26 +23,8 @@ def run(*args):
                           timeout=60)
 
 
-def write_layout(path, shapes, tops=("top",)):
-    """A layout of `tops`, each holding `shapes` as {layer name: [(l, b, r, t) in nm]}."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    for cell in [layout.create_cell(name) for name in tops]:
-        for name, boxes in shapes.items():
-            for box in boxes:
-                cell.shapes(layout.layer(*LAYERS[name])).insert(kdb.Box(*box))
-    layout.write(str(path))
-    return str(path)
-
-
 def edited_16x1(tmp_path, edit):
-    """A copy of the built sram5ta_16x1, changed by edit(layout, top) and written to tmp_path."""
-    layout = kdb.Layout()
-    layout.read(os.path.join(BUILD, "sram5ta_16x1.gds"))
-    edit(layout, layout.top_cell())
-    path = str(tmp_path / "sram5ta_16x1.gds")
-    layout.write(path)
-    return path
+    return edited_block(tmp_path, "sram5ta_16x1", edit)
 
 
 def first_licon(layout, cell_name):
@@ -138,11 +109,6 @@ def test_abutting_squares_are_judged_alone(tmp_path):
 
 
 # Layouts that cannot be checked
-def garbled(path):
-    path.write_text("not a layout\n")
-    return str(path)
-
-
 CLEAN = {"diff": [(0, 0, 1000, 1000)], "li": [(0, 0, 1000, 1000)], "licon": [(0, 0, 170, 170)]}
 
 BAD = {

@@ -148,9 +148,10 @@ def draw(cv, s):
     cv.rect("nsdm", nw1, top, W, H)
 
     # ptap row and VSS rail.
-    cv.rect("tap", 0, g.tap[0], W, g.tap[1])
+    tap_end = strap.TAP_END
+    cv.rect("tap", tap_end, g.tap[0], W - tap_end, g.tap[1])
     tapc = (g.tap[0] + g.tap[1]) // 2
-    xs = mos.fill(T.TAP_ENC_LICON + HC, W - T.TAP_ENC_LICON - HC, T.LICON + T.LICON_S)
+    xs = mos.fill(tap_end + T.TAP_ENC_LICON + HC, W - tap_end - T.TAP_ENC_LICON - HC, T.LICON + T.LICON_S)
     for xc in xs:
         cv.licon(xc, tapc)
     cv.rect("li", 0, tapc - HC, W, tapc + HC)          # VSS: merges with the neighbour's

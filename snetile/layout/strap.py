@@ -10,6 +10,11 @@ SUB_SWITCH = FACE + tech.IMP_S        # 630: where the substrate's implant turns
 TAP_Y0 = SUB_SWITCH + tech.IMP_ENC_DIFF   # 755
 TAP_H = tech.LICON + 2 * 60               # licon with 60 nm of tap above and below
 TAP_LICON_Y = (2 * TAP_Y0 + TAP_H) // 2 // tech.GRID * tech.GRID    # centre of the tap licon row
+# A P tap stops this short of a leaf's side edge: the neighbour's tap is then
+# difftap.3 away, and at the block's edge the psdm, which runs to the edge,
+# still encloses it by psd.5b.
+TAP_END = tech.DIFF_S // 2
+assert TAP_END >= tech.IMP_ENC_TAP and TAP_END % tech.GRID == 0
 
 
 def geometry(s):
@@ -57,17 +62,15 @@ def draw(cv, s, tie_columns, foot=False):
         mc = (vdd[0] + vdd[1]) // 2 // T.GRID * T.GRID
         cv.rect("li", xc - hc, ty - hc, xc + hc, mc + hc)
         cv.mcon(xc, mc, m1_long_x=True)
-    # P taps in the substrate on both sides; each runs to the cell edge and
-    # merges with the mirrored neighbour column's.
-    for x0, x1, inner in ((0, nw0 - T.PTAP_NWELL_S, "right"), (nw1 + T.PTAP_NWELL_S, W, "left")):
+    # P taps in the substrate on both sides, each TAP_END short of the cell edge.
+    for x0, x1, inner in ((TAP_END, nw0 - T.PTAP_NWELL_S, "right"), (nw1 + T.PTAP_NWELL_S, W - TAP_END, "left")):
         cv.rect("tap", x0, t0, x1, t1)
-        # licon.7 at the block's outer edge, where no neighbour's tap continues it
         xs = _licon_row(x0 + T.TAP_ENC_LICON + hc, x1 - T.TAP_ENC_LICON - hc)
         for xc in xs:
             cv.licon(xc, ty)
         # the li bar runs to the cell edge so that it merges with the mirrored neighbour's (li.3)
-        la = x0 if inner == "right" else xs[0] - hc - e
-        lb = x1 if inner == "left" else xs[-1] + hc + e
+        la = 0 if inner == "right" else xs[0] - hc - e
+        lb = W if inner == "left" else xs[-1] + hc + e
         cv.rect("li", la, ty - hc, lb, ty + hc)
         for xc in xs:
             mc = (vss[0] + vss[1]) // 2 // T.GRID * T.GRID

@@ -189,7 +189,9 @@ cells/wlbias.spice   the standby WLB bias generators (schematic); snetile/wlbias
 scripts/             fit_devices.py and fit_caps.py (`make fits`), polarity_study.py, sizing_study.py and sizing_doc.py,
                      bench_levels.py, hold_report.py (`make hold-pvt`, `make mc1000`), path_resistance.py (`make paths`),
                      pictures.py (`make pictures`), compile_speed.py (`make speed`), model_figures.py (the hand
-                     model's stored figures), licon_check.py (every licon on poly, diff or tap and inside li, run by pytest)
+                     model's stored figures), licon_check.py (every licon on poly, diff or tap and inside li, run by pytest),
+                     implant_check.py (nsdm and psdm enclose every diffusion and tap by 0.125 um, nsd.5a/5b and
+                     psd.5a/5b, and none is bare, psd.9; run by pytest)
 signoff/             sram5ta.toml, the locked sram5ta.limits.toml, pending
 tests/               pytest; cases/ (inputs the project writes), fixtures/ (taken from elsewhere), faults/ (planted faults)
 docs/cells.md        the leaves and the block outline, with pictures/ (made by `make pictures`)

@@ -145,13 +145,21 @@ neighbours, so the slice needs no more width than the bitcell.
 
 The height is the row's 16 gates at the contacted pitch (0.15 um gate,
 licon.11 on both sides, one licon), the tap below, and the W1 track with its
-via pad above. Only VSS shapes touch the slice's left and right edges.
+via pad above. Only VSS shapes touch the slice's left and right edges. The
+tap stops 135 nm, half of difftap.3, short of each side edge, while its psdm
+and li run to the edge: two slices side by side keep their taps difftap.3
+apart, and the first and last slice of a block, which have no slice beside
+them, keep psd.5b (0.125 um of psdm round the tap).
 
 ## The strap `strap5ta`
 
 The strap is one column wide and 1.800 um tall, and a strap row crosses the
 whole block. An N tap in the column's nwell stripe goes to a VDD met1 rail,
-and P taps in the substrate on both sides go to a VSS met1 rail. The met2
+and P taps in the substrate on both sides go to a VSS met1 rail. Each P tap
+stops 135 nm short of the strap's side edge, as the slice's does, so the taps
+of neighbouring straps stand difftap.3 apart and those at the block's left
+and right edges keep psd.5b; the P taps' li bars and psdm run to the edge and
+merge with the neighbour's. The met2
 column lines pass through. Both faces meet a bitcell row edge, whose shared
 contacts stand out of the bitcell (diffusion 125 nm, li 85 nm, met1 pads
 130 nm, implants 250 nm), so the strap keeps its own shapes clear of them.

@@ -70,3 +70,20 @@ never a gate of CI.
 | the Q-gate poly and its pad removed from the corner dummy (corner5ta) of sram5ta_16x1, leaving four licon squares on field | neither pytest nor `signoff run --only drc,lvs` | the kit's KLayout deck checks only licon-to-npc spacing under licon.4, Magic did not flag it, and LVS drops the dummy because every terminal of it is at VSS; `scripts/licon_check.py` now checks every block that `make blocks` builds in pytest (`tests/test_licon.py`: every licon overlaps poly, diffusion or tap and lies inside li), and row plan:tool:licon_on_field of signoff/pending stays until sign-off reports such a contact |
 
 No other edit escaped both pytest and sign-off.
+
+## Implant enclosure
+
+The SKY130 periphery rules ask nsdm and psdm to enclose each diffusion
+(nsd.5a, psd.5a) and each tap (nsd.5b, psd.5b) by 0.125 um, but at a butting
+edge. The kit's KLayout deck that signoff runs has no such rule, and Magic's
+rules do not flag it, so `scripts/implant_check.py` checks them, and that no
+diffusion or tap lies outside both implants (psd.9), on every block that
+`make blocks` builds, in pytest (`tests/test_implant.py`); the row
+plan:tool:implant_enclosure of signoff/pending stays until sign-off reports
+such an enclosure. The psdm of the straps and assist slices runs to the
+leaf's side edge, so the block's left and right edges end it; every P tap of
+those leaves stops 135 nm, half of difftap.3, short of the side edge (the
+taps of two neighbours stand difftap.3 apart), which leaves 0.135 um of psdm
+round each tap at the block's edge. The check finds no place in any block
+(pytest on the commit that adds it), and `signoff run signoff/sram5ta.toml
+--only drc,lvs` passes all five blocks with the shortened taps.
