@@ -80,15 +80,15 @@ The ports are driven by the signal table's timing (`snetile/signals.py`) through
 
 The project's row read_after_writes holds `t200_ps` to the 400 ps of rbl_develop at rbl_develop's 20 points. A sense that compares RBL 400 ps after RWL's edge with a reference 100 mV below the precharge level reads a 0 that meets that row, so the row read_after_writes_1 holds `fall1_mv` under 100 mV at the same points. Two passes show whether the loss has stopped, not where it stops, so the row read_after_writes_settle holds `qb0_drop_mv` to 5 mV: a QB that still falls more than that from one pass to the next is not yet at the level from which any later read starts. When RBL is released the precharge pfet's gate overlap lifts it above VDD (by 40 mV at sf, 1.62 V, 125 C), and a stored 1 leaves it there, so `fall1_mv` is negative; it and `qb0_drop_mv` are listed in as_printed. The falls are measured from RBL's level just before release, which is VDD.
 
-On commit bb2f497, `signoff sim signoff/sram5ta.toml raw --samples 0 -j 5` gives, from the slowest read up:
+On commit f928b28, bench raw's runs in `signoff run signoff/sram5ta.toml` give, from the slowest read up (the first pass's reads from the same wave files, through `snetile.char.raw.read`):
 
 | point | QB before the slowest read (mV) | t200 (ps) | qb0_drop_mv | t200 at the first pass (ps) |
 |---|---|---|---|---|
-| sf, 1.8 V, 125 C | 691.7 | 1422.3 | 267.0 | 170.4 |
-| sf, 1.62 V, 125 C | 708.0 | 1063.3 | 304.0 | 135.5 |
-| sf, 1.8 V, -40 C | 1010.4 | 151.1 | 321.9 | 57.4 |
-| tt, 1.8 V, 125 C | 1313.2 | 87.4 | 215.6 | 59.8 |
-| the other 16 points | 1218.7 or more | 86.0 or less | 0.1 to 234.0 | 76.8 or less |
+| sf, 1.8 V, 125 C | 691.7 | 1421.2 | 267.1 | 170.2 |
+| sf, 1.62 V, 125 C | 708.1 | 1062.3 | 304.1 | 135.4 |
+| sf, 1.8 V, -40 C | 1010.5 | 151.0 | 321.9 | 57.4 |
+| tt, 1.8 V, 125 C | 1313.6 | 87.3 | 215.4 | 59.8 |
+| the other 16 points | 1219.1 or more | 86.0 or less | 0.1 to 233.9 | 76.8 or less |
 
 read_after_writes is missed at sf, 125 C, at both supplies, by the second pass's read; every first-pass read meets it. read_after_writes_settle is missed at 17 of the 20 points: QB still falls by 5.7 to 321.9 mV from the first pass to the second everywhere but fs at -40 C (0.1 and 1.0 mV) and ss, 1.62 V, -40 C (1.2 mV). The loss is not a hot-corner effect alone: at sf, 1.8 V, -40 C QB falls 321.9 mV from the first pass to the second, more than at 125 C. read_after_writes_1 is met (`fall1_mv` from -20.4 to -0.7 mV): row 14's QB stays within 0.4 mV of 0 V, while its Q falls as far as 678.3 mV (sf, 1.8 V, 125 C). All 1120 writes landed. The slowest write is 1.307 ns at sf, 1.62 V, -40 C and 0.878 ns at ss, 1.62 V, 125 C, the write_time row's point.
 
@@ -100,7 +100,7 @@ The probe also reruns the deck with the design changed in the extracted netlist,
 
 ### Checks
 
-The same deck at sf, 1.8 V, 125 C with a 10 ps step limit gave t200 1432.9 ps, QB 691.1 mV and `qb0_drop_mv` 263.6 mV against 1422.3 ps, 691.7 mV and 267.0 mV at 20 ps; at 30 ps 1408.9 ps, 692.8 mV and 274.4 mV, and at 40 ps row 14's Q read 983 mV against 678 mV (runs of the bench's deck by `ngspice -b` on the same netlist). The filed case of the issue that found the fault, a deck of its own on the same blocks with 15 rows written, gave row 15's QB 0.906 V after 15 writes of 1 and 0.666 V after 30 at sf, 1.8 V, 125 C, so a fall of 240 mV over the second pass; the bench gives 958.7 mV after 14 and 691.7 mV after 28, a fall of 267.0 mV. tests/test_raw.py checks the post script on made-up waves whose figures follow in closed form: a linear RBL fall gives t200 either side of 400 ps wherever the slowest read lies, the greatest fall of the stored 1 and the larger drop of QB are picked out whichever half holds them, a drop either side of 5 mV, and read counts that do not make whole passes fail.
+On the extracted netlist of commit bb2f497, the same deck at sf, 1.8 V, 125 C with a 10 ps step limit gave t200 1432.9 ps, QB 691.1 mV and `qb0_drop_mv` 263.6 mV against 1422.3 ps, 691.7 mV and 267.0 mV at 20 ps; at 30 ps 1408.9 ps, 692.8 mV and 274.4 mV, and at 40 ps row 14's Q read 983 mV against 678 mV (runs of the bench's deck by `ngspice -b` on the same netlist). The filed case of the issue that found the fault, a deck of its own with 15 rows written on the blocks as drawn before commit f928b28, gave row 15's QB 0.906 V after 15 writes of 1 and 0.666 V after 30 at sf, 1.8 V, 125 C, so a fall of 240 mV over the second pass; the bench gives 958.87 mV after 14 and 691.72 mV after 28, a fall of 267.15 mV (f928b28). tests/test_raw.py checks the post script on made-up waves whose figures follow in closed form: a linear RBL fall gives t200 either side of 400 ps wherever the slowest read lies, the greatest fall of the stored 1 and the larger drop of QB are picked out whichever half holds them, a drop either side of 5 mV, and read counts that do not make whole passes fail.
 
 A run takes 176 to 233 s on one core, five at a time on an 8-core machine (docs/performance.md).
 

@@ -84,6 +84,10 @@ such an enclosure. The psdm of the straps and assist slices runs to the
 leaf's side edge, so the block's left and right edges end it; every P tap of
 those leaves stops 135 nm, half of difftap.3, short of the side edge (the
 taps of two neighbours stand difftap.3 apart), which leaves 0.135 um of psdm
-round each tap at the block's edge. The check finds no place in any block
-(pytest on the commit that adds it), and `signoff run signoff/sram5ta.toml
---only drc,lvs` passes all five blocks with the shortened taps.
+round each tap at the block's edge. On commit f928b28 the check finds no
+place in any block (pytest), and `signoff run signoff/sram5ta.toml` passes
+drc, lvs and pex on all five blocks. In the extracted sram5ta_16x1 (`signoff
+extract`) every device and the resistors of every net but VSS are as before,
+and no net's capacitance moves by more than 0.01 fF; bench raw's slowest read
+moves by about 1 ps (docs/benches.md, Read after writes), and bench hold at
+sf, 1.62 V, -40 C stays at 102.16 mV.
