@@ -24,7 +24,7 @@ def top_cell(gds_path, error):
 def main(name, check, error, summary, argv=None):
     """Run check(path) -> (count, error lines) on each GDS of argv; exit 0 clean, 1 on errors, 2 unusable.
 
-    summary(paths, total count) is the one line printed when every file is clean.
+    summary(file count, total count) gives the one line printed when every file is clean.
     """
     paths = sys.argv[1:] if argv is None else argv
     if not paths:

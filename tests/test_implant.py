@@ -52,7 +52,7 @@ def test_leaf_tap_end_keeps_both_rules():
     assert strap.TAP_END >= 125 and 2 * strap.TAP_END >= 270
 
 
-# One grid step either side of each limit; the enclosure is read off the drawing by hand
+# One grid step either side of each limit; each expected enclosure is the difference of the drawn boxes
 BOX = (0, 0, 1000, 1000)
 STEPS = {
     "tap 125 nm in psdm": ({"psdm": [BOX], "tap": [(125, 125, 875, 875)]}, []),
