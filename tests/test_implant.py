@@ -29,9 +29,9 @@ def test_built_block_is_clean(name):
     assert implant_errors(os.path.join(BUILD, f"{name}.gds")) == []
 
 
-# Edited copies of sram5ta_1x1: a leaf's P tap run out to its left edge again, as
-# the leaves drew it before.  Each leaf is placed with that edge on the block's
-# outer edge once: the right frame column's strap, mirrored, and the one slice.
+# Edited copies of sram5ta_1x1: a leaf's P tap run out to its left edge.  Each
+# leaf is placed with that edge on the block's outer edge once: the right frame
+# column's strap, mirrored, and the one slice.
 def extend_tap(leaf):
     def edit(layout, top):
         cell = layout.cell(leaf)
